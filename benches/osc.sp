@@ -1,0 +1,146 @@
+Jorvel oscillator band sweep with sixteen loaded phase buffers
+
+* INCLUDES
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/vtoi.spice
+.include ../blocks/ring_cell.spice
+.include ../blocks/ring.spice
+.include ../blocks/phase_buffer.spice
+.include switch_driver.spice
+
+* OPTIONS
+.option method=trap
+.temp 27
+
+* PARAMETERS
+.param vdd=1.8
+.param vctl=0.85
+.param tcode=15n
+
+* SOURCES
+Vdd vdd 0 {vdd}
+Vreg supply 0 1.35
+Rreg supply vreg 1
+Vring vreg vreg_ring 0
+Vbuf vreg vreg_buf 0
+Vload vreg vreg_load 0
+Vctl vctl 0 {vctl}
+
+* Start is released after 2 ns. Each band bit toggles every 2^K codes, so the word counts up from 0 to 31.
+Vstart start_src 0 PULSE(0 {vdd} 0 100p 100p 2n 1)
+Rstart start_src start 1k
+Vb0 band0_src 0 PULSE(0 {vdd} {tcode} 100p 100p {tcode-100p} {2*tcode})
+Vb1 band1_src 0 PULSE(0 {vdd} {2*tcode} 100p 100p {2*tcode-100p} {4*tcode})
+Vb2 band2_src 0 PULSE(0 {vdd} {4*tcode} 100p 100p {4*tcode-100p} {8*tcode})
+Vb3 band3_src 0 PULSE(0 {vdd} {8*tcode} 100p 100p {8*tcode-100p} {16*tcode})
+Vb4 band4_src 0 PULSE(0 {vdd} {16*tcode} 100p 100p {16*tcode-100p} {32*tcode})
+Rb0 band0_src band0 1k
+Rb1 band1_src band1 1k
+Rb2 band2_src band2 1k
+Rb3 band3_src band3 1k
+Rb4 band4_src band4 1k
+
+* DEVICE UNDER TEST
+Xvtoi vreg_ring 0 vctl vlat vtoi
+Xring vdd vreg_ring 0 band0 band1 band2 band3 band4 vlat start
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 ring
+
+Xbuf0 p0 ph0 vreg_buf 0 phase_buffer
+Xbuf1 p1 ph1 vreg_buf 0 phase_buffer
+Xbuf2 p2 ph2 vreg_buf 0 phase_buffer
+Xbuf3 p3 ph3 vreg_buf 0 phase_buffer
+Xbuf4 p4 ph4 vreg_buf 0 phase_buffer
+Xbuf5 p5 ph5 vreg_buf 0 phase_buffer
+Xbuf6 p6 ph6 vreg_buf 0 phase_buffer
+Xbuf7 p7 ph7 vreg_buf 0 phase_buffer
+Xbuf8 p8 ph8 vreg_buf 0 phase_buffer
+Xbuf9 p9 ph9 vreg_buf 0 phase_buffer
+Xbuf10 p10 ph10 vreg_buf 0 phase_buffer
+Xbuf11 p11 ph11 vreg_buf 0 phase_buffer
+Xbuf12 p12 ph12 vreg_buf 0 phase_buffer
+Xbuf13 p13 ph13 vreg_buf 0 phase_buffer
+Xbuf14 p14 ph14 vreg_buf 0 phase_buffer
+Xbuf15 p15 ph15 vreg_buf 0 phase_buffer
+
+* LOADS
+* The divider tap stands as its level-restoring input inverter on vdd.
+.subckt tap_dummy in vdd vss
+XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ divider input stage
+XN1 out in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider input stage
+Cwire out vss 3f $ estimated wire load to the first TSPC stage
+.ends tap_dummy
+
+Xdrv0 ph0 vreg_load 0 switch_driver
+Xdrv1 ph1 vreg_load 0 switch_driver
+Xdrv2 ph2 vreg_load 0 switch_driver
+Xdrv3 ph3 vreg_load 0 switch_driver
+Xdrv4 ph4 vreg_load 0 switch_driver
+Xdrv5 ph5 vreg_load 0 switch_driver
+Xdrv6 ph6 vreg_load 0 switch_driver
+Xdrv7 ph7 vreg_load 0 switch_driver
+Xdrv8 ph8 vreg_load 0 switch_driver
+Xdrv9 ph9 vreg_load 0 switch_driver
+Xdrv10 ph10 vreg_load 0 switch_driver
+Xdrv11 ph11 vreg_load 0 switch_driver
+Xdrv12 ph12 vreg_load 0 switch_driver
+Xdrv13 ph13 vreg_load 0 switch_driver
+Xdrv14 ph14 vreg_load 0 switch_driver
+Xdrv15 ph15 vreg_load 0 switch_driver
+
+Xtap0 ph0 vdd 0 tap_dummy
+Xtap1 ph1 vdd 0 tap_dummy
+Xtap2 ph2 vdd 0 tap_dummy
+Xtap3 ph3 vdd 0 tap_dummy
+Xtap4 ph4 vdd 0 tap_dummy
+Xtap5 ph5 vdd 0 tap_dummy
+Xtap6 ph6 vdd 0 tap_dummy
+Xtap7 ph7 vdd 0 tap_dummy
+Xtap8 ph8 vdd 0 tap_dummy
+Xtap9 ph9 vdd 0 tap_dummy
+Xtap10 ph10 vdd 0 tap_dummy
+Xtap11 ph11 vdd 0 tap_dummy
+Xtap12 ph12 vdd 0 tap_dummy
+Xtap13 ph13 vdd 0 tap_dummy
+Xtap14 ph14 vdd 0 tap_dummy
+Xtap15 ph15 vdd 0 tap_dummy
+
+* MEASURES
+* Each code gets 4 ns to settle, and frequency is taken over two periods of p0 after that.
+* The ring node is used because the buffers stop toggling above about 1.15 GHz at ff.
+* Below about 270 MHz two periods may not fit, so raise tcode to 20 ns here and in .param together.
+.control
+set num_threads=1
+let tcode = 15e-9
+let last = 31
+let tend = (last + 1) * tcode
+tran 20p $&tend 0 20p
+let code = 0
+let failed = 0
+echo "code  f_mhz  i_ring_ma  i_buf_ma  i_load_ma"
+while code <= last
+  let tstart = code * tcode + 4e-9
+  let tstop = (code + 1) * tcode
+  let period = -1
+  let iring = 0
+  let ibuf = 0
+  let iload = 0
+  meas tran period TRIG v(p0) VAL=0.675 TD=$&tstart RISE=1 TARG v(p0) VAL=0.675 TD=$&tstart RISE=3
+  meas tran iring AVG i(vring) FROM=$&tstart TO=$&tstop
+  meas tran ibuf AVG i(vbuf) FROM=$&tstart TO=$&tstop
+  meas tran iload AVG i(vload) FROM=$&tstart TO=$&tstop
+  if period > 0
+    let fmhz = 2e-6 / period
+    let iring = iring * 1e3
+    let ibuf = ibuf * 1e3
+    let iload = iload * 1e3
+    echo "code $&code $&fmhz $&iring $&ibuf $&iload"
+  else
+    echo "code $&code FAILED"
+    let failed = failed + 1
+  end
+  let code = code + 1
+end
+echo "failed measures $&failed"
+.endc
+
+.end

@@ -1,0 +1,153 @@
+Jorvel ring start from the alternating common-mode state
+
+* INCLUDES
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/vtoi.spice
+.include ../blocks/ring_cell.spice
+.include ../blocks/ring.spice
+.include ../blocks/phase_buffer.spice
+.include switch_driver.spice
+
+* OPTIONS
+.option method=trap
+.temp 27
+
+* PARAMETERS
+.param vdd=1.8
+.param vctl=1.1
+.param trelease=3n
+.param code=31
+
+* SOURCES
+Vdd vdd 0 {vdd}
+Vreg supply 0 1.35
+Rreg supply vreg 1
+Vring vreg vreg_ring 0
+Vbuf vreg vreg_buf 0
+Vload vreg vreg_load 0
+Vctl vctl 0 {vctl}
+
+* At code 31 the ring holds the alternating common-mode state when start is never asserted.
+Vb0 band0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vb1 band1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vb2 band2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vb3 band3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vb4 band4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Rb0 band0_src band0 1k
+Rb1 band1_src band1 1k
+Rb2 band2_src band2 1k
+Rb3 band3_src band3 1k
+Rb4 band4_src band4 1k
+
+* Start falls at trelease. Setting trelease to zero runs the case without the clamp.
+Vstart start_src 0 PWL(0 {trelease > 0 ? vdd : 0} {trelease} {trelease > 0 ? vdd : 0} {trelease+100p} 0)
+Rstart start_src start 1k
+
+* DEVICE UNDER TEST
+Xvtoi vreg_ring 0 vctl vlat vtoi
+Xring vdd vreg_ring 0 band0 band1 band2 band3 band4 vlat start
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 ring
+
+Xbuf0 p0 ph0 vreg_buf 0 phase_buffer
+Xbuf1 p1 ph1 vreg_buf 0 phase_buffer
+Xbuf2 p2 ph2 vreg_buf 0 phase_buffer
+Xbuf3 p3 ph3 vreg_buf 0 phase_buffer
+Xbuf4 p4 ph4 vreg_buf 0 phase_buffer
+Xbuf5 p5 ph5 vreg_buf 0 phase_buffer
+Xbuf6 p6 ph6 vreg_buf 0 phase_buffer
+Xbuf7 p7 ph7 vreg_buf 0 phase_buffer
+Xbuf8 p8 ph8 vreg_buf 0 phase_buffer
+Xbuf9 p9 ph9 vreg_buf 0 phase_buffer
+Xbuf10 p10 ph10 vreg_buf 0 phase_buffer
+Xbuf11 p11 ph11 vreg_buf 0 phase_buffer
+Xbuf12 p12 ph12 vreg_buf 0 phase_buffer
+Xbuf13 p13 ph13 vreg_buf 0 phase_buffer
+Xbuf14 p14 ph14 vreg_buf 0 phase_buffer
+Xbuf15 p15 ph15 vreg_buf 0 phase_buffer
+
+* LOADS
+* The divider tap stands as its level-restoring input inverter on vdd.
+.subckt tap_dummy in vdd vss
+XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ divider input stage
+XN1 out in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider input stage
+Cwire out vss 3f $ estimated wire load to the first TSPC stage
+.ends tap_dummy
+
+Xdrv0 ph0 vreg_load 0 switch_driver
+Xdrv1 ph1 vreg_load 0 switch_driver
+Xdrv2 ph2 vreg_load 0 switch_driver
+Xdrv3 ph3 vreg_load 0 switch_driver
+Xdrv4 ph4 vreg_load 0 switch_driver
+Xdrv5 ph5 vreg_load 0 switch_driver
+Xdrv6 ph6 vreg_load 0 switch_driver
+Xdrv7 ph7 vreg_load 0 switch_driver
+Xdrv8 ph8 vreg_load 0 switch_driver
+Xdrv9 ph9 vreg_load 0 switch_driver
+Xdrv10 ph10 vreg_load 0 switch_driver
+Xdrv11 ph11 vreg_load 0 switch_driver
+Xdrv12 ph12 vreg_load 0 switch_driver
+Xdrv13 ph13 vreg_load 0 switch_driver
+Xdrv14 ph14 vreg_load 0 switch_driver
+Xdrv15 ph15 vreg_load 0 switch_driver
+
+Xtap0 ph0 vdd 0 tap_dummy
+Xtap1 ph1 vdd 0 tap_dummy
+Xtap2 ph2 vdd 0 tap_dummy
+Xtap3 ph3 vdd 0 tap_dummy
+Xtap4 ph4 vdd 0 tap_dummy
+Xtap5 ph5 vdd 0 tap_dummy
+Xtap6 ph6 vdd 0 tap_dummy
+Xtap7 ph7 vdd 0 tap_dummy
+Xtap8 ph8 vdd 0 tap_dummy
+Xtap9 ph9 vdd 0 tap_dummy
+Xtap10 ph10 vdd 0 tap_dummy
+Xtap11 ph11 vdd 0 tap_dummy
+Xtap12 ph12 vdd 0 tap_dummy
+Xtap13 ph13 vdd 0 tap_dummy
+Xtap14 ph14 vdd 0 tap_dummy
+Xtap15 ph15 vdd 0 tap_dummy
+
+* INITIAL STATE
+* Even cells start with both outputs high and odd cells with both low, the state that an even ring in common mode can hold.
+.ic v(p0)=1.35 v(p8)=1.35 v(p1)=0 v(p9)=0 v(p2)=1.35 v(p10)=1.35 v(p3)=0 v(p11)=0
+.ic v(p4)=1.35 v(p12)=1.35 v(p5)=0 v(p13)=0 v(p6)=1.35 v(p14)=1.35 v(p7)=0 v(p15)=0
+
+* MEASURES
+.control
+set num_threads=1
+tran 20p 36n 0 20p
+let p0start = -1
+let p1start = -1
+meas tran p0start FIND v(p0) AT=10p
+meas tran p1start FIND v(p1) AT=10p
+echo "initial p0 $&p0start p1 $&p1start"
+let period = -1
+let high = -1
+let low = -1
+let cmode = -1
+meas tran period TRIG v(p0) VAL=0.675 TD=20n RISE=1 TARG v(p0) VAL=0.675 TD=20n RISE=2
+meas tran high MAX v(p0) FROM=20n TO=36n
+meas tran low MIN v(p0) FROM=20n TO=36n
+meas tran cmode AVG v(p1) FROM=20n TO=36n
+if period > 0
+  let fmhz = 1e-6 / period
+  echo "release oscillates f_mhz $&fmhz p0_high $&high p0_low $&low p1_avg $&cmode"
+else
+  echo "release stuck p0_high $&high p0_low $&low p1_avg $&cmode"
+end
+
+* Lag of each phase behind p0, in degrees
+if period > 0
+  let t0 = -1
+  meas tran t0 WHEN v(p0)=0.675 RISE=1 TD=20n
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let tk = -1
+    meas tran tk WHEN v(p$k)=0.675 RISE=1 TD=$&t0
+    let lag = (tk - t0) / period * 360
+    echo "phase p$k lags p0 by $&lag deg"
+  end
+end
+.endc
+
+
+.end

@@ -1,0 +1,126 @@
+"""Edge, frequency, phase-error and power measurements on simulated waveforms."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, by linear interpolation between samples."""
+    time, value = _checked(time, value)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be rise or fall, not {edge!r}")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, start=None, stop=None, minimum_cycles=3, edge="rise"):
+    """Mean frequency over whole cycles inside the window.
+
+    With edge "both", rising and falling crossings are used and the span is cut to an even number of them,
+    so that it holds whole cycles and the duty cycle does not bias the figure.
+    """
+    if edge == "both":
+        edges = np.sort(np.concatenate([crossings(time, value, level, "rise"), crossings(time, value, level, "fall")]))
+        per_cycle = 2
+    else:
+        edges = crossings(time, value, level, edge)
+        per_cycle = 1
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    intervals = (edges.size - 1) // per_cycle * per_cycle
+    if intervals < minimum_cycles * per_cycle:
+        raise MeasurementError(f"only {edges.size} {edge} crossings in the window, "
+                               f"{minimum_cycles * per_cycle + 1} needed")
+    return intervals / per_cycle / (edges[intervals] - edges[0])
+
+
+def phase_errors(reference_edges, feedback_edges):
+    """Feedback minus reference edge time, for each reference edge, pairing each with the nearest feedback edge.
+
+    Positive means the feedback edge comes late. A reference edge with no feedback edge within half the
+    mean reference period is a missed cycle, which is an error rather than a large phase error.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasurementError("phase error needs at least two reference edges and one feedback edge")
+    half_period = 0.5 * np.mean(np.diff(reference))
+    nearest = np.searchsorted(feedback, reference)
+    errors = []
+    for when, position in zip(reference, nearest):
+        candidates = feedback[max(position - 1, 0):position + 1]
+        offset = candidates - when
+        best = offset[np.argmin(np.abs(offset))]
+        if abs(best) >= half_period:
+            raise MeasurementError(f"no feedback edge within half a period of the reference edge at {when:.4g} s")
+        errors.append(best)
+    return np.array(errors)
+
+
+def peak_abs(values, last):
+    """Largest magnitude over the last entries."""
+    values = np.asarray(values, dtype=float)
+    if values.size < last:
+        raise MeasurementError(f"{values.size} values, {last} needed")
+    return float(np.max(np.abs(values[-last:])))
+
+
+def mean_power(time, current, voltage, start, stop):
+    """Mean of voltage times current over a window, by the trapezoidal rule.
+
+    current is the current drawn from the supply (positive when drawn).
+    """
+    time, current = _checked(time, current)
+    _, voltage = _checked(time, np.broadcast_to(voltage, time.shape))
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the power window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    power = np.interp(grid, time, current * voltage)
+    return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def worst(values_by_case, sense="max"):
+    """The case with the largest (or smallest) figure, and its figure."""
+    if not values_by_case:
+        raise MeasurementError("no cases to choose from")
+    pick = max if sense == "max" else min
+    case = pick(values_by_case, key=lambda key: values_by_case[key])
+    return case, values_by_case[case]
+
+
+def band_overlap_pct(low_band, high_band):
+    """Overlap of two adjacent bands as a share of the lower band's fine span.
+
+    Each band is (fmin, fmax) over the control window. Negative when a gap lies between them.
+    """
+    low_min, low_max = low_band
+    high_min, high_max = high_band
+    if not (low_max > low_min and high_max > high_min):
+        raise MeasurementError("a band's upper frequency must exceed its lower one")
+    return 100.0 * (low_max - high_min) / (low_max - low_min)

@@ -1,0 +1,118 @@
+"""Running ngspice decks for the benches and reading what they write."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    """A run whose results can't be used."""
+
+
+# Lines of an ngspice log that void its results
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
+    r"too (few|many) parameters for subcircuit|could not find a valid modelname|unknown subckt",
+    re.I | re.M)
+
+MEASURE_FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def corner():
+    """The corner that signoff set, as a dict."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def deck(title, body, header, netlist):
+    """A whole deck: title, the corner's header, the cells, then the bench's own lines."""
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
+
+
+def run(text, folder, name, minutes=60):
+    """Run one deck in batch mode in its own folder. Returns the log, after checking it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path} ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    (folder / f"{name}.cpu").write_text(f"{cpu:.3f}\n")
+    check(log, path)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {path}")
+    return log
+
+
+def check(log, path="the deck"):
+    """Raise on any line that voids a run, or on a failed measure."""
+    if fatal := FATAL.search(log):
+        line = log[log.rfind("\n", 0, fatal.start()) + 1:log.find("\n", fatal.end())]
+        raise SimulationError(f"{path}: {line.strip()}")
+    if failed := MEASURE_FAILED.search(log):
+        raise SimulationError(f"{path}: measure {failed[1] or failed[2]} failed")
+
+
+def values(log):
+    """Every 'name = number' line of a log, the last one winning."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def value(log, name):
+    found = values(log)
+    if name.lower() not in found:
+        raise SimulationError(f"the log has no value {name}")
+    return found[name.lower()]
+
+
+def cpu_seconds(folder, name):
+    return float((Path(folder) / f"{name}.cpu").read_text())
+
+
+def timepoints(log):
+    """Accepted transient time points that ngspice reported with 'rusage'."""
+    found = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    if not found:
+        raise SimulationError("the log reports no accepted time points")
+    return int(found[1])
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale: one time column, then one for each vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is not a table of numbers: {error}") from None
+    if table.shape[1] != 1 + len(names) or table.shape[0] < 2:
+        raise SimulationError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows; "
+                              f"{1 + len(names)} columns and two rows at least were expected")
+    return table[:, 0], {name: table[:, 1 + index] for index, name in enumerate(names)}

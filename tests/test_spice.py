@@ -1,0 +1,60 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jorvel import spice
+from jorvel.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_wrdata_columns_are_read_by_name():
+    time, columns = spice.read_wrdata(CASES / "wrdata_two_vectors.txt", ["ref", "fb"])
+    assert time[0] == 0.0 and time[-1] == pytest.approx(3e-9)
+    assert columns["ref"][2] == pytest.approx(0.9)
+    assert columns["fb"][3] == pytest.approx(1.8)
+
+
+def test_wrdata_with_too_few_columns_fails():
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(CASES / "wrdata_two_vectors.txt", ["ref", "fb", "vctl"])
+
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(CASES / "wrdata_garbled.txt", ["ref", "fb"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.read_wrdata(tmp_path / "none.txt", ["ref"])
+
+
+def test_log_values_are_read():
+    log = (CASES / "ngspice_good.log").read_text()
+    assert spice.value(log, "fosc") == pytest.approx(6.012e8)
+    assert spice.timepoints(log) == 12345
+    spice.check(log)
+
+
+@pytest.mark.parametrize("name", ["ngspice_error.log", "ngspice_failed_measure.log", "ngspice_timestep.log"])
+def test_a_broken_log_fails(name):
+    with pytest.raises(SimulationError):
+        spice.check((CASES / name).read_text())
+
+
+def test_a_missing_value_fails():
+    with pytest.raises(SimulationError):
+        spice.value((CASES / "ngspice_good.log").read_text(), "vctl")
+
+
+def test_ngspice_runs_a_small_deck(tmp_path):
+    text = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nprint v(b)\nquit\n.endc\n.end\n"
+    log = spice.run(text, tmp_path, "divider")
+    assert np.isclose(float(log.split("v(b) =")[1].split()[0]), 1.2)
+
+
+def test_ngspice_error_in_a_deck_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run("* broken\nx1 a b nokit_device\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
