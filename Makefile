@@ -4,7 +4,6 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/jorvel.toml
-RUNS := build/signoff/jorvel/spec
 DECKS := ldo startup osc ring_release divider pfd pump filter loop_behavioural
 
 .PHONY: help test lock tune plots signoff lock-check $(DECKS)
@@ -22,14 +21,14 @@ test:
 
 # MAIN JOBS
 lock:
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m jorvel.plots lock $(RUNS)/loop doc/plots/lock_transient.png
-	@echo "lock run folders in $(RUNS)/loop, plot in doc/plots/lock_transient.png"
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/sim/loop_$(CORNER)
+	$(PYTHON) -m jorvel.plots lock build/sim/loop_$(CORNER) doc/plots/lock_transient.png
+	@echo "lock run folders in build/sim/loop_$(CORNER), plot in doc/plots/lock_transient.png"
 
 tune:
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
-	$(PYTHON) -m jorvel.plots tuning $(RUNS)/blocks doc/plots/tuning_curves.png
-	@echo "tuning run folders in $(RUNS)/blocks, plot in doc/plots/tuning_curves.png"
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --out build/sim/blocks_$(CORNER)
+	$(PYTHON) -m jorvel.plots tuning build/sim/blocks_$(CORNER) doc/plots/tuning_curves.png
+	@echo "tuning run folders in build/sim/blocks_$(CORNER), plot in doc/plots/tuning_curves.png"
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

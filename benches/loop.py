@@ -13,7 +13,7 @@ from jorvel import decks, loop, measure, spice  # noqa: E402
 DIVIDE = 12
 TARGET_HZ = DIVIDE * decks.REFERENCE_HZ
 PERIOD = 1 / decks.REFERENCE_HZ
-PHASE_ERROR = 2e-9  # the reference leads the feedback by this much when the pump is enabled
+PHASE_ERROR = 2.1e-9  # the reference leads the feedback by this much when the pump is enabled; at least 2 ns
 CLOSE = 60e-9  # pump enabled, after the regulator has taken the ring's start
 SETTLE_RUN = 2.0e-6  # closed-loop time simulated after CLOSE
 LAST_CYCLES = 10
@@ -30,6 +30,18 @@ FILTER_NODE = "vc1"  # the filter's node between R and C1
 # the cost per accepted time point that the step-rate run of this netlist measured on the 8-core machine.
 SECONDS_PER_POINT = 0.012
 POINT_BUDGET = int(30 * 60 / SECONDS_PER_POINT)
+
+
+# Where each printed figure comes from, all on transistors at the bench's corner
+RUNS = [
+    ("preset_band, preset_vctl_v, kvco_mhz_per_v", "oscillator runs of the whole PLL with the pump off (osc_*)"),
+    ("trim_code, pump_up_ua, pump_dn_ua", "operating points of bias and pump (pump_*)"),
+    ("probe_points_per_ns, projected_points, projected_minutes", "the 200 ns probe run with the pump off (probe)"),
+    ("initial_error_ps, cycle_slips, lock_error_ps, static_phase_error_calibrated_ps, feedback_lag_ps, settling_ns, "
+     "power_mw, vctl_final_v",
+     "one closed-loop transient of the whole PLL (lock)"),
+    ("ldo_dropout_mv", "a DC sweep of bias and regulator at 3 mA (dropout)"),
+]
 
 
 def run(corner, name, body, vectors, stop):
@@ -159,10 +171,11 @@ def main():
                                     f"{POINT_BUDGET}; the two-run form is needed and is not built")
 
     feedback = measure.crossings(time, waves["v(xpll.fb)"], 0.5 * corner["vdd"], "rise")
-    after = feedback[feedback > CLOSE + 2e-9]
+    after = feedback[feedback > CLOSE + PHASE_ERROR + 2e-9]
     if after.size == 0:
         raise spice.SimulationError("the divider gives no feedback edge in the probe run")
-    first_reference = after[0] - PHASE_ERROR
+    # The source starts its edge at its delay, and the edge crosses mid-rail half a rise time later.
+    first_reference = after[0] - PHASE_ERROR - decks.REFERENCE_EDGE / 2
     first_reference -= math.floor((first_reference - 2e-9) / PERIOD) * PERIOD
 
     # CLOSED LOOP
@@ -175,26 +188,41 @@ def main():
     threshold = 0.5 * corner["vdd"]
     reference = measure.crossings(time, waves["v(ref)"], threshold, "rise")
     reference = reference[reference > CLOSE]
-    errors = measure.phase_errors(reference, measure.crossings(time, waves["v(xpll.fb)"], threshold, "rise"))
+    feedback = measure.crossings(time, waves["v(xpll.fb)"], threshold, "rise")
+    errors = measure.phase_errors(reference, feedback, strict=False)
     np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors]), header="reference_edge_s error_s")
-    lock_error = measure.peak_abs(errors, LAST_CYCLES)
-    static = float(np.mean(errors[-LAST_CYCLES:]))
+    slips = int(np.count_nonzero(np.isnan(errors)))
+
+    # The figures judge the last ten cycles, where every reference edge must have its feedback edge.
+    last = measure.phase_errors(reference[-LAST_CYCLES - 1:], feedback)
+    lock_error = measure.peak_abs(last, LAST_CYCLES)
+    static = float(np.mean(last[-LAST_CYCLES:]))
     window = (reference[-LAST_CYCLES - 1], reference[-1])
     power = measure.mean_power(time, -waves["i(v_vdd)"], corner["vdd"], *window)
-    held = np.nonzero(np.abs(errors) > 150e-12)[0]
-    settled_at = reference[held[-1] + 1] - CLOSE if held.size and held[-1] + 1 < reference.size else 0.0
+    outside = np.nonzero(~(np.abs(errors) <= 150e-12))[0]
+    settled = not outside.size or outside[-1] + 1 < reference.size
+    settled_at = reference[outside[-1] + 1] - CLOSE if outside.size and settled else 0.0
 
+    if not np.isfinite(errors[0]):
+        raise spice.SimulationError("the first reference edge after the loop closed has no feedback edge near it")
+    if abs(errors[0]) < 2e-9:
+        raise spice.SimulationError(f"the loop closed with {errors[0] * 1e12:.0f} ps of phase error, less than 2 ns")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"cycle_slips = {slips}")
     print(f"lock_error_ps = {lock_error * 1e12:.2f}")
     print(f"static_phase_error_calibrated_ps = {abs(static) * 1e12:.2f}")
     print(f"feedback_lag_ps = {static * 1e12:.2f}")
-    print(f"settling_ns = {settled_at * 1e9:.1f}")
+    if settled:
+        print(f"settling_ns = {settled_at * 1e9:.1f}")
+    else:
+        print("the phase error is still above 150 ps at the end of the run", file=sys.stderr)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vctl_final_v = {np.mean(waves['v(vctl)'][time > window[0]]):.4f}")
 
     # REGULATOR DROPOUT
     print(f"ldo_dropout_mv = {dropout(corner) * 1e3:.1f}")
-    print("every figure above comes from one closed-loop transient on transistors at this corner", file=sys.stderr)
+    for figures, source in RUNS:
+        print(f"{figures}: {source}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ Cref ref 0 20f $ estimated pad and wire load
 Cfb fb 0 20f $ estimated wire load, equal to ref so the paths match
 
 * DEVICE UNDER TEST
-Xdut vdd 0 ref fb up dn phase_ok pfd
+Xdut vdd 0 vdd ref fb up dn phase_ok pfd
 
 * LOADS
 * pump inputs: an inverter and a pass gate on each line, each driving its steering switch gate

@@ -1,4 +1,3 @@
-* Second-order loop filter with a buffered vref ladder that forces vctl during band search and calibration.
 .subckt filter vdd vss vref vctl force_lo force_mid force_hi
 
 * LOOP FILTER

@@ -1,5 +1,4 @@
-* Tri-state phase-frequency detector with a phase window flag for the lock detector.
-.subckt pfd vdd vss ref fb up dn phase_ok
+.subckt pfd vdd vss en ref fb up dn phase_ok
 
 * INPUT BUFFERS
 Xrefin ref vss vss vdd vdd ref_n sky130_fd_sc_hd__inv_1
@@ -18,9 +17,11 @@ Xdndrv dn_q vss vss vdd vdd dn sky130_fd_sc_hd__buf_2
 * RESET PATH
 * The AND is taken after the output drivers so that both outputs are fully high before the reset.
 * The delay then stretches the overlap to about 400 ps, which covers the dead zone of the kit flip-flops.
+* en low holds both flip-flops reset, so the loop closes from a cleared detector. A flip-flop left set at
+* power-up reads a small lag as a lead of nearly a reference period and drives the loop the wrong way.
 Xboth up dn vss vss vdd vdd both_n sky130_fd_sc_hd__nand2_1
 Xrdly1 both_n vss vss vdd vdd reset_d1 sky130_fd_sc_hd__buf_1
-Xrdly2 reset_d1 vss vss vdd vdd reset_n sky130_fd_sc_hd__buf_1
+Xrdly2 reset_d1 en vss vss vdd vdd reset_n sky130_fd_sc_hd__and2_1
 
 * PHASE WINDOW SAMPLERS
 * The samplers look at up XOR dn, which is high only for the phase difference itself.

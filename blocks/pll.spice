@@ -1,5 +1,5 @@
 .subckt pll vdd vss ref en bypass start n0 n1 n2 n3 band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4
-+ force_lo force_mid force_hi pump_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ force_lo force_mid force_hi pump_en close ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + phase_ok cnt_clk vctl vreg
 
 * BIAS AND REGULATOR
@@ -48,8 +48,10 @@ xdummy14 ph14 idle14 vdd vss level_restore
 xdummy15 ph15 idle15 vdd vss level_restore
 
 * DIVIDER AND DETECTOR
+* The pump's unit-current loop needs about 0.7 us after pump_en, so the pump is enabled first and
+* the loop is closed later by close, which releases the detector from reset.
 xdivider vdd vss clk n0 n1 n2 n3 fb cnt_clk divider
-xpfd vdd vss ref fb up dn phase_ok pfd
+xpfd vdd vss close ref fb up dn phase_ok pfd
 
 * PUMP AND FILTER
 * The oscillator's gain is negative, so the detector's up drives the pump's down source.

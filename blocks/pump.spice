@@ -1,4 +1,3 @@
-* Current-steered charge pump with a replica-held dummy branch and a vref/R unit current.
 .subckt pump vdd vss en up dn t0 t1 t2 t3 t4 vref ib vctl
 
 * ENABLE AND TRIM INVERTERS

@@ -15,6 +15,44 @@ Oscillator
 - **Ring latched in common mode.** From the alternating state (cells both high and both low in turn) the ring with every load on never oscillated at tt, ss or ff. The start pull-down on outp of each cell, released after the regulator settles, starts it at every corner.
 - **Switch driver input too small.** The first bench load had 10.5 fF of input. It was resized to 20.96 fF.
 
+Bias and regulator
+------------------
+
+- **Standard PMOS without headroom.** At L of 0.2 um or more the standard PMOS threshold is near 0.9 V, which leaves no headroom at 1.71 V. The analog PMOS devices are lvt.
+- **Beta multiplier start-up stuck at ss.** A single W = 0.42, L = 20 pull-down drew 15 uA at 125 °C and held the start node at mid-rail. Two stacked L = 8 devices replace it.
+- **vref drifting 0.7 mV/K.** A plain VGS plus IR spread vref from 1.02 to 1.14 V over the corners. A VGS multiplier now sets vref (1.165 V at tt, 1.193 V at ss_hot).
+- **False loop gain.** The first loop-gain break also drove the Miller capacitor, which opened the inner loop. Only the divider is now opened, through the ldo_core's sense port.
+- **Right-half-plane pole.** A folded cascode driving a diode-mirror pass device is non-inverting, so the Miller capacitor gave positive feedback. That topology was dropped.
+- **Ripple on the cascode bias.** The cascode-bias PMOS sat in triode and put 34 % of the supply ripple on its node (PSR about −10 dB). Wider diodes and a 10 pF MOS capacitor on that node bring it to −28 dB at tt, still short of −32 dB.
+- **Current-source flicker.** The cascode current sources set the output noise at 58 nV/√Hz. Long mirrors, a larger input pair and 5 pF on ib bring it to 45 nV/√Hz at 316 kHz, still above 20 nV/√Hz.
+- **Mirrors in triode at ss.** W = 1, L = 8 mirrors needed 1.57 V of VGS at ss 125 °C. They are now W = 8, L = 4 units.
+- **VREG rising to VDD at ss.** The PMOS mirror load could not carry 40 uA at ss, so the amplifier lost the loop. A wider load and a higher cascode bias cure it, at the price of dropout (84 mV rose to 372 mV at tt) and PSR.
+
+Divider
+-------
+
+- **Period error at odd N.** The prescaler loaded the shared clock differently in each of its states, which put a 3 to 4 ps pattern on fb. The prescaler now has its own clock buffer, and the error is 0.05 ps.
+- **Restorer settling.** After the tap starts, the restorer's gate peaks at 2.1 V and needs about 30 ns to centre, so the first two fb periods can be wrong. The divider testbench judges periods from the fourth on, and the loop bench starts from the operating point, where the restorer is already centred.
+- **Weak stand-in for the phase buffer.** Kit inverters at 1.35 V gave 178 ps edges in the divider testbench. The stand-in chain was strengthened to inv_4 then inv_16.
+
+Detector, pump and filter
+-------------------------
+
+- **Lock window never open.** One dlygate4sd3_1 delays only 0.4 ns, less than clock-to-Q plus the reset pulse, so phase_ok never rose. Three in series give 1.13 ns at tt.
+- **Sampling up OR dn failed at ss.** The reset overlap (0.53 ns) and clock-to-Q outlasted the delayed clock, so phase_ok stayed low at zero phase error. The samplers now take up XOR dn, which is high only for the phase difference itself.
+- **Replica amplifier starved.** Its 16 uA tail was below the 23 uA it must absorb at code 31, and the dummy node ran to 1.66 V. The tail is now four times ib.
+- **Steering switch drop.** An NMOS switch of W = 0.5 dropped 0.19 V at 22.5 uA and squeezed the cascode at vctl = 0.6 V. The switches are now W = 1.5 (NMOS) and W = 3 (PMOS).
+- **Trim legs out of ratio.** Each binary leg was one wide device, and the narrow-width effect put the small legs up to 7 % off, giving 7.5 % up/dn mismatch at code 31. Every leg is now built of unit fingers, and the mismatch is under 0.8 %.
+- **Ladder too weak to force C1.** Straight from a tap, C1 would charge with a time constant near 0.6 us against the 200 ns allowed (arithmetic, not simulated). A buffer powered only while forcing drives both filter nodes.
+- **Force switches too weak.** W = 2, L = 0.5 gates with an hvt PMOS left C1 250 mV short after 200 ns at the hi tap. Wider gates with an lvt PMOS settle within 5 mV in 110 ns.
+- **No model bin.** pfet_01v8_lvt at L = 0.3 has no model; L = 0.35 is used.
+
+Loop
+----
+
+- **Detector started in the wrong state.** At ss_hot the detector's dn flip-flop came out of the operating point set. When the pump was enabled, the first reference edge cleared it, and the feedback edge 2.7 ns later set dn again, so the detector read a 2.7 ns lag as a 17.3 ns lead. The loop drove vctl to 1.5 V, slipped a cycle at 0.4 us and was still 530 ps off after 2 us. The detector now holds both flip-flops reset while pump_en is low, so the loop closes from a cleared detector, and the bench closes the loop with the reference edge first.
+- **Preset control voltage off by 90 mV.** At tt the oscillator runs put 600 MHz at vctl = 0.837 V, but the locked loop settled at 0.930 V. The oscillator runs measure 15 to 40 ns after the ring starts, while VREG is still recovering from the start (1.343 V then, 1.348 V after 2 us). The 16 MHz difference would need a supply sensitivity of about 3 MHz for each millivolt of VREG, which the ripple bench will measure directly. The loop absorbs the difference. The preset stays as it is until then.
+
 Loop benches
 ------------
 

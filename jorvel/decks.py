@@ -33,7 +33,7 @@ def stepped(name, levels, dwell, lead=0.0, edge=100e-12):
 def pll_instance():
     phases = " ".join(f"ph{index}" for index in range(16))
     return ("xpll vdd 0 ref en bypass start n0 n1 n2 n3 band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4\n"
-            f"+ force_lo force_mid force_hi pump_en {phases}\n+ phase_ok cnt_clk vctl vreg pll\n")
+            f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n")
 
 
 def loads():
@@ -63,6 +63,7 @@ def static_controls(n, band, trim, pump_enabled, force=None):
         text += control(name, "{vdd}" if force == name else 0)
     if pump_enabled is not None:
         text += control("pump_en", "{vdd}" if pump_enabled else 0)
+        text += control("close", "{vdd}" if pump_enabled else 0)
     return text
 
 
@@ -101,15 +102,16 @@ def tuning_at(band, vctl, options):
 
 
 def closed_loop(n, band, trim, vctl, first_edge, options, filter_node, close):
-    """The whole PLL from preset band and control voltage. The pump is enabled at close (never if None),
-    and the reference starts at first_edge (idle if None)."""
+    """The whole PLL from preset band and control voltage. The pump is enabled from the start and the loop
+    is closed at close (never if None); the reference starts at first_edge (idle if None)."""
     ic = f".ic v(xpll.vctl)={vctl:.5f} v(xpll.xfilter.{filter_node})={vctl:.5f}\n"
     reference_text = reference(first_edge) if first_edge is not None else "v_ref ref 0 0\n"
+    pump = control("pump_en", "{vdd}")
     if close is None:
-        pump = control("pump_en", 0)
+        pump += control("close", 0)
     else:
-        pump = (f"v_pump_en pump_en_drive 0 pwl(0 0 {close:.4e} 0 {close + 100e-12:.4e} {{vdd}})\n"
-                f"r_pump_en pump_en_drive pump_en {CONTROL_RESISTANCE:g}\n")
+        pump += (f"v_close close_drive 0 pwl(0 0 {close:.4e} 0 {close + 100e-12:.4e} {{vdd}})\n"
+                 f"r_close close_drive close {CONTROL_RESISTANCE:g}\n")
     return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, trim, None) + pump + reference_text
             + "* DEVICE UNDER TEST\n" + pll_instance()
             + "* LOADS\n" + loads()

@@ -59,11 +59,11 @@ def frequency(time, value, level, start=None, stop=None, minimum_cycles=3, edge=
     return intervals / per_cycle / (edges[intervals] - edges[0])
 
 
-def phase_errors(reference_edges, feedback_edges):
+def phase_errors(reference_edges, feedback_edges, strict=True):
     """Feedback minus reference edge time, for each reference edge, pairing each with the nearest feedback edge.
 
     Positive means the feedback edge comes late. A reference edge with no feedback edge within half the
-    mean reference period is a missed cycle, which is an error rather than a large phase error.
+    mean reference period is a missed cycle: an error when strict, otherwise NaN in its place.
     """
     reference = np.asarray(reference_edges, dtype=float)
     feedback = np.asarray(feedback_edges, dtype=float)
@@ -77,7 +77,9 @@ def phase_errors(reference_edges, feedback_edges):
         offset = candidates - when
         best = offset[np.argmin(np.abs(offset))]
         if abs(best) >= half_period:
-            raise MeasurementError(f"no feedback edge within half a period of the reference edge at {when:.4g} s")
+            if strict:
+                raise MeasurementError(f"no feedback edge within half a period of the reference edge at {when:.4g} s")
+            best = np.nan
         errors.append(best)
     return np.array(errors)
 

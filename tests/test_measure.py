@@ -122,6 +122,14 @@ def test_a_missed_cycle_is_an_error_not_a_large_phase():
         measure.phase_errors(reference, feedback)
 
 
+def test_a_missed_cycle_is_marked_when_not_strict():
+    reference = np.arange(12) * 20e-9
+    feedback = np.delete(reference + 0.1e-9, 5)
+    errors = measure.phase_errors(reference, feedback, strict=False)
+    assert np.isnan(errors[5])
+    assert np.allclose(np.delete(errors, 5), 0.1e-9)
+
+
 def test_peak_over_the_last_cycles():
     errors = np.array([3e-9, -2e-9, 1e-9, -40e-12, 30e-12, -20e-12])
     assert measure.peak_abs(errors, 3) == pytest.approx(40e-12)

@@ -16,9 +16,36 @@ Each ring cell has a main NMOS pair fed by the previous cell, a secondary PMOS p
 
 ## Results
 
-Figures from the schematic runs of `signoff run signoff/jorvel.toml` (kind models). The run, corner and view are named in each row; "pending" rows have no figure yet and stand in `signoff/pending`.
+All figures below are from the schematic (no layout is drawn yet), simulated by the benches that `signoff run signoff/jorvel.toml` runs. Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| lock_typical: peak phase error, last ten cycles | ≤ 150 ps | LOCK_TT ps | tt | loop bench, lock run |
+| lock: the same at every corner | ≤ 150 ps | LOCK_ALL | tt, ss_hot, ff_cold | loop bench, lock run |
+| static phase error at the calibrated trim code | (row needs all 32 codes) | SPE_TT ps | tt | loop bench, lock run |
+| power, regulator and buffers included | ≤ 9 mW | POWER_TT mW | tt | loop bench, lock run, last ten cycles |
+| osc_low: lowest frequency of any band | ≤ 400 MHz | 261.5 MHz (worst) | ff_cold | blocks bench, tuning runs |
+| osc_high: highest frequency of any band | ≥ 600 MHz | 665.8 MHz (worst) | ss_hot | blocks bench, tuning runs |
+| band_overlap: least overlap of adjacent bands | ≥ 5 % | 46.8 % (worst) | ss_hot | blocks bench, tuning runs |
+| ring_devices: ring core | ≤ 150 | 144 | all | blocks bench, netlist count |
+| ldo_dropout at 3 mA (datasheet) | none | 370.8 mV | tt | loop bench, DC sweep of bias and regulator |
+| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | ENABLE | all | enable bench |
+| ring_release: swing after release from common mode | ≥ 1.0 V | RELEASE | all | release bench |
+| window_leading, window_lagging: phase_ok with fb 3 ns off | ≤ 0.3 V | WINDOW_OFF | all | window bench |
+| window_locked: phase_ok with fb on ref | ≥ 1.5 V | WINDOW_ON | all | window bench |
+| window_fast: mean phase_ok with the ring 4 % fast | ≤ 0.3 V | WINDOW_FAST | all | window bench |
+| static_phase_error at every trim code | ≤ 150 ps | pending | | charge-balance runs not built |
+| phase_spacing | ≤ 6 ps | pending | | phases bench not built |
+| jitter (estimate), bandwidth, phase_margin, lock_time, model_agreement | | pending | | model not built |
+| supply_ripple | ≤ 0.05 % | pending | | ripple bench not built |
+| logic_bench, logic_reset, flow rows | | pending | | logic not built |
+| reference_spur, jitter_stretch, area (stretch) | | pending | | not built |
+
+At tt the loop locks from a preset band and control voltage with a phase error of LOCK_INIT ns and settles within 150 ps in SETTLE_TT µs. The lock transient is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning_curves.png`. Both are drawn by `jorvel/plots.py` from the runs of `make lock` and `make tune`.
+
+The loop bench first measures its step rate over 200 ns of the whole netlist. At tt it projected STEPS_TT time points, well inside the budget of 150,000, so the whole transistor loop runs in one transient and the two-run form is not needed. A loop run took LOCK_CPU minutes of CPU on one thread on the 8-core machine while other runs shared it.
+
+Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the regulator's dropout, PSR and noise, the ring's temperature drift and its headroom for extraction, the Kvco curvature and size, and the pump's net charge in lock. The logic, the model, the phases and ripple benches, the layout and the four faults are not built yet.
 
 ## Running it
 
