@@ -4,7 +4,8 @@ Jorvel regulator enable with the reference filter bypassed
 .include switch_driver.spice
 
 * OPTIONS
-.option method=trap
+* Gear, because the trapezoidal rule rejected most steps while VREG ramped at ff_cold and ran past 30 minutes.
+.option method=gear
 .param vdd=1.8
 
 * SOURCES

@@ -50,7 +50,8 @@ Detector, pump and filter
 Loop
 ----
 
-- **Detector started in the wrong state.** At ss_hot the detector's dn flip-flop came out of the operating point set. When the pump was enabled, the first reference edge cleared it, and the feedback edge 2.7 ns later set dn again, so the detector read a 2.7 ns lag as a 17.3 ns lead. The loop drove vctl to 1.5 V, slipped a cycle at 0.4 us and was still 530 ps off after 2 us. The detector now holds both flip-flops reset while pump_en is low, so the loop closes from a cleared detector, and the bench closes the loop with the reference edge first.
+- **Detector started in the wrong state.** At ss_hot the detector's dn flip-flop came out of the operating point set. When the loop closed, the first reference edge cleared it, and the feedback edge 2.7 ns later set dn again, so the detector read a 2.7 ns lag as a 17.3 ns lead. The loop drove vctl to 1.5 V, slipped a cycle at 0.4 us and was still 530 ps off after 2 us. The detector now holds both flip-flops reset until close rises, so the loop closes from a cleared detector, and the bench closes the loop with the reference edge first.
+- **Pump current arriving late.** The pump's unit-current loop needs about 0.7 us to settle after pump_en. With the pump enabled at the moment the loop closed, vctl hardly moved for the first 0.25 us while the phase error ran to −4.5 ns. The pump is now enabled from the start, steered to its dummy branch, and a separate close input releases the detector when the loop closes.
 - **Preset control voltage off by 90 mV.** At tt the oscillator runs put 600 MHz at vctl = 0.837 V, but the locked loop settled at 0.930 V. The oscillator runs measure 15 to 40 ns after the ring starts, while VREG is still recovering from the start (1.343 V then, 1.348 V after 2 us). The 16 MHz difference would need a supply sensitivity of about 3 MHz for each millivolt of VREG, which the ripple bench will measure directly. The loop absorbs the difference. The preset stays as it is until then.
 
 Loop benches
@@ -62,4 +63,5 @@ Loop benches
 - **Low bands measured from too few edges.** Below about 330 MHz an 8 ns window held two rising edges, so the tuning bench failed at band 0. Each code is now held 16 ns and measured over 12 ns.
 - **Ring frequency depends on the time step.** The same ring read 802, 796 and 793 MHz at maximum steps of 20, 33 and 50 ps. The loop bench therefore measures its preset at the same step as its lock run, so a step error moves only the preset, never the lock.
 - **Pump current read with the wrong sign.** The first loop bench took up as the negative of the holding source's current. ngspice reports the current into the source's positive pin, so up reads positive.
+- **Enable bench stalling at ff_cold.** With the trapezoidal rule the enable transient rejected most of its steps while VREG ramped at ff_cold and was still running after 30 minutes. The same deck with Gear integration takes under 5 minutes. Gear suits a start-up run, which has no oscillation whose amplitude it could damp.
 - **Subcircuit not found.** The level restorer lives in the divider's file, and signoff looks a subcircuit up by cell name, so the first runs stopped. The restorer is now a cell of its own that points to the divider's file.

@@ -14,6 +14,28 @@ Each ring cell has a main NMOS pair fed by the previous cell, a secondary PMOS p
   bias (beta multiplier) ─► LDO, pump;  vref ─► RC filter (bypassed at enable) ─► LDO reference;  vref ─► pump iunit, force ladder
 ```
 
+## Top-level ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5 %, ground |
+| ref | in | 50 MHz reference |
+| en | in | bias and regulator on |
+| bypass | in | shorts the reference filter's 1 MΩ while high, for a fast enable |
+| start | in | holds every ring cell's outp low until VREG has settled |
+| n0 to n3 | in | divide ratio, 8 to 12 |
+| band0 to band4 | in | coarse band, higher code is faster |
+| trim0 to trim4 | in | pump current, iunit × (8 + trim) |
+| force_lo, force_mid, force_hi | in | hold the filter at a ladder tap of vref (one at a time) |
+| pump_en | in | pump biased; its current settles in about 0.7 µs |
+| close | in | releases the detector from reset and closes the loop |
+| ph0 to ph15 | out | sixteen phases, 22.5° apart, on VREG levels |
+| phase_ok | out | high when up XOR dn was low about 1.1 ns after both the reference and the feedback edge, so the phase error is under about 1 ns |
+| cnt_clk | out | ring ÷ 4, for the counters |
+| vctl, vreg | out | control voltage and regulated supply, for test |
+
+All controls are 1.8 V logic.
+
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), simulated by the benches that `signoff run signoff/jorvel.toml` runs. Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
