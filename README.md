@@ -38,24 +38,24 @@ All controls are 1.8 V logic.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), simulated by the benches that `signoff run signoff/jorvel.toml` runs. Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
+All figures below are from the schematic (no layout is drawn yet). They were made by `signoff sim` of the benches that `signoff run signoff/jorvel.toml` runs, one bench and corner at a time, on the netlists committed here. The enable bench has since moved from the trapezoidal rule to Gear at every corner (see `doc/failures.rst`). Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| lock_typical: peak phase error, last ten cycles | ≤ 150 ps | LOCK_TT ps | tt | loop bench, lock run |
+| lock_typical: peak phase error, last ten cycles | ≤ 150 ps | 20.5 ps | tt | loop bench, lock run |
 | lock: the same at every corner | ≤ 150 ps | LOCK_ALL | tt, ss_hot, ff_cold | loop bench, lock run |
-| static phase error at the calibrated trim code | (row needs all 32 codes) | SPE_TT ps | tt | loop bench, lock run |
-| power, regulator and buffers included | ≤ 9 mW | POWER_TT mW | tt | loop bench, lock run, last ten cycles |
+| static phase error at the calibrated trim code | (row needs all 32 codes) | 2.3 ps | tt | loop bench, lock run |
+| power, regulator and buffers included | ≤ 9 mW | 5.57 mW | tt | loop bench, lock run, last ten cycles |
 | osc_low: lowest frequency of any band | ≤ 400 MHz | 261.5 MHz (worst) | ff_cold | blocks bench, tuning runs |
 | osc_high: highest frequency of any band | ≥ 600 MHz | 665.8 MHz (worst) | ss_hot | blocks bench, tuning runs |
 | band_overlap: least overlap of adjacent bands | ≥ 5 % | 46.8 % (worst) | ss_hot | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | blocks bench, netlist count |
 | ldo_dropout at 3 mA (datasheet) | none | 370.8 mV | tt | loop bench, DC sweep of bias and regulator |
-| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | ENABLE | all | enable bench |
-| ring_release: swing after release from common mode | ≥ 1.0 V | RELEASE | all | release bench |
-| window_leading, window_lagging: phase_ok with fb 3 ns off | ≤ 0.3 V | WINDOW_OFF | all | window bench |
-| window_locked: phase_ok with fb on ref | ≥ 1.5 V | WINDOW_ON | all | window bench |
-| window_fast: mean phase_ok with the ring 4 % fast | ≤ 0.3 V | WINDOW_FAST | all | window bench |
+| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.10 µs tt, 1.23 µs ss_hot (trapezoidal); 0.90 µs ff_cold (Gear) | all | enable bench |
+| ring_release: swing after release from common mode | ≥ 1.0 V | 1.16 V tt, 1.14 V ss_hot, 1.19 V ff_cold | all | release bench |
+| window_leading, window_lagging: phase_ok with fb 3 ns off | ≤ 0.3 V | under 0.2 mV at every corner | all | window bench |
+| window_locked: phase_ok with fb on ref | ≥ 1.5 V | 1.80 V tt, 1.71 V ss_hot, 1.89 V ff_cold | all | window bench |
+| window_fast: mean phase_ok with the ring 4 % fast | ≤ 0.3 V | under 20 nV at every corner (never high) | all | window bench |
 | static_phase_error at every trim code | ≤ 150 ps | pending | | charge-balance runs not built |
 | phase_spacing | ≤ 6 ps | pending | | phases bench not built |
 | jitter (estimate), bandwidth, phase_margin, lock_time, model_agreement | | pending | | model not built |
@@ -63,9 +63,9 @@ All figures below are from the schematic (no layout is drawn yet), simulated by 
 | logic_bench, logic_reset, flow rows | | pending | | logic not built |
 | reference_spur, jitter_stretch, area (stretch) | | pending | | not built |
 
-At tt the loop locks from a preset band and control voltage with a phase error of LOCK_INIT ns and settles within 150 ps in SETTLE_TT µs. The lock transient is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning_curves.png`. Both are drawn by `jorvel/plots.py` from the runs of `make lock` and `make tune`.
+At tt the loop locks from a preset band and control voltage with a phase error of 2.09 ns and settles within 150 ps in 1.47 µs. The lock transient is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning_curves.png`. Both are drawn by `jorvel/plots.py` from the runs of `make lock` and `make tune`.
 
-The loop bench first measures its step rate over 200 ns of the whole netlist. At tt it projected STEPS_TT time points, well inside the budget of 150,000, so the whole transistor loop runs in one transient and the two-run form is not needed. A loop run took LOCK_CPU minutes of CPU on one thread on the 8-core machine while other runs shared it.
+The loop bench first measures its step rate over 200 ns of the whole netlist. At tt it projected 62,593 time points, well inside the budget of 150,000, so the whole transistor loop runs in one transient and the two-run form is not needed. A loop run took 16 minutes of CPU on one thread on the 8-core machine while other runs shared it.
 
 Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the regulator's dropout, PSR and noise, the ring's temperature drift and its headroom for extraction, the Kvco curvature and size, and the pump's net charge in lock. The logic, the model, the phases and ripple benches, the layout and the four faults are not built yet.
 
