@@ -26,9 +26,10 @@ CROSSOVER_HZ = 1.2e6
 FILTER_NODE = "vc1"  # the filter's node between R and C1
 
 # CPU BUDGET
-# The form of the run is chosen by time points, never by seconds: the budget is 30 minutes on one thread at
-# the cost per accepted time point that the step-rate run of this netlist measured on the 8-core machine.
-SECONDS_PER_POINT = 0.012
+# The form of the run is chosen by time points, never by seconds. Lock runs of this netlist on the 8-core
+# machine cost about 15 ms a point at tt and ss_hot and about 40 ms at ff_cold; the budget takes 24 ms,
+# which puts 30 minutes on one thread at 75,000 points.
+SECONDS_PER_POINT = 0.024
 POINT_BUDGET = int(30 * 60 / SECONDS_PER_POINT)
 
 

@@ -46,8 +46,10 @@ def deck(title, body, header, netlist):
     return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
 
 
-def run(text, folder, name, minutes=60):
-    """Run one deck in batch mode in its own folder. Returns the log, after checking it."""
+def run(text, folder, name, minutes=None):
+    """Run one deck in batch mode in its own folder. Returns the log, after checking it.
+
+    With no minutes the run is bounded only by its bench's own limit in signoff."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
@@ -57,7 +59,7 @@ def run(text, folder, name, minutes=60):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
+                              capture_output=True, text=True, timeout=minutes and minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path} ran past {minutes} minutes") from None
     log = done.stdout + done.stderr

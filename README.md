@@ -43,7 +43,7 @@ All figures below are from the schematic (no layout is drawn yet). They were mad
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | lock_typical: peak phase error, last ten cycles | ≤ 150 ps | 20.5 ps | tt | loop bench, lock run |
-| lock: the same at every corner | ≤ 150 ps | LOCK_ALL | tt, ss_hot, ff_cold | loop bench, lock run |
+| lock: the same at every corner | ≤ 150 ps | 20.5 ps tt, 89.0 ps ss_hot; ff_cold pending | tt, ss_hot, ff_cold | loop bench, lock run; at ff_cold the run is over its point budget and the two-run form is not built |
 | static phase error at the calibrated trim code | (row needs all 32 codes) | 2.3 ps | tt | loop bench, lock run |
 | power, regulator and buffers included | ≤ 9 mW | 5.57 mW | tt | loop bench, lock run, last ten cycles |
 | osc_low: lowest frequency of any band | ≤ 400 MHz | 261.5 MHz (worst) | ff_cold | blocks bench, tuning runs |
@@ -65,7 +65,7 @@ All figures below are from the schematic (no layout is drawn yet). They were mad
 
 At tt the loop locks from a preset band and control voltage with a phase error of 2.09 ns and settles within 150 ps in 1.47 µs. The lock transient is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning_curves.png`. Both are drawn by `jorvel/plots.py` from the runs of `make lock` and `make tune`.
 
-The loop bench first measures its step rate over 200 ns of the whole netlist. At tt it projected 62,593 time points, well inside the budget of 150,000, so the whole transistor loop runs in one transient and the two-run form is not needed. A loop run took 16 minutes of CPU on one thread on the 8-core machine while other runs shared it.
+The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points. The budget is 75,000 points, which is 30 minutes on one thread at 24 ms a point. At tt and ss_hot the projection is about 62,600 points and the whole transistor loop runs in one transient (16 minutes of CPU at tt). At ff_cold the edges are faster and the projection is about 89,000 points, so the bench stops there and says that the two-run form is needed. That form is not built yet, so row lock stays pending.
 
 Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the regulator's dropout, PSR and noise, the ring's temperature drift and its headroom for extraction, the Kvco curvature and size, and the pump's net charge in lock. The logic, the model, the phases and ripple benches, the layout and the four faults are not built yet.
 
