@@ -63,5 +63,6 @@ Loop benches
 - **Low bands measured from too few edges.** Below about 330 MHz an 8 ns window held two rising edges, so the tuning bench failed at band 0. Each code is now held 16 ns and measured over 12 ns.
 - **Ring frequency depends on the time step.** The same ring read 802, 796 and 793 MHz at maximum steps of 20, 33 and 50 ps. The loop bench therefore measures its preset at the same step as its lock run, so a step error moves only the preset, never the lock.
 - **Pump current read with the wrong sign.** The first loop bench took up as the negative of the holding source's current. ngspice reports the current into the source's positive pin, so up reads positive.
+- **Lock run too long at ff_cold.** The first point budget assumed 12 ms a time point, so the ff_cold lock run (about 89,000 points) was let through, and it was still running after 60 minutes of wall time with other runs sharing the machine. At ff_cold the faster edges cost both more points and about 40 ms a point. The budget is now 75,000 points at 24 ms a point, which sends ff_cold to the two-run form. That form is not built, so row lock stays pending at ff_cold.
 - **Enable bench stalling at ff_cold.** With the trapezoidal rule the enable transient rejected most of its steps while VREG ramped at ff_cold and was still running after 30 minutes. The same deck with Gear integration takes under 5 minutes. Gear suits a start-up run, which has no oscillation whose amplitude it could damp.
 - **Subcircuit not found.** The level restorer lives in the divider's file, and signoff looks a subcircuit up by cell name, so the first runs stopped. The restorer is now a cell of its own that points to the divider's file.
