@@ -38,7 +38,7 @@ All controls are 1.8 V logic.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), made by `signoff run signoff/jorvel.toml` in `.ci/run` on a clean clone of this commit (about 32 minutes on the 8-core machine), whose verdict is SIGNOFF OPEN with every miss listed in `signoff/pending`. Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
+All figures below are from the schematic (no layout is drawn yet), made by `signoff run signoff/jorvel.toml` in `.ci/run` on a clean clone of the commit that holds these netlists and benches (about 32 minutes on the 8-core machine), whose verdict is SIGNOFF OPEN with every miss listed in `signoff/pending`. Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
