@@ -1,0 +1,109 @@
+Jorvel ring core at its top band and the fast end of the control window, with its buffer load
+
+* INCLUDES
+* The ring is the cell under test. The blocks around it come from their own files.
+.include blocks/bias.spice
+.include blocks/ldo.spice
+.include blocks/vtoi.spice
+.include blocks/phase_buffer.spice
+.include blocks/divider.spice
+.include benches/switch_driver.spice
+
+* OPTIONS
+.option method=trap
+.param vdd=1.8
+
+* SOURCES
+v_vdd vdd 0 {vdd}
+v_en en_drive 0 {vdd}
+r_en en_drive en 1k
+v_bypass bypass_drive 0 0
+r_bypass bypass_drive bypass 1k
+v_start start_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+r_start start_drive start 1k
+* Band 31 and vctl at 0.6 V, the fast end of the window, since Kvco is negative.
+v_band0 band0_drive 0 {vdd}
+r_band0 band0_drive band0 1k
+v_band1 band1_drive 0 {vdd}
+r_band1 band1_drive band1 1k
+v_band2 band2_drive 0 {vdd}
+r_band2 band2_drive band2 1k
+v_band3 band3_drive 0 {vdd}
+r_band3 band3_drive band3 1k
+v_band4 band4_drive 0 {vdd}
+r_band4 band4_drive band4 1k
+v_vctl vctl_drive 0 0.6
+r_vctl vctl_drive vctl 1k
+
+* REGULATOR AND LATCH BIAS
+xbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias
+xldo vdd 0 en vref_ldo ib_ldo vreg ldo
+xvtoi vreg 0 vctl vlat vtoi
+
+* DEVICE UNDER TEST
+xring vdd vreg 0 band0 band1 band2 band3 band4 vlat start r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ring
+
+* LOADS
+* The bias outputs see the pump's input diode and the force ladder, as in the PLL.
+xpump_in ib_pump ib_pump 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pump's ib diode
+xladder vref 0 0 sky130_fd_pr__res_high_po w=0.69 l=1008 $ 480 kohm, the force ladder's 24 units
+xbuffer0 r0 ph0 vreg 0 phase_buffer
+xbuffer1 r1 ph1 vreg 0 phase_buffer
+xbuffer2 r2 ph2 vreg 0 phase_buffer
+xbuffer3 r3 ph3 vreg 0 phase_buffer
+xbuffer4 r4 ph4 vreg 0 phase_buffer
+xbuffer5 r5 ph5 vreg 0 phase_buffer
+xbuffer6 r6 ph6 vreg 0 phase_buffer
+xbuffer7 r7 ph7 vreg 0 phase_buffer
+xbuffer8 r8 ph8 vreg 0 phase_buffer
+xbuffer9 r9 ph9 vreg 0 phase_buffer
+xbuffer10 r10 ph10 vreg 0 phase_buffer
+xbuffer11 r11 ph11 vreg 0 phase_buffer
+xbuffer12 r12 ph12 vreg 0 phase_buffer
+xbuffer13 r13 ph13 vreg 0 phase_buffer
+xbuffer14 r14 ph14 vreg 0 phase_buffer
+xbuffer15 r15 ph15 vreg 0 phase_buffer
+xload0 ph0 vreg 0 switch_driver
+xload1 ph1 vreg 0 switch_driver
+xload2 ph2 vreg 0 switch_driver
+xload3 ph3 vreg 0 switch_driver
+xload4 ph4 vreg 0 switch_driver
+xload5 ph5 vreg 0 switch_driver
+xload6 ph6 vreg 0 switch_driver
+xload7 ph7 vreg 0 switch_driver
+xload8 ph8 vreg 0 switch_driver
+xload9 ph9 vreg 0 switch_driver
+xload10 ph10 vreg 0 switch_driver
+xload11 ph11 vreg 0 switch_driver
+xload12 ph12 vreg 0 switch_driver
+xload13 ph13 vreg 0 switch_driver
+xload14 ph14 vreg 0 switch_driver
+xload15 ph15 vreg 0 switch_driver
+xrestore0 ph0 idle0 vdd 0 level_restore
+xrestore1 ph1 idle1 vdd 0 level_restore
+xrestore2 ph2 idle2 vdd 0 level_restore
+xrestore3 ph3 idle3 vdd 0 level_restore
+xrestore4 ph4 idle4 vdd 0 level_restore
+xrestore5 ph5 idle5 vdd 0 level_restore
+xrestore6 ph6 idle6 vdd 0 level_restore
+xrestore7 ph7 idle7 vdd 0 level_restore
+xrestore8 ph8 idle8 vdd 0 level_restore
+xrestore9 ph9 idle9 vdd 0 level_restore
+xrestore10 ph10 idle10 vdd 0 level_restore
+xrestore11 ph11 idle11 vdd 0 level_restore
+xrestore12 ph12 idle12 vdd 0 level_restore
+xrestore13 ph13 idle13 vdd 0 level_restore
+xrestore14 ph14 idle14 vdd 0 level_restore
+xrestore15 ph15 idle15 vdd 0 level_restore
+cw_clk idle0 0 8f $ estimated wire load, tap to divider
+cw_vlat vlat 0 30f $ estimated wire load, latch bias across eight cells
+cw_vctl vctl 0 15f $ estimated wire load to the V-to-I
+
+* MEASURES
+* The probe source only reads the two phases, so it loads nothing.
+b_probe probe 0 v=v(ph0)-v(ph8)
+* Twenty cycles from 30 ns, after VREG has taken the ring's start.
+.tran 20p 70n
+.meas tran core_period trig v(probe) val=0 td=30n rise=1 targ v(probe) val=0 td=30n rise=21
+.meas tran fmax_mhz param='20/core_period/1e6'
+.end
