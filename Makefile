@@ -4,15 +4,19 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/jorvel.toml
+FIT_CORNERS := tt ss_hot ff_cold
 DECKS := ldo startup osc ring_release divider pfd pump filter loop_behavioural
 
-.PHONY: help test lock tune plots signoff lock-check $(DECKS)
+.PHONY: help test lock tune fits logic core plots signoff lock-check $(DECKS)
 
 help:
 	@echo "make lock      transistor loop locking at N = 12, corner $(CORNER); plots doc/plots/lock_transient.png"
 	@echo "make tune      tuning curves of all bands, corner $(CORNER); plots doc/plots/tuning_curves.png"
 	@echo "make test      unit tests of the measurements and the loop equations"
-	@echo "make signoff   every bench at every corner, through signoff"
+	@echo "make fits      blocks bench at tt, ss_hot and ff_cold; regenerates the logic bench's fit files"
+	@echo "make logic     logic bench: RTL sequencer around the behavioural loop, and the reset test"
+	@echo "make core      ring core with its buffer load, top band at corner $(CORNER)"
+	@echo "make signoff   every bench at every corner, both configurations, through signoff"
 	@echo "make <deck>    one block testbench at tt: $(DECKS)"
 
 # TESTS
@@ -30,9 +34,26 @@ tune:
 	$(PYTHON) -m jorvel.plots tuning build/sim/blocks_$(CORNER) doc/plots/tuning_curves.png
 	@echo "tuning run folders in build/sim/blocks_$(CORNER), plot in doc/plots/tuning_curves.png"
 
+fits:
+	@for corner in $(FIT_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) blocks --corner $$corner --out build/sim/blocks_$$corner || exit 1; \
+	  cp build/sim/blocks_$$corner/spec/blocks/$$corner/fit.json tests/cases/fit_blocks_$$corner.json; \
+	  $(PYTHON) -m jorvel.svfit tests/cases/fit_blocks_$$corner.json benches/logic/fit_$$corner.svh || exit 1; \
+	done
+	@echo "fits in tests/cases/fit_blocks_*.json, logic bench parameters in benches/logic/fit_*.svh"
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --out build/sim/logic
+	@echo "logic bench run in build/sim/logic"
+
+core:
+	$(SIGNOFF) sim signoff/ring.toml core --corner $(CORNER) --out build/sim/core_$(CORNER)
+	@echo "core run in build/sim/core_$(CORNER)"
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
-	@echo "report in build/signoff/jorvel/report.json"
+	$(SIGNOFF) run signoff/ring.toml
+	@echo "reports in build/signoff/jorvel/report.json and build/signoff/ring/report.json"
 
 # BLOCK TESTBENCHES
 $(DECKS):

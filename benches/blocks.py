@@ -1,75 +1,524 @@
-"""Oscillator tuning curves of every band, on the whole PLL netlist with its pump off."""
-
+import argparse
+import importlib
+import math
 import sys
+import traceback
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import least_squares
 
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from jorvel import decks, measure, netlist, spice  # noqa: E402
+from jorvel import decks, loop, measure, model, netlist, spice  # noqa: E402
 
-CONTROL_VOLTAGES = (0.6, 0.85, 1.1)
-DWELL = 16e-9  # each band code, three cycles at least of the lowest band after settling
-LEAD = 8e-9  # start-up before the first code is measured
-SETTLE = 4e-9  # after a band switch
+# TUNING RUNS
 OPTIONS = "method=trap reltol=1e-3"
 STEP = 20e-12
+# Bands are swept downward only. Swept upward, VREG read up to 50 mV lower than swept downward at the same slot
+# (blocks bench at tt, schematic) and the curves zigzagged with the sweep direction, so only the climb back to
+# band 31 at the next vctl, and the ring's start, are given time for VREG.
+LEAD = 300e-9
+RESETTLE = 200e-9
+# The regulator lags the falling load of a band sweep, so VREG in a slot reads up to 45 mV above its settled value
+# (blocks bench at tt, schematic). The ring follows VREG at once, so each slot is moved to the settled VREG along
+# the ring's supply sensitivity, measured at the N = 12 lock point of a first fit made with this value.
+PROVISIONAL_SENSITIVITY = 1.45  # per V, one slot set swept at two VREG levels, blocks bench at tt, schematic
+SETTLED_SPAN = 50e-9  # end of each run's lead, where the settled VREG is read
+SETTLE = 4e-9
+# Low bands are measured longer so that every window holds two whole cycles down to about 220 MHz.
+WINDOW = [9e-9] * 8 + [7e-9] * 8 + [6e-9] * 8 + [5e-9] * 8
+VCTL_RESISTANCE = 100.0  # ohms, low so that C1 charging through R leaves vctl within 0.3 mV after a step
+CONTROL_WINDOW = (0.6, 1.1)  # V, where the osc and span rows are read
+BEYOND = 0.03  # V, sweep ends past the window or the taps
+TUNING_DIVIDE = 12
+
+# FILTER, PUMP AND DETECTOR
+FILTER_FREQUENCIES = (1e4, 5e7)  # Hz, up to fref, where the loop model holds
+FILTER_FIT_TOLERANCE = 0.03
+DETECTOR_CYCLES = 10
+DETECTOR_STEP = 20e-12
+LOCK_TIME_RATIOS = (8, 10, 12)
+SUPPLY_RATIO = 12
 
 
-def sweep(corner, vctl, dwell=DWELL):
-    name = f"tuning_{vctl:.3f}".replace(".", "p")
+def control_voltages(vref):
+    """Sweep points: the three force taps and one point past each end of the wider of the taps and the control
+    window."""
+    low, middle, high = (fraction * vref for fraction in (model.TAP_LO, model.TAP_MID, model.TAP_HI))
+    return [min(low, CONTROL_WINDOW[0]) - BEYOND, low, middle, high, max(high, CONTROL_WINDOW[1]) + BEYOND]
+
+
+def schedule(slots):
+    """(start, window start, window end) of each (band, vctl index) slot of one run."""
+    rows, time, previous = [], 0.0, None
+    for band, index in slots:
+        settle = LEAD if previous is None else RESETTLE if index != previous else SETTLE
+        rows.append((time, time + settle, time + settle + WINDOW[band]))
+        time, previous = rows[-1][2], index
+    return rows
+
+
+def tuning_plan(points, runs):
+    """Slots vctl by vctl, the bands from 31 down to 0, cut into at most runs runs with the longest kept short.
+
+    Each run pays its own LEAD, so the cuts are found by packing runs up to a trial length."""
+    slots = [(band, index) for index in range(points) for band in reversed(range(32))]
+
+    def packed(limit):
+        plan, run, length = [], [], 0.0
+        for slot in slots:
+            settle = SETTLE if run and run[-1][1] == slot[1] else RESETTLE if run else LEAD
+            if run and length + settle + WINDOW[slot[0]] > limit:
+                plan.append(run)
+                run, length, settle = [], 0.0, LEAD
+            run.append(slot)
+            length += settle + WINDOW[slot[0]]
+        return plan + [run]
+
+    low, high = 0.0, schedule(slots)[-1][2]
+    while high - low > 1e-9:
+        middle = 0.5 * (low + high)
+        if len(packed(middle)) <= runs:
+            high = middle
+        else:
+            low = middle
+    return packed(high)
+
+
+def held(name, levels, starts, resistance=decks.CONTROL_RESISTANCE, edge=100e-12):
+    """A pin that holds levels[k] from starts[k], through a source resistance."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            points += [f"{starts[index]:.6e} {levels[index - 1]}", f"{starts[index] + edge:.6e} {levels[index]}"]
+    return f"v_{name} {name}_drive 0 pwl({' '.join(points)})\nr_{name} {name}_drive {name} {resistance:g}\n"
+
+
+def tuning_deck(slots, vctl):
+    starts = [start for start, _, _ in schedule(slots)]
+    text = "".join(held(f"band{bit}", [f"{{vdd*{band >> bit & 1}}}" for band, _ in slots], starts) for bit in range(5))
+    text += held("vctl", [f"{vctl[index]:.5f}" for _, index in slots], starts, VCTL_RESISTANCE)
+    return ("* SOURCES\n" + decks.supplies() + decks.start_pulse()
+            + decks.static_controls(TUNING_DIVIDE, None, 0, False) + text + "v_ref ref 0 0\n"
+            + "* DEVICE UNDER TEST\n" + decks.pll_instance()
+            + "* LOADS\n" + decks.loads()
+            + f".option {OPTIONS}\n")
+
+
+def tuning_run(corner, number, slots, vctl):
+    """Frequency and mean VREG in each slot of one run, and the run's time points."""
+    name = f"tuning_{number}"
     folder = corner["folder"] / name
-    body = decks.tuning(vctl, dwell, OPTIONS, lead=LEAD)
-    stop = LEAD + 32 * dwell
-    body += (f".control\nset wr_singlescale\ntran {STEP:.3e} {stop:.4e}\n"
-             f"wrdata {name}.txt v(ph0) v(ph8) i(v_vdd)\nrusage all\nquit\n.endc\n")
-    log = spice.run(spice.deck(f"tuning at vctl {vctl} V", body, corner["header"], corner["netlist"]), folder, name)
-    time, waves = spice.read_wrdata(folder / f"{name}.txt", ["ph0", "ph8", "ivdd"])
+    rows = schedule(slots)
+    body = tuning_deck(slots, vctl)
+    body += (f".control\nset wr_singlescale\ntran {STEP:.3e} {rows[-1][2]:.4e}\n"
+             f"wrdata {name}.txt v(ph0) v(ph8) v(vreg)\nrusage all\nquit\n.endc\n")
+    log = spice.run(spice.deck(f"tuning run {number}", body, corner["header"], corner["netlist"]), folder, name)
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", ["ph0", "ph8", "vreg"])
     differential = waves["ph0"] - waves["ph8"]
-    frequencies = []
+    frequency, vreg = {}, {}
+    for slot, (_, begin, end) in zip(slots, rows):
+        try:
+            frequency[slot] = measure.frequency(time, differential, 0.0, begin, end, minimum_cycles=1, edge="both")
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"band {slot[0]} at {vctl[slot[1]]:.4f} V: {error}") from None
+        vreg[slot] = float(np.mean(waves["vreg"][(time >= begin) & (time <= end)]))
+    lead_end = rows[0][1]
+    settled = float(np.mean(waves["vreg"][(time >= lead_end - SETTLED_SPAN) & (time <= lead_end)]))
+    return frequency, vreg, settled, spice.timepoints(log)
+
+
+def settled_curves(curves, ring_vreg, settled, sensitivity):
+    """Each slot's frequency moved from the VREG it ran at to the settled VREG, with sensitivity the fractional
+    change of frequency for each volt."""
+    curves = np.asarray(curves, dtype=float)
+    ring_vreg = np.asarray(ring_vreg, dtype=float)
+    if curves.shape != ring_vreg.shape or curves.ndim != 2:
+        raise measure.MeasurementError("the tuning curves and their VREG must be tables of one shape")
+    for name, value in (("settled VREG", settled), ("supply sensitivity", sensitivity)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise measure.MeasurementError(f"the {name} must be a positive number, not {value!r}")
+    if not (np.all(np.isfinite(curves)) and np.all(curves > 0) and np.all(np.isfinite(ring_vreg))):
+        raise measure.MeasurementError("a tuning slot holds no finite frequency or VREG")
+    return curves * np.exp(sensitivity * (settled - ring_vreg))
+
+
+# FILTER AT THE CORNER
+def filter_admittance(frequency, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequency)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 from the admittance at vctl, by least squares on the relative error."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 10 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise measure.MeasurementError("the filter's admittance needs ten finite points at least")
+    guess = np.log([loop.FILTER_R, loop.FILTER_C1, loop.FILTER_C2])
+
+    def residual(logs):
+        error = filter_admittance(frequency, *np.exp(logs)) / admittance - 1
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, guess, x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(residual(result.x))))
+    if worst > FILTER_FIT_TOLERANCE:
+        raise measure.MeasurementError(f"the filter's admittance departs {100 * worst:.1f} % from R, C1 and C2")
+    return tuple(float(value) for value in np.exp(result.x)), worst
+
+
+def filter_values(corner):
+    """vref, and R, C1 and C2 of the filter block from its admittance at vctl, forces off, vref from the bias."""
+    name = "filter"
+    folder = corner["folder"] / name
+    body = ("* SOURCES\n" + decks.supplies() + decks.control("en", "{vdd}") + decks.control("bypass", 0)
+            + "".join(decks.control(force, 0) for force in ("force_lo", "force_mid", "force_hi"))
+            + "v_vctl vctl 0 dc 0.85 ac 1\n"
+            + "* DEVICES UNDER TEST\nxbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias\n"
+            + "xfilter vdd 0 vref vctl force_lo force_mid force_hi filter\n"
+            + "* LOADS\nxldo vdd 0 en vref_ldo ib_ldo vreg ldo\nr_vreg vreg 0 680 $ ring and buffers, about 2 mA\n"
+            + "xpump vdd 0 vdd 0 0 0 0 0 0 0 vref ib_pump pump_out pump\nv_pump_out pump_out 0 0.85\ncw_vref vref 0 20f\n"
+            + ".control\nop\nlet vref_op = v(vref)\nprint vref_op\n"
+            + f"ac dec 20 {FILTER_FREQUENCIES[0]:g} {FILTER_FREQUENCIES[1]:g}\n"
+            + "set wr_singlescale\nlet y = -i(v_vctl)\nwrdata filter.txt real(y) imag(y)\nquit\n.endc\n")
+    log = spice.run(spice.deck("filter admittance at vctl", body, corner["header"], corner["netlist"]), folder, name)
+    vref = spice.value(log, "vref_op")
+    frequency, columns = spice.read_wrdata(folder / "filter.txt", ["real", "imag"])
+    (r, c1, c2), worst = fit_filter(frequency, columns["real"] + 1j * columns["imag"])
+    return vref, r, c1, c2, worst
+
+
+# PUMP AT EVERY CODE
+def pump_currents(corner, vctl):
+    """Up and dn magnitudes at all 32 trim codes into a held vctl, from one deck of bias, regulator and pump."""
+    name = "pump"
+    folder = corner["folder"] / name
+    vdd = corner["vdd"]
+    steps = []
     for code in range(32):
-        start = LEAD + code * dwell + SETTLE
-        frequencies.append(measure.frequency(time, differential, 0.0, start, start + dwell - SETTLE, minimum_cycles=1, edge="both"))
-    return np.array(frequencies), spice.timepoints(log), spice.cpu_seconds(folder, name)
+        steps += [f"alter v_trim{bit} dc = {vdd * (code >> bit & 1):g}" for bit in range(5)]
+        for side, (up, dn) in (("up", (vdd, 0)), ("dn", (0, vdd))):
+            steps += [f"alter v_up dc = {up:g}", f"alter v_dn dc = {dn:g}", "op",
+                      f"let pump_{side}_{code} = i(v_vctl)", f"print pump_{side}_{code}"]
+    body = ("* SOURCES\n" + decks.supplies() + decks.control("en", "{vdd}") + decks.control("bypass", 0)
+            + decks.control("pump_en", "{vdd}") + decks.control("up", 0) + decks.control("dn", 0)
+            + "".join(decks.control(f"trim{bit}", 0) for bit in range(5))
+            + f"v_vctl vctl 0 {vctl:.5f}\n"
+            + "* DEVICES UNDER TEST\nxbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias\n"
+            + "xldo vdd 0 en vref_ldo ib_ldo vreg ldo\n"
+            + "xpump vdd 0 pump_en up dn trim0 trim1 trim2 trim3 trim4 vref ib_pump vctl pump\n"
+            + "* LOADS\nr_vreg vreg 0 680 $ ring and buffers, about 2 mA\ncw_vref vref 0 20f\n"
+            + ".control\n" + "\n".join(steps) + "\nquit\n.endc\n")
+    log = spice.run(spice.deck("pump current at every trim code", body, corner["header"], corner["netlist"]),
+                    folder, name)
+    # Current into the holding source: up sources it and reads positive, dn sinks it and reads negative.
+    up = np.array([spice.value(log, f"pump_up_{code}") for code in range(32)])
+    dn = -np.array([spice.value(log, f"pump_dn_{code}") for code in range(32)])
+    return up, dn
 
 
-def main():
+# DETECTOR TIMING
+def detector_timing(corner, vctl):
+    """Sampling delay of phase_ok and the reset overlap, with fb on the reference and the pump as load.
+
+    The delay runs from the rise of up (or dn) to the late clock of its sampler, so that it holds for a
+    loop model whose detector outputs rise at the input edges."""
+    name = "detector"
+    folder = corner["folder"] / name
+    period = 1 / decks.REFERENCE_HZ
+    stop = (DETECTOR_CYCLES + 0.5) * period
+    high = period / 2 - decks.REFERENCE_EDGE
+    fb = (f"v_fb fb_drive 0 pulse(0 {{vdd}} 2e-9 {decks.REFERENCE_EDGE:.3e} {decks.REFERENCE_EDGE:.3e} {high:.6e} "
+          f"{period:.6e})\nr_fb fb_drive fb {decks.REFERENCE_RESISTANCE:g}\n")
+    body = ("* SOURCES\n" + decks.supplies() + decks.control("en", "{vdd}") + decks.control("bypass", 0)
+            + decks.control("pump_en", "{vdd}") + decks.control("close", "{vdd}")
+            + "".join(decks.control(f"trim{bit}", 0) for bit in range(5))
+            + decks.reference(2e-9) + fb + f"v_vctl vctl 0 {vctl:.5f}\n"
+            + "* DEVICES UNDER TEST\nxpfd vdd 0 close ref fb up dn phase_ok pfd\n"
+            + "xbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias\n"
+            + "xldo vdd 0 en vref_ldo ib_ldo vreg ldo\n"
+            + "xpump vdd 0 pump_en dn up trim0 trim1 trim2 trim3 trim4 vref ib_pump vctl pump\n"
+            + "* LOADS\nr_vreg vreg 0 680 $ ring and buffers, about 2 mA\n"
+            + "cw_up up 0 5f\ncw_dn dn 0 5f\ncw_ok phase_ok 0 5f\n"
+            + f".option {OPTIONS}\n"
+            + f".control\nset wr_singlescale\ntran {DETECTOR_STEP:.3e} {stop:.4e}\n"
+            + f"wrdata {name}.txt v(up) v(dn) v(xpfd.ref_late) v(xpfd.fb_late) v(phase_ok)\nrusage all\nquit\n.endc\n")
+    log = spice.run(spice.deck("detector timing in lock", body, corner["header"], corner["netlist"]), folder, name)
+    time, waves = spice.read_wrdata(folder / f"{name}.txt", ["up", "dn", "ref_late", "fb_late", "ok"])
+    return detector_figures(time, waves, 0.5 * corner["vdd"], 3 * period), spice.timepoints(log)
+
+
+def _paired(leading, lagging, limit):
+    """For each leading edge, the first lagging edge after it and within limit."""
+    pairs = []
+    for when in leading:
+        after = lagging[(lagging >= when) & (lagging < when + limit)]
+        if after.size == 0:
+            raise measure.MeasurementError(f"no matching edge within {limit:.3g} s of {when:.4g} s")
+        pairs.append(after[0] - when)
+    return np.array(pairs)
+
+
+def detector_figures(time, waves, threshold, start):
+    """Mean sampling delay and overlap width over the edges after start."""
+    def edges(name, kind):
+        found = measure.crossings(time, waves[name], threshold, kind)
+        return found[found > start]
+
+    up_rise, dn_rise, up_fall = edges("up", "rise"), edges("dn", "rise"), edges("up", "fall")
+    if min(up_rise.size, dn_rise.size) < 5:
+        raise measure.MeasurementError("fewer than five detector cycles to measure")
+    delay_ref = _paired(up_rise, edges("ref_late", "rise"), 5e-9)
+    delay_fb = _paired(dn_rise, edges("fb_late", "rise"), 5e-9)
+    partner = dn_rise[np.argmin(np.abs(dn_rise[None, :] - up_rise[:, None]), axis=1)]
+    if np.max(np.abs(partner - up_rise)) > 1e-9:
+        raise measure.MeasurementError("up and dn do not rise together with fb on the reference")
+    overlap = _paired(np.maximum(up_rise, partner), up_fall, 3e-9)
+    if np.min(waves["ok"][time > start + 20e-9]) < threshold:
+        raise measure.MeasurementError("phase_ok falls with fb on the reference")
+    return {"detector_delay_s": float(np.mean(np.concatenate([delay_ref, delay_fb]))),
+            "detector_delay_ref_s": float(np.mean(delay_ref)), "detector_delay_fb_s": float(np.mean(delay_fb)),
+            "reset_delay_s": float(np.mean(overlap))}
+
+
+# TUNING FIGURES
+def tuning_figures(vctl, curves):
+    """Range, overlap and span over the control window, from the spline of each band. curves is [band, vctl]."""
+    ends = np.array([CubicSpline(vctl, row)(CONTROL_WINDOW) for row in curves])
+    low, high = ends.min(axis=1), ends.max(axis=1)
+    overlaps = [measure.band_overlap_pct((low[code], high[code]), (low[code + 1], high[code + 1])) for code in range(31)]
+    steps = high[1:] / high[:-1] - 1
+    spans = (high[:-1] / low[:-1] - 1) / steps
+    return {
+        "osc_fmin_mhz": low.min() / 1e6,
+        "osc_fmax_mhz": high.max() / 1e6,
+        "band_overlap_min_pct": min(overlaps),
+        "band_step_max_pct": 100 * steps.max(),
+        "fine_span_min_steps": spans.min(),
+        "kvco_negative_all_bands": int(bool(np.all(np.diff(curves, axis=1) < 0))),
+    }
+
+
+def write_table(path, vctl, curves):
+    with Path(path).open("w") as out:
+        out.write("band," + ",".join(f"f_{value:.4f}V_hz" for value in vctl) + "\n")
+        for code, row in enumerate(curves):
+            out.write(f"{code}," + ",".join(f"{value:.6e}" for value in row) + "\n")
+
+
+# REGULATOR AND SUPPLY BENCHES
+def optional_module(name):
+    """A bench module that may not be written yet: None where it is absent."""
+    if not (ROOT / "benches" / f"{name}.py").exists():
+        return None
+    return importlib.import_module(name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
+    args = parser.parse_args(argv)
     corner = spice.corner()
+    folder = corner["folder"]
+    failures = []
+
+    def report(name, value, form=".4g"):
+        print(f"{name} = {value:{form}}")
+
+    def attempt(what, action):
+        try:
+            return action()
+        except Exception as error:  # every failure is printed and fails the bench at the end
+            failures.append(f"{what}: {error}")
+            traceback.print_exc(file=sys.stderr)
+            return None
 
     # RING CORE SIZE
     text = corner["netlist"].read_text()
-    core = netlist.instances(text, "ring", "ring_cell") * netlist.devices(text, "ring_cell")
+    report("ring_core_devices", netlist.instances(text, "ring", "ring_cell") * netlist.devices(text, "ring_cell"), "d")
 
-    # TUNING CURVES
-    with ThreadPoolExecutor(max_workers=len(CONTROL_VOLTAGES)) as pool:
-        runs = list(pool.map(lambda vctl: sweep(corner, vctl), CONTROL_VOLTAGES))
-    curves = np.array([frequencies for frequencies, _, _ in runs])  # [vctl, band]
-    low, high = curves.min(axis=0), curves.max(axis=0)
-    overlaps = [measure.band_overlap_pct((low[code], high[code]), (low[code + 1], high[code + 1])) for code in range(31)]
-    steps = high[1:] / high[:-1] - 1
-    span_steps = (high[:-1] / low[:-1] - 1) / steps
+    # FILTER AND VREF
+    vref, r, c1, c2, filter_residual = filter_values(corner)
+    taps = {name: fraction * vref for name, fraction in (("lo", model.TAP_LO), ("mid", model.TAP_MID),
+                                                         ("hi", model.TAP_HI))}
+    report("vref_v", vref)
+    report("filter_r_kohm", r / 1e3)
+    report("filter_c1_pf", c1 * 1e12)
+    report("filter_c2_pf", c2 * 1e12)
+    print(f"filter: R, C1 and C2 fit the admittance at vctl within {100 * filter_residual:.2f} % from "
+          f"{FILTER_FREQUENCIES[0] / 1e3:g} kHz to {FILTER_FREQUENCIES[1] / 1e6:g} MHz", file=sys.stderr)
 
-    table = corner["folder"] / "tuning.csv"
-    with table.open("w") as out:
-        out.write("band," + ",".join(f"f_{vctl}V_hz" for vctl in CONTROL_VOLTAGES) + "\n")
-        for code in range(32):
-            out.write(f"{code}," + ",".join(f"{curves[index, code]:.6e}" for index in range(len(CONTROL_VOLTAGES))) + "\n")
+    # BLOCK RUNS
+    vctl = control_voltages(vref)
+    plan = tuning_plan(len(vctl), max(1, args.workers))
+    regulator = optional_module("regulator")
+    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        pump = pool.submit(pump_currents, corner, taps["mid"])
+        detector = pool.submit(detector_timing, corner, taps["mid"])
+        recovery = pool.submit(regulator.vreg_recovery_ns, corner) if regulator else None
+        psr = pool.submit(regulator.ldo_psr_10mhz_db, corner) if regulator else None
+        tuning = [pool.submit(tuning_run, corner, number, slots, vctl) for number, slots in enumerate(plan)]
+        runs = [job.result() for job in tuning]
+        up, dn = pump.result()
+        timing, detector_points = detector.result()
 
-    falling = bool(np.all(curves[0] > curves[1]) and np.all(curves[1] > curves[2]))
-    print(f"ring_core_devices = {core}")
-    print(f"osc_fmin_mhz = {low.min() / 1e6:.2f}")
-    print(f"osc_fmax_mhz = {high.max() / 1e6:.2f}")
-    print(f"band_overlap_min_pct = {min(overlaps):.2f}")
-    print(f"band_step_max_pct = {100 * steps.max():.2f}")
-    print(f"fine_span_min_steps = {span_steps.min():.2f}")
-    print(f"kvco_negative_all_bands = {int(falling)}")
-    for (_, points, seconds), vctl in zip(runs, CONTROL_VOLTAGES):
-        print(f"tuning_timepoints_{int(round(vctl * 100))} = {points}")
-    if not falling:
-        print("the oscillator's gain is not negative in every band over the control window", file=sys.stderr)
-    print(f"tuning table: {table}", file=sys.stderr)
+    measured = np.zeros((32, len(vctl)))
+    ring_vreg = np.zeros((32, len(vctl)))
+    for frequency, vreg, _, _ in runs:
+        for (band, index), value in frequency.items():
+            measured[band, index] = value
+            ring_vreg[band, index] = vreg[(band, index)]
+    settled = float(np.mean([run[2] for run in runs]))
+    for number, (_, _, level, points) in enumerate(runs):
+        report(f"tuning_run{number}_timepoints", points, "d")
+        print(f"tuning run {number}: settled VREG {level:.4f} V", file=sys.stderr)
+    report("detector_timepoints", detector_points, "d")
+    report("tuning_vreg_settled_v", settled)
+    report("tuning_vreg_spread_mv", 1e3 * float(np.ptp(ring_vreg)), ".2f")
+    print(f"tuning: {len(plan)} runs over 32 bands at vctl {', '.join(f'{value:.4f}' for value in vctl)} V, "
+          f"VREG {ring_vreg.min():.4f} to {ring_vreg.max():.4f} V", file=sys.stderr)
+
+    report("pump_up_code0_ua", up[0] * 1e6)
+    report("pump_up_code31_ua", up[31] * 1e6)
+    report("pump_mismatch_max_pct", 100 * float(np.max(np.abs(up - dn) / (0.5 * (up + dn)))))
+    report("detector_delay_ns", timing["detector_delay_s"] * 1e9)
+    report("reset_overlap_ps", timing["reset_delay_s"] * 1e12)
+
+    # REGULATOR
+    recovery_ns = attempt("vreg_recovery_ns", recovery.result) if recovery else None
+    psr_db = attempt("ldo_psr_10mhz_db", psr.result) if psr else None
+    if regulator is None:
+        failures.append("benches/regulator.py is not there, so vreg_recovery_ns and ldo_psr_10mhz_db are not measured")
+    if recovery_ns is not None:
+        report("vreg_recovery_ns", recovery_ns)
+    if psr_db is not None:
+        report("ldo_psr_10mhz_db", psr_db)
+
+    # FIT AT THE PROVISIONAL SENSITIVITY
+    def fit_data(sensitivity, measured_sensitivity):
+        return {
+            "corner": corner["name"], "vdd_v": corner["vdd"], "temp_c": corner["temp"],
+            "reference_hz": decks.REFERENCE_HZ,
+            "vctl_v": [float(value) for value in vctl],
+            "frequency_hz": settled_curves(measured, ring_vreg, settled, sensitivity).tolist(),
+            "pump_up_a": up.tolist(), "pump_dn_a": dn.tolist(), "pump_vctl_v": taps["mid"],
+            "filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2, "vref_v": vref,
+            "detector_delay_s": timing["detector_delay_s"], "reset_delay_s": timing["reset_delay_s"],
+            "vreg_recovery_s": recovery_ns * 1e-9 if recovery_ns is not None else None,
+            "supply_sensitivity_per_v": measured_sensitivity,
+            "frequency_measured_hz": measured.tolist(), "ring_vreg_v": ring_vreg.tolist(),
+            "ring_vreg_settled_v": settled, "vreg_correction_per_v": sensitivity,
+            "source": "blocks bench, schematic",
+        }
+
+    data = fit_data(PROVISIONAL_SENSITIVITY, None)
+
+    # SUPPLY SENSITIVITY AT THE N = 12 LOCK POINT
+    supply = optional_module("supply")
+    if supply is None:
+        failures.append("benches/supply.py is not there, so the tuning curves keep the provisional VREG correction")
+    else:
+        def sensitivity():
+            point = model.lock_point(model.fit_from_dict(data), SUPPLY_RATIO)
+            print(f"ring supply sensitivity at the N = {SUPPLY_RATIO} lock point: band {point.calibration.band}, "
+                  f"vctl {point.vctl:.4f} V", file=sys.stderr)
+            if not hasattr(supply, "supply_run"):
+                return supply.supply_sensitivity(corner, point.calibration.band, point.vctl)
+            result = supply.supply_run(corner, point.calibration.band, point.vctl)
+            report("supply_run_timepoints", result["points"], "d")
+            return result["per_v"]
+
+        per_v = attempt("supply sensitivity", sensitivity)
+        if per_v is not None:
+            report("ring_supply_sensitivity_pct_per_mv", per_v / 10)
+            data = attempt("VREG correction", lambda: fit_data(per_v, per_v)) or data
+
+    # TUNING FIGURES AT THE SETTLED VREG
+    curves = np.array(data["frequency_hz"])
+    write_table(folder / "tuning.csv", vctl, curves)
+    write_table(folder / "tuning_measured.csv", vctl, measured)
+    for name, value in tuning_figures(vctl, curves).items():
+        report(name, value, ".2f" if isinstance(value, float) else "d")
+    report("tuning_vreg_correction_max_pct", 100 * float(np.max(np.abs(curves / measured - 1))), ".2f")
+    print(f"tuning: curves moved to the settled VREG {settled:.4f} V at {data['vreg_correction_per_v']:.3f} per V; "
+          f"table {folder / 'tuning.csv'}, as measured {folder / 'tuning_measured.csv'}", file=sys.stderr)
+
+    path = folder / "fit.json"
+    model.write_fit(data, path)
+    print(f"fit: {path}", file=sys.stderr)
+
+    # MODEL FIGURES
+    fit = attempt("fit", lambda: model.read_fit(path))
+    if fit is not None:
+        results = attempt("loop figures", lambda: model.loop_figures(fit))
+        if results is not None:
+            figures, points, bandwidth, margin = results
+            for n, point in points.items():
+                calibration = point.calibration
+                print(f"model, N = {n}: band {calibration.band}, trim {calibration.trim} "
+                      f"(counts {calibration.count_lo} and {calibration.count_hi}), "
+                      f"{point.loop.pump_current * 1e6:.2f} uA, Kvco {point.kvco / 1e6:.1f} MHz/V at "
+                      f"{point.vctl:.3f} V, bandwidth {bandwidth[n] / 1e6:.3f} MHz, margin {margin[n]:.1f} deg",
+                      file=sys.stderr)
+            for name, value in figures.items():
+                report(name, value, ".3f" if isinstance(value, float) else "d")
+            short = model.short_trims(point.calibration for point in points.values())
+            if short:
+                failures.append(f"the trim lies within {model.TRIM_MARGIN} codes of an end at N = "
+                                f"{', '.join(str(n) for n in short)}")
+            print("bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg, trim_margin_min_codes: model figures "
+                  "after the logic's calibration, fitted to this corner's block runs", file=sys.stderr)
+
+        lock = attempt("lock time", lambda: lock_time(fit, path, folder))
+        if lock is not None:
+            report("lock_time_us", lock * 1e6, ".3f")
+            print("lock_time_us: model figure, the RTL sequencer in Icarus around the behavioural loop of this fit",
+                  file=sys.stderr)
+
+    for failure in failures:
+        print(f"failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def check_vreg_wait(recovery_s, wait_s):
+    """The sequencer counts after a fixed wait for VREG, so a slower regulator makes the counts and the lock time
+    of the behavioural loop wrong."""
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+               for value in (recovery_s, wait_s)):
+        raise RuntimeError(f"VREG recovery {recovery_s!r} or the sequencer's wait {wait_s!r} is not a time")
+    if recovery_s > wait_s:
+        raise RuntimeError(f"VREG recovers in {recovery_s * 1e9:.1f} ns, after the sequencer's {wait_s * 1e9:.0f} ns "
+                           "wait before each count")
+
+
+def lock_time(fit, path, folder):
+    """Worst lock from reset over the divide ratios, RTL sequencer around the behavioural loop."""
+    from jorvel import logic_sim
+
+    if fit.vreg_recovery_s is None:
+        raise RuntimeError("VREG recovery is not measured, so the sequencer's wait is unknown")
+    worst = 0.0
+    for n in LOCK_TIME_RATIOS:
+        result = logic_sim.run_lock(str(path), n, str(folder / f"lock_n{n}"))
+        check_vreg_wait(fit.vreg_recovery_s, result["vreg_wait_s"])
+        flags = [name for name in ("band_miss", "cal_error", "timeout") if result[name]]
+        if flags or result["monitor_failures"]:
+            raise RuntimeError(f"N = {n}: the logic ends with {', '.join(flags + result['monitor_failures'])}")
+        seconds = result["lock_time_s"]
+        if not result["locked"] or seconds is None or not math.isfinite(seconds) or seconds <= 0:
+            raise RuntimeError(f"N = {n}: no lock ({seconds!r})")
+        calibration = model.calibrate(fit, n)
+        print(f"lock from reset, N = {n}: {seconds * 1e6:.2f} us, band {result['band']}, trim {result['trim']} "
+              f"(model {calibration.band} and {calibration.trim})", file=sys.stderr)
+        worst = max(worst, seconds)
+    return worst
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -6,7 +6,8 @@ Jorvel regulator bench: bias and ldo, DC, PSR, loop gain, noise and load step
 .include ../blocks/ldo.spice
 
 * OPTIONS
-.option method=trap
+* Gear, because the trapezoidal rule stalled on the load step at tt.
+.option method=gear
 .temp 27
 
 * PARAMETERS
@@ -29,7 +30,8 @@ Vbias_amp vdd vdd_bias 0
 Vldo_amp vdd vdd_ldo 0
 Xbias vdd_bias 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias
 Vib_amp ib_ldo ib_ldo_in 0
-Xldo vdd_ldo 0 en vref_ldo ib_ldo_in vreg ldo
+Vshift vref_ldo vref_shifted 0
+Xldo vdd_ldo 0 en vref_shifted ib_ldo_in vreg ldo
 
 * OPEN-LOOP COPY
 * The loop is opened at the divider top only, with 1 kH to pass DC and 1 F to
@@ -130,7 +132,10 @@ foreach load 2.5m 3m
 end
 
 * loop gain with the loop opened
-foreach load 0.1m 1.5m 3m
+* The margin is read from the phase at the crossover alone. Once the load-tracking
+* tail raises the DC gain, the dominant pole falls below 100 Hz and the phase there
+* is no longer near zero.
+foreach load 0.1m 0.3m 1m 3m
   alterparam iload=$load
   reset
   ac dec 20 10 1g
@@ -138,11 +143,10 @@ foreach load 0.1m 1.5m 3m
   let loop_db = db(loop_gain)
   let loop_phase = 180/pi*cph(loop_gain)
   meas ac loop_dc find loop_db at=100
-  meas ac phase_dc find loop_phase at=100
   meas ac ugf when loop_db=0
   meas ac phase_ugf find loop_phase at=ugf
-  let pm = 180 + phase_ugf - phase_dc
-  echo "RESULT loop_$load dc_gain_dB=$&loop_dc phase_100Hz=$&phase_dc ugf=$&ugf pm_deg=$&pm"
+  let pm = 180 + phase_ugf
+  echo "RESULT loop_$load dc_gain_dB=$&loop_dc ugf=$&ugf pm_deg=$&pm"
 end
 
 * load step 1.5 to 2.5 mA and back
@@ -160,6 +164,19 @@ let droop = (vreg_before - vreg_low)*1000
 let bump = (vreg_high - vreg_after)*1000
 let step_reg = (vreg_before - vreg_loaded)*1000
 echo "RESULT step undershoot_mV=$&droop overshoot_mV=$&bump static_shift_mV=$&step_reg step_mA=$&istep_ma vreg_before=$&vreg_before"
+
+* pass device at 1.70 V and 3 mA with VREG raised by about 50 mV
+alterparam iload=3m
+reset
+alter vsup dc=1.70
+alter vshift dc=-0.0433
+op
+let vsd = 1.70 - v(vreg)
+let vdsat = @m.xldo.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gm_pass = @m.xldo.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gds_pass = @m.xldo.xcore.xmp.msky130_fd_pr__pfet_01v8_lvt[gds]
+let headroom = vsd - vdsat
+echo "RESULT pass vreg=$&v(vreg) vsd=$&vsd vdsat=$&vdsat headroom=$&headroom gm=$&gm_pass gds=$&gds_pass"
 .endc
 
 .end

@@ -1,102 +1,199 @@
 """The whole PLL on transistors at N = 12, locking from a preset band and control voltage with a phase error."""
 
+import argparse
+import importlib
 import math
+import os
 import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from jorvel import decks, loop, measure, spice  # noqa: E402
+from jorvel import decks, loop, measure, model, spice  # noqa: E402
 
 DIVIDE = 12
 TARGET_HZ = DIVIDE * decks.REFERENCE_HZ
 PERIOD = 1 / decks.REFERENCE_HZ
-PHASE_ERROR = 2.1e-9  # the reference leads the feedback by this much when the pump is enabled; at least 2 ns
-CLOSE = 60e-9  # loop closed (detector released), after the regulator has taken the ring's start
-SETTLE_RUN = 2.0e-6  # closed-loop time simulated after CLOSE
+PHASE_ERROR = 2.1e-9  # the reference leads the feedback by this much when the loop closes; at least 2 ns
+SETTLE = 150e-9  # ring start to the oscillator runs' window; VREG is still a few mV short of its final value
+CLOSE = SETTLE  # loop closed (detector released) where the oscillator runs measured the ring
+SETTLE_RUN = 1.25e-6  # closed-loop time simulated after CLOSE
 LAST_CYCLES = 10
-PROBE = 200e-9
 STEP = 33e-12  # about 50 points a ring cycle at 600 MHz
 OPTIONS = "method=trap reltol=1e-3"
+PROBE = CLOSE + 50e-9
+
+# OSCILLATOR RUNS
+MID = 0.85  # band search control voltage
+ANCHORS = (8, 24)  # first bands of the search
+WINDOW = 12e-9  # each of the oscillator run's three VREG windows, the last two after SETTLE
+TOLERANCE = 5e-4  # fractional frequency error at which the control search stops
+REFINEMENTS = 3
+OSCILLATOR_REFERENCE = 20e-9  # reference running, so the solver sees the lock run's breakpoints
+RECOVERY_RATIO = 0.8  # largest ratio of successive VREG steps that the extrapolation trusts
+SETTLED_STEP = 20e-6  # VREG moving less than this between windows counts as settled
 
 # LOOP DESIGN
-CROSSOVER_HZ = 1.2e6
 FILTER_NODE = "vc1"  # the filter's node between R and C1
 
+# SHORT TRANSISTOR RUNS STARTED IN LOCK
+HOLD_CYCLES = 10
+HOLD_OFFSET = 100e-12  # feedback later than its static error by this much, for the correction's sign
+CHECK_CODES = (0, 31)  # whole-loop check of the charge-balance static phase error
+CHECK_CORNER = "tt"
+
 # CPU BUDGET
-# The form of the run is chosen by time points, never by seconds. Lock runs of this netlist on the 8-core
-# machine cost about 15 ms a point at tt and ss_hot and about 40 ms at ff_cold; the budget takes 24 ms,
-# which puts 30 minutes on one thread at 75,000 points.
-SECONDS_PER_POINT = 0.024
+# The form of the run is chosen by time points, never by seconds. The first transistor loop's lock runs
+# (schematic) cost about 15 ms a point at tt and ss_hot and 40 ms at ff_cold, so the budget takes the slowest
+# corner's 40 ms and puts 30 minutes on one thread at 45,000 points.
+SECONDS_PER_POINT = 0.040
 POINT_BUDGET = int(30 * 60 / SECONDS_PER_POINT)
 
-
-# Where each printed figure comes from, all on transistors at the bench's corner
-RUNS = [
-    ("preset_band, preset_vctl_v, kvco_mhz_per_v", "oscillator runs of the whole PLL with the pump off (osc_*)"),
-    ("trim_code, pump_up_ua, pump_dn_ua", "operating points of bias and pump (pump_*)"),
-    ("probe_points_per_ns, projected_points, projected_minutes", "the 200 ns probe run with the pump off (probe)"),
-    ("initial_error_ps, cycle_slips, lock_error_ps, static_phase_error_calibrated_ps, feedback_lag_ps, settling_ns, "
-     "power_mw, vctl_final_v",
-     "one closed-loop transient of the whole PLL (lock)"),
-    ("ldo_dropout_mv", "a DC sweep of bias and regulator at 3 mA (dropout)"),
-]
+# BEHAVIOURAL SETTLING RUN
+BEHAVIOURAL_STEP = 50e-12
+BEHAVIOURAL_OPTIONS = "method=trap reltol=1e-4"
 
 
-def run(corner, name, body, vectors, stop):
+def run(corner, name, body, vectors, stop, step=STEP):
     folder = corner["folder"] / name
-    body += (f".control\nset wr_singlescale\ntran {STEP:.3e} {stop:.4e}\n"
+    body += (f".control\nset wr_singlescale\ntran {step:.3e} {stop:.4e}\n"
              f"wrdata {name}.txt {' '.join(vectors)}\nrusage all\nquit\n.endc\n")
     log = spice.run(spice.deck(name, body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", list(vectors))
     return time, waves, log, folder
 
 
+# OSCILLATOR RUNS
+_measured = {}
+_supplies = {}
+
+
+def settled_supply(means):
+    """VREG extrapolated from its means over three equal windows in a row, taken as one exponential recovery."""
+    first, second, third = (float(value) for value in means)
+    if not np.all(np.isfinite([first, second, third])):
+        raise measure.MeasurementError("a VREG window mean is not a number")
+    before, after = second - first, third - second
+    if abs(after) <= SETTLED_STEP:
+        return third
+    if before == 0 or not 0 < after / before < 1:
+        raise measure.MeasurementError(f"VREG moves {before * 1e3:.2f} then {after * 1e3:.2f} mV, "
+                                       "not along one recovery")
+    ratio = min(after / before, RECOVERY_RATIO)
+    return third + after * ratio / (1 - ratio)
+
+
 def oscillator_frequency(corner, band, vctl):
-    """Ring frequency at one band and control voltage, on the whole PLL with its pump off."""
-    name = f"osc_b{band}_v{int(round(vctl * 1000))}"
-    time, waves, _, _ = run(corner, name, decks.tuning_at(band, vctl, OPTIONS), ["v(ph0)", "v(ph8)"], 40e-9)
-    return measure.frequency(time, waves["v(ph0)"] - waves["v(ph8)"], 0.0, 15e-9, 40e-9)
+    """Ring frequency at one band and control voltage at close, on the lock run's netlist with its detector held."""
+    key = (band, round(vctl, 5))
+    if key in _measured:
+        return _measured[key]
+    name = f"osc_b{band}_v{int(round(vctl * 1e4))}"
+    stop = SETTLE + 2 * WINDOW
+    body = decks.closed_loop(DIVIDE, band, 0, vctl, OSCILLATOR_REFERENCE, OPTIONS, FILTER_NODE, close=None)
+    time, waves, _, _ = run(corner, name, body, ["v(ph0)", "v(ph8)", "v(vreg)"], stop)
+    means = [measure.mean(time, waves["v(vreg)"], SETTLE + index * WINDOW, SETTLE + (index + 1) * WINDOW)
+             for index in (-1, 0, 1)]
+    _supplies[key] = means
+    _measured[key] = measure.frequency(time, waves["v(ph0)"] - waves["v(ph8)"], 0.0, SETTLE, stop,
+                                       minimum_cycles=6, edge="both")
+    return _measured[key]
 
 
-def find_band(corner, vctl):
-    """Binary search for the highest band at or below the target at mid control, then the nearer of it and the next."""
-    low, high = 0, 31
-    cache = {}
-
-    def frequency(band):
-        if band not in cache:
-            cache[band] = oscillator_frequency(corner, band, vctl)
-        return cache[band]
-
-    while low < high:
-        middle = (low + high + 1) // 2
-        if frequency(middle) <= TARGET_HZ:
-            low = middle
-        else:
-            high = middle - 1
-    candidates = [band for band in (low, low + 1) if band <= 31]
-    band = min(candidates, key=lambda code: abs(frequency(code) - TARGET_HZ))
-    return band, cache
+def settled_preset(at_close, speedup, kvco):
+    """The vctl that gives the target once the ring has sped up by the fraction speedup since close."""
+    if not np.isfinite(at_close) or not np.isfinite(speedup) or not kvco < 0:
+        raise spice.SimulationError(f"no preset from vctl {at_close}, speed-up {speedup} and Kvco {kvco}")
+    return at_close - speedup * TARGET_HZ / kvco
 
 
-def find_control(corner, band):
-    """Control voltage for the target at one band: the secant of 0.6 and 1.1 V, then one refinement."""
-    f_low, f_high = oscillator_frequency(corner, band, 0.6), oscillator_frequency(corner, band, 1.1)
-    kvco = (f_high - f_low) / 0.5
-    if kvco >= 0:
-        raise spice.SimulationError(f"band {band}: the oscillator's gain is {kvco:.3g} Hz/V, not negative")
-    vctl = 0.6 + (TARGET_HZ - f_low) / kvco
-    if not 0.6 <= vctl <= 1.1:
-        raise spice.SimulationError(f"band {band} does not reach {TARGET_HZ / 1e6:.0f} MHz inside 0.6 to 1.1 V")
-    f_first = oscillator_frequency(corner, band, vctl)
-    local = (f_first - f_low) / (vctl - 0.6) if abs(vctl - 0.6) > 0.05 else kvco
-    vctl = min(max(vctl + (TARGET_HZ - f_first) / local, 0.6), 1.1)
-    return vctl, kvco, f_low, f_high
+def find_band(corner, vctl, workers):
+    """The band at or just below the target at vctl, or the next one if that is nearer.
+
+    Each round measures the bands next to where a line through the bracket's ends meets the target."""
+    found = {}
+
+    def measure_bands(bands):
+        bands = sorted({band for band in bands if band not in found})
+        if bands:
+            with ThreadPoolExecutor(max_workers=max(1, min(workers, len(bands)))) as pool:
+                found.update(zip(bands, pool.map(lambda band: oscillator_frequency(corner, band, vctl), bands)))
+
+    measure_bands(ANCHORS)
+    while True:
+        below = [band for band, frequency in found.items() if frequency <= TARGET_HZ]
+        above = [band for band, frequency in found.items() if frequency > TARGET_HZ]
+        if not below:
+            if 0 in found:
+                return 0
+            measure_bands([0])
+            continue
+        if not above:
+            if 31 in found:
+                return 31
+            measure_bands([31])
+            continue
+        low, high = max(below), min(above)
+        if high - low <= 1:
+            break
+        share = (TARGET_HZ - found[low]) / (found[high] - found[low])
+        guess = min(max(low + int(share * (high - low)), low + 1), high - 1)
+        measure_bands([guess, guess + 1][:max(1, workers)] if guess + 1 < high else [guess])
+    return min((low, high), key=lambda band: abs(found[band] - TARGET_HZ))
 
 
+def find_control(corner, band, taps, workers):
+    """Control voltage for the target at one band: the force taps first, then secants through the nearest points."""
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
+        f_lo, f_hi = pool.map(lambda vctl: oscillator_frequency(corner, band, vctl), (taps["lo"], taps["hi"]))
+    if f_hi >= f_lo:
+        raise spice.SimulationError(f"band {band}: the frequency does not fall from the lo to the hi tap")
+    if not f_hi <= TARGET_HZ <= f_lo:
+        raise spice.SimulationError(f"band {band} runs {f_hi / 1e6:.1f} to {f_lo / 1e6:.1f} MHz between the taps, "
+                                    f"so it does not reach {TARGET_HZ / 1e6:.0f} MHz")
+    points = {vctl: oscillator_frequency(corner, band, vctl) for vctl in (taps["lo"], MID, taps["hi"])}
+    for _ in range(REFINEMENTS):
+        vctl = secant(points)
+        points[vctl] = oscillator_frequency(corner, band, vctl)
+        if abs(points[vctl] / TARGET_HZ - 1) < TOLERANCE:
+            break
+    vctl = secant(points)
+    near = sorted(points, key=lambda value: abs(value - vctl))[:2]
+    local = (points[near[1]] - points[near[0]]) / (near[1] - near[0])
+    return {"vctl": vctl, "points": dict(sorted(points.items())), "kvco_secant": (f_hi - f_lo) / (taps["hi"] - taps["lo"]),
+            "kvco_local": local, "f_lo": f_lo, "f_hi": f_hi}
+
+
+def secant(points):
+    """Where the line through the two points nearest the target in frequency reaches it, kept inside the bracket."""
+    ordered = sorted(points.items())
+    above = [vctl for vctl, frequency in ordered if frequency >= TARGET_HZ]
+    below = [vctl for vctl, frequency in ordered if frequency < TARGET_HZ]
+    if not above or not below:
+        raise spice.SimulationError("the measured points do not bracket the target")
+    (v1, f1), (v2, f2) = sorted(points.items(), key=lambda item: abs(item[1] - TARGET_HZ))[:2]
+    if f1 == f2:
+        raise spice.SimulationError("two oscillator runs give the same frequency")
+    guess = v1 + (TARGET_HZ - f1) * (v2 - v1) / (f2 - f1)
+    return float(min(max(guess, max(above)), min(below)))
+
+
+def tuning_polynomial(points, centre):
+    """Quadratic of the ring's frequency in vctl - centre, by least squares on the measured points."""
+    voltages = np.array(sorted(points))
+    frequencies = np.array([points[vctl] for vctl in voltages])
+    order = min(2, voltages.size - 1)
+    coefficients = np.polynomial.polynomial.polyfit(voltages - centre, frequencies, order)
+    residual = np.polynomial.polynomial.polyval(voltages - centre, coefficients) - frequencies
+    return [float(value) for value in coefficients], float(np.max(np.abs(residual)) / TARGET_HZ)
+
+
+# BIAS, PUMP AND REGULATOR
 def pump_current(corner, trim, vctl):
     """Up and down currents at one trim code, into a held control node."""
     currents = {}
@@ -137,94 +234,373 @@ def dropout(corner):
     return lowest - np.interp(lowest, supply, waves["vreg"])
 
 
-def main():
+# PHASE ERROR
+def reference_for(feedback_edge, lag):
+    """First edge of a reference whose mid-rail crossing leads feedback_edge by lag, moved back by whole periods."""
+    first = feedback_edge - lag - decks.REFERENCE_EDGE / 2
+    return first - math.floor((first - 2e-9) / PERIOD) * PERIOD
+
+
+def feedback_phase_for(edge):
+    """Phase of the behavioural feedback, in reference periods, that puts one of its rising edges at edge."""
+    return -math.modf(decks.REFERENCE_HZ * edge)[0]
+
+
+def phase_figures(time, reference_wave, feedback_wave, close, threshold):
+    """Phase error at each reference edge after close, and the figures of the last ten cycles."""
+    reference = measure.crossings(time, reference_wave, threshold, "rise")
+    reference = reference[reference > close]
+    feedback = measure.crossings(time, feedback_wave, threshold, "rise")
+    errors = measure.phase_errors(reference, feedback, strict=False)
+    if not np.isfinite(errors[0]):
+        raise spice.SimulationError("the first reference edge after the loop closed has no feedback edge near it")
+    last = measure.phase_errors(reference[-LAST_CYCLES - 1:], feedback)
+    outside = np.nonzero(~(np.abs(errors) <= 150e-12))[0]
+    settled = not outside.size or outside[-1] + 1 < reference.size
+    return {
+        "reference": reference, "errors": errors,
+        "initial": float(errors[0]),
+        "slips": int(np.count_nonzero(np.isnan(errors))),
+        "lock_error": measure.peak_abs(last, LAST_CYCLES),
+        "static": float(np.mean(last[-LAST_CYCLES:])),
+        "window": (reference[-LAST_CYCLES - 1], reference[-1]),
+        "settling": (reference[outside[-1] + 1] - close if outside.size else 0.0) if settled else None,
+    }
+
+
+def filter_charge(waves, c1, c2):
+    return c1 * waves[f"v(xpll.xfilter.{FILTER_NODE})"] + c2 * waves["v(vctl)"]
+
+
+def hold_run(corner, name, band, trim, vctl, first_reference, c1, c2):
+    """Ten reference cycles of the whole PLL started in lock: phase errors, ring cycles a feedback period, and the
+    net charge that the pump leaves on the filter each cycle (from C1 vc1 + C2 vctl half a period after each edge)."""
+    vectors = ["v(ref)", "v(xpll.fb)", "v(vctl)", f"v(xpll.xfilter.{FILTER_NODE})", "v(ph0)", "v(ph8)", "i(v_vdd)"]
+    body = decks.closed_loop(DIVIDE, band, trim, vctl, first_reference, OPTIONS, FILTER_NODE, close=CLOSE)
+    stop = CLOSE + (HOLD_CYCLES + 1.6) * PERIOD
+    time, waves, log, folder = run(corner, name, body, vectors, stop)
+    threshold = 0.5 * corner["vdd"]
+    reference = measure.crossings(time, waves["v(ref)"], threshold, "rise")
+    reference = reference[reference > CLOSE][:HOLD_CYCLES + 1]
+    feedback = measure.crossings(time, waves["v(xpll.fb)"], threshold, "rise")
+    if reference.size < HOLD_CYCLES + 1:
+        raise spice.SimulationError(f"{name}: {reference.size} reference edges after close, {HOLD_CYCLES + 1} needed")
+    errors = measure.phase_errors(reference, feedback)
+    ring = measure.crossings(time, waves["v(ph0)"] - waves["v(ph8)"], 0.0, "rise")
+    counts = cycles_between(ring, feedback[(feedback > reference[0] - PERIOD / 2) & (feedback < reference[-1] + PERIOD / 2)])
+    charge = filter_charge(waves, c1, c2)
+    idle = reference + PERIOD / 2
+    samples = np.interp(idle, time, charge)
+    per_cycle = float(np.polyfit(np.arange(idle.size), samples, 1)[0])
+    power = measure.mean_power(time, -waves["i(v_vdd)"], corner["vdd"], reference[0], reference[-1])
+    return {"errors": errors, "counts": counts, "charge": per_cycle, "power": power,
+            "points": spice.timepoints(log), "minutes": spice.cpu_seconds(folder, name) / 60}
+
+
+def cycles_between(ring, feedback):
+    """Ring cycles in each feedback period."""
+    if feedback.size < 2:
+        raise measure.MeasurementError("ring cycles need two feedback edges at least")
+    return np.array([np.count_nonzero((ring > start) & (ring <= stop)) for start, stop in zip(feedback[:-1], feedback[1:])])
+
+
+def balanced_offset(hold, current):
+    """The phase error at which the pump's net charge a cycle is zero, from a hold run near it.
+
+    A feedback edge late by e removes about current x e a cycle (the gain is negative), so the charge
+    measured at the run's mean error moves that error by charge / current."""
+    return float(np.mean(hold["errors"])) + hold["charge"] / current
+
+
+def settling_run(corner, trim, preset, tuning, feedback_rise, stop, figure):
+    """The phase step with the oscillator and divider behavioural and the rest of the loop on transistors."""
+    crossing = CLOSE + 5e-9
+    feedback_phase = feedback_phase_for(crossing + PHASE_ERROR)
+    first = reference_for(crossing + PHASE_ERROR, PHASE_ERROR)
+    body = decks.behavioural_settling(trim, preset, first, BEHAVIOURAL_OPTIONS, FILTER_NODE, CLOSE, corner["vdd"],
+                                      tuning, feedback_phase, feedback_rise, DIVIDE)
+    vectors = ["v(ref)", "v(fb)", "v(vctl)", "v(up)", "v(dn)", "v(excess)"]
+    time, waves, log, folder = run(corner, "settle", body, vectors, stop, BEHAVIOURAL_STEP)
+    figure("settle_run_points", spice.timepoints(log), "d")
+    figure("settle_run_cpu_minutes", spice.cpu_seconds(folder, "settle") / 60, ".1f")
+    lock = phase_figures(time, waves["v(ref)"], waves["v(fb)"], CLOSE, 0.5 * corner["vdd"])
+    lock["vctl"] = measure.mean(time, waves["v(vctl)"], *lock["window"])
+    lock["folder"] = folder
+    return lock
+
+
+def report_hold(figure, hold, current, failures, prefix="hold"):
+    figure(f"{prefix}_error_first_ps", hold["errors"][0] * 1e12, ".2f")
+    figure(f"{prefix}_error_last_ps", hold["errors"][-1] * 1e12, ".2f")
+    figure(f"{prefix}_ring_cycles_min", int(hold["counts"].min()), "d")
+    figure(f"{prefix}_ring_cycles_max", int(hold["counts"].max()), "d")
+    figure(f"{prefix}_charge_fc_per_cycle", hold["charge"] * 1e15, ".3f")
+    figure(f"{prefix}_balanced_error_ps", balanced_offset(hold, current) * 1e12, ".2f")
+    figure(f"{prefix}_run_points", hold["points"], "d")
+    if np.any(hold["counts"] != DIVIDE):
+        failures.append(f"{prefix}: {hold['counts'].tolist()} ring cycles a feedback period, not {DIVIDE}")
+
+
+def check_codes(corner, band, locked, errors, feedback_at, c1, c2, workers, figure, failures):
+    """Whole-loop runs at the end codes, started at their charge-balance offsets and the locked vctl."""
+
+    def check(code):
+        up, dn = pump_current(corner, code, locked)
+        hold = hold_run(corner, f"check_code{code}", band, code, locked,
+                        reference_for(feedback_at(locked), errors[code]), c1, c2)
+        return code, 0.5 * (up + dn), hold
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(CHECK_CODES)))) as pool:
+        results = list(pool.map(check, CHECK_CODES))
+    for code, current, hold in results:
+        figure(f"static_phase_error_code{code}_ps", errors[code] * 1e12, ".2f")
+        figure(f"static_phase_error_code{code}_loop_ps", balanced_offset(hold, current) * 1e12, ".2f")
+        report_hold(figure, hold, current, failures, prefix=f"check_code{code}")
+
+
+# OTHER ENGINEERS' BENCHES
+def bench_module(name):
+    if not (ROOT / "benches" / f"{name}.py").exists():
+        raise spice.SimulationError(f"benches/{name}.py is not there")
+    sys.path.insert(0, str(ROOT / "benches"))
+    return importlib.import_module(name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOOP_WORKERS", 2)),
+                        help="ngspice runs at once (LOOP_WORKERS)")
+    args = parser.parse_args(argv)
+    workers = max(1, args.workers)
     corner = spice.corner()
+    failures = []
+    runs = []
 
-    # BAND AND CONTROL VOLTAGE FOR 600 MHZ
-    band, searched = find_band(corner, 0.85)
-    vctl, kvco, f_low, f_high = find_control(corner, band)
-    print(f"preset_band = {band}")
-    print(f"preset_vctl_v = {vctl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    def figure(name, value, form=".3f"):
+        print(f"{name} = {value:{form}}")
 
-    # PUMP CURRENT FROM THE GAIN CALIBRATION'S RULE
-    unit_up, unit_dn = pump_current(corner, 0, vctl)
-    unit = 0.5 * (unit_up + unit_dn) / 8
-    wanted = loop.pump_current_for_crossover(CROSSOVER_HZ, kvco, DIVIDE, loop.FILTER_R, loop.FILTER_C1, loop.FILTER_C2)
-    trim = int(min(max(round(wanted / unit - 8), 0), 31))
-    up, dn = pump_current(corner, trim, vctl)
-    print(f"trim_code = {trim}")
-    print(f"pump_up_ua = {up * 1e6:.3f}")
-    print(f"pump_dn_ua = {dn * 1e6:.3f}")
+    def attempt(what, action):
+        try:
+            return action()
+        except Exception as error:  # every failure is printed and fails the bench at the end
+            failures.append(f"{what}: {error}")
+            traceback.print_exc(file=sys.stderr)
+            return None
 
-    # STEP RATE AND FEEDBACK EDGES, PUMP OFF
-    probe_body = decks.closed_loop(DIVIDE, band, trim, vctl, None, OPTIONS, FILTER_NODE, close=None)
-    time, waves, log, folder = run(corner, "probe", probe_body, ["v(xpll.fb)"], PROBE)
+    # FILTER AND FORCE TAPS AT THIS CORNER
+    vref, r, c1, c2, _ = bench_module("blocks").filter_values(corner)
+    taps = {name: fraction * vref for name, fraction in (("lo", model.TAP_LO), ("hi", model.TAP_HI))}
+    runs.append(("filter_r_kohm, filter_c1_pf, filter_c2_pf", "the filter's admittance, bias and filter (filter)"))
+    figure("filter_r_kohm", r / 1e3)
+    figure("filter_c1_pf", c1 * 1e12)
+    figure("filter_c2_pf", c2 * 1e12, ".4f")
+
+    # BAND AND CONTROL VOLTAGE FOR 600 MHZ AT CLOSE
+    band = find_band(corner, MID, workers)
+    control = find_control(corner, band, taps, workers)
+    at_close = control["vctl"]
+    for vctl, frequency in control["points"].items():
+        print(f"oscillator, band {band}: {frequency / 1e6:.3f} MHz at {vctl:.4f} V", file=sys.stderr)
+    nearest = min((key for key in _supplies if key[0] == band), key=lambda key: abs(key[1] - at_close))
+    close_vreg = float(np.mean(_supplies[nearest][1:]))
+    settled_vreg = attempt("VREG extrapolation", lambda: settled_supply(_supplies[nearest]))
+    if settled_vreg is None:
+        settled_vreg = close_vreg
+    figure("preset_band", band, "d")
+    figure("preset_vctl_at_close_v", at_close, ".4f")
+    figure("kvco_mhz_per_v", control["kvco_secant"] / 1e6, ".2f")
+    figure("kvco_local_mhz_per_v", control["kvco_local"] / 1e6, ".2f")
+    figure("oscillator_runs", len(_measured), "d")
+    figure("oscillator_vreg_v", close_vreg, ".4f")
+    figure("oscillator_vreg_settled_v", settled_vreg, ".4f")
+    runs.append(("preset_band, preset_vctl_at_close_v, kvco_mhz_per_v, kvco_local_mhz_per_v, oscillator_vreg_v, "
+                 "oscillator_vreg_settled_v (extrapolated from three windows)",
+                 f"oscillator runs on the lock run's netlist with the detector held, measured {SETTLE * 1e9:.0f} to "
+                 f"{(SETTLE + 2 * WINDOW) * 1e9:.0f} ns after start (osc_*)"))
+
+    # RING SUPPLY SENSITIVITY AT THE PRESET
+    sensitivity = attempt("supply sensitivity", lambda: bench_module("supply").supply_run(corner, band, at_close))
+    per_volt = 0.0
+    if sensitivity is not None:
+        per_volt = sensitivity["per_v"]
+        figure("ring_supply_sensitivity_pct_per_mv", per_volt / 10, ".4f")
+        figure("supply_run_vreg_span_mv", float(np.ptp(sensitivity["vreg_v"])) * 1e3, ".2f")
+        runs.append(("ring_supply_sensitivity_pct_per_mv, supply_run_vreg_span_mv",
+                     "the blocks placed one by one at the preset band and vctl, VREG stepped through the regulator's "
+                     "reference input (supply_*)"))
+
+    # PRESET FOR SETTLED VREG
+    # VREG is still recovering from the ring's start at close, so the preset is moved to the vctl that gives the
+    # target once VREG reaches its extrapolated final value. Without the sensitivity it stays at its close value.
+    speedup = per_volt * (settled_vreg - close_vreg)
+    preset = settled_preset(at_close, speedup, control["kvco_local"])
+    figure("preset_vreg_correction_mv", (preset - at_close) * 1e3, ".2f")
+    figure("preset_vctl_v", preset, ".4f")
+    runs.append(("preset_vreg_correction_mv, preset_vctl_v", "the sensitivity times the extrapolated VREG recovery "
+                 "after close, over the local Kvco"))
+
+    # PUMP CURRENT FROM THE LOGIC'S CALIBRATION RULE
+    count_lo = model.count(control["f_lo"], model.CALIBRATION_WINDOW)
+    count_hi = model.count(control["f_hi"], model.CALIBRATION_WINDOW)
+    trim, unclamped, calibration_error = model.gain_calibration(count_lo, count_hi, DIVIDE)
+    if calibration_error:
+        raise spice.SimulationError(f"the gain calibration fails: counts {count_lo} and {count_hi}, trim {unclamped}")
+    up, dn = pump_current(corner, trim, preset)
+    current = 0.5 * (up + dn)
+    figure("trim_code", trim, "d")
+    figure("pump_up_ua", up * 1e6)
+    figure("pump_dn_ua", dn * 1e6)
+    runs.append(("trim_code, pump_up_ua, pump_dn_ua",
+                 "the logic's calibration rule on the tap counts, and operating points of bias and pump (pump_*)"))
+
+    # STEP RATE AND FEEDBACK EDGES, PUMP ON, LOOP OPEN
+    probe_body = decks.closed_loop(DIVIDE, band, trim, preset, None, OPTIONS, FILTER_NODE, close=None)
+    time, waves, log, folder = run(corner, "probe", probe_body, ["v(xpll.fb)", "v(ph0)", "v(ph8)", "v(vreg)"], PROBE)
+    waves["v(fb)"] = waves.pop("v(xpll.fb)")
     points_per_ns = spice.timepoints(log) / (PROBE * 1e9)
     seconds_per_point = spice.cpu_seconds(folder, "probe") / spice.timepoints(log)
     stop = CLOSE + SETTLE_RUN
-    projected_points = points_per_ns * stop * 1e9
-    print(f"probe_points_per_ns = {points_per_ns:.1f}")
-    print(f"projected_points = {projected_points:.0f}")
-    print(f"projected_minutes = {projected_points * seconds_per_point / 60:.1f}")
-    if projected_points > POINT_BUDGET:
-        raise spice.SimulationError(f"the lock run needs {projected_points:.0f} time points, over the budget of "
-                                    f"{POINT_BUDGET}; the two-run form is needed and is not built")
+    projected = points_per_ns * stop * 1e9
+    probe_frequency = measure.frequency(time, waves["v(ph0)"] - waves["v(ph8)"], 0.0, SETTLE, PROBE, edge="both")
+    figure("probe_points_per_ns", points_per_ns, ".1f")
+    figure("projected_points", projected, ".0f")
+    figure("projected_minutes", projected * seconds_per_point / 60, ".1f")
+    figure("point_budget", POINT_BUDGET, "d")
+    figure("probe_frequency_mhz", probe_frequency / 1e6)
+    figure("probe_vreg_v", measure.mean(time, waves["v(vreg)"], SETTLE, PROBE), ".4f")
+    probe_vreg = measure.mean(time, waves["v(vreg)"], PROBE - 2 * WINDOW, PROBE)
+    probe_settled = probe_frequency * (1 + per_volt * (settled_vreg - probe_vreg))
+    probe_offset = (probe_settled - TARGET_HZ) / control["kvco_local"]
+    figure("probe_offset_mv", probe_offset * 1e3, ".2f")
+    runs.append(("probe_points_per_ns, projected_points, projected_minutes, probe_frequency_mhz, probe_vreg_v, "
+                 "probe_offset_mv (preset less the vctl that gives the target, from the probe's frequency)",
+                 f"the {PROBE * 1e9:.0f} ns probe run at the preset, pump on and loop open (probe)"))
 
-    feedback = measure.crossings(time, waves["v(xpll.fb)"], 0.5 * corner["vdd"], "rise")
-    after = feedback[feedback > CLOSE + PHASE_ERROR + 2e-9]
-    if after.size == 0:
-        raise spice.SimulationError("the divider gives no feedback edge in the probe run")
-    # The source starts its edge at its delay, and the edge crosses mid-rail half a rise time later.
-    first_reference = after[0] - PHASE_ERROR - decks.REFERENCE_EDGE / 2
-    first_reference -= math.floor((first_reference - 2e-9) / PERIOD) * PERIOD
+    feedback = measure.crossings(time, waves["v(fb)"], 0.5 * corner["vdd"], "rise")
+    feedback_rise = measure.rise_time(time, waves["v(fb)"], 0.1 * corner["vdd"], 0.9 * corner["vdd"])
+    figure("feedback_rise_ps", feedback_rise * 1e12, ".1f")
+    if not np.any(feedback > CLOSE + PHASE_ERROR + 2e-9) or not np.any(feedback > CLOSE + 2e-9):
+        raise spice.SimulationError("the divider gives no feedback edge after close in the probe run")
+    start_feedback = feedback[feedback > CLOSE + PHASE_ERROR + 2e-9][0]
+    hold_feedback = feedback[feedback > CLOSE + 2e-9][0]
 
-    # CLOSED LOOP
+    def feedback_at(vctl):
+        """The probe's feedback edge moved for a ring that has run at f(vctl) instead of f(preset) since start."""
+        centre, coefficients = tuning
+        ratio = (np.polynomial.polynomial.polyval(vctl - centre, coefficients)
+                 / np.polynomial.polynomial.polyval(preset - centre, coefficients))
+        return decks.START_RELEASE + (hold_feedback - decks.START_RELEASE) / ratio
+
+    coefficients, residual = tuning_polynomial(
+        {vctl: frequency * (1 + speedup) for vctl, frequency in control["points"].items()}, preset)
+    tuning = (preset, coefficients)
     vectors = ["v(ref)", "v(xpll.fb)", "v(vctl)", "i(v_vdd)", "v(xpll.up)", "v(xpll.dn)", "v(vreg)"]
-    body = decks.closed_loop(DIVIDE, band, trim, vctl, first_reference, OPTIONS, FILTER_NODE, close=CLOSE)
-    time, waves, log, folder = run(corner, "lock", body, vectors, stop)
-    print(f"lock_run_points = {spice.timepoints(log)}")
-    print(f"lock_run_cpu_minutes = {spice.cpu_seconds(folder, 'lock') / 60:.1f}")
-
     threshold = 0.5 * corner["vdd"]
-    reference = measure.crossings(time, waves["v(ref)"], threshold, "rise")
-    reference = reference[reference > CLOSE]
-    feedback = measure.crossings(time, waves["v(xpll.fb)"], threshold, "rise")
-    errors = measure.phase_errors(reference, feedback, strict=False)
-    np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors]), header="reference_edge_s error_s")
-    slips = int(np.count_nonzero(np.isnan(errors)))
-
-    # The figures judge the last ten cycles, where every reference edge must have its feedback edge.
-    last = measure.phase_errors(reference[-LAST_CYCLES - 1:], feedback)
-    lock_error = measure.peak_abs(last, LAST_CYCLES)
-    static = float(np.mean(last[-LAST_CYCLES:]))
-    window = (reference[-LAST_CYCLES - 1], reference[-1])
-    power = measure.mean_power(time, -waves["i(v_vdd)"], corner["vdd"], *window)
-    outside = np.nonzero(~(np.abs(errors) <= 150e-12))[0]
-    settled = not outside.size or outside[-1] + 1 < reference.size
-    settled_at = reference[outside[-1] + 1] - CLOSE if outside.size and settled else 0.0
-
-    if not np.isfinite(errors[0]):
-        raise spice.SimulationError("the first reference edge after the loop closed has no feedback edge near it")
-    if abs(errors[0]) < 2e-9:
-        raise spice.SimulationError(f"the loop closed with {errors[0] * 1e12:.0f} ps of phase error, less than 2 ns")
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"cycle_slips = {slips}")
-    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
-    print(f"static_phase_error_calibrated_ps = {abs(static) * 1e12:.2f}")
-    print(f"feedback_lag_ps = {static * 1e12:.2f}")
-    if settled:
-        print(f"settling_ns = {settled_at * 1e9:.1f}")
+    one_run = projected <= POINT_BUDGET
+    if one_run:
+        # CLOSED LOOP, ONE RUN
+        body = decks.closed_loop(DIVIDE, band, trim, preset, reference_for(start_feedback, PHASE_ERROR), OPTIONS,
+                                 FILTER_NODE, close=CLOSE)
+        time, waves, log, folder = run(corner, "lock", body, vectors, stop)
+        figure("lock_run_points", spice.timepoints(log), "d")
+        figure("lock_run_cpu_minutes", spice.cpu_seconds(folder, "lock") / 60, ".1f")
+        lock = phase_figures(time, waves["v(ref)"], waves["v(xpll.fb)"], CLOSE, threshold)
+        lock["power"] = measure.mean_power(time, -waves["i(v_vdd)"], corner["vdd"], *lock["window"])
+        lock["vctl"] = measure.mean(time, waves["v(vctl)"], *lock["window"])
+        lock["folder"] = folder
+        figure("lock_vreg_v", measure.mean(time, waves["v(vreg)"], *lock["window"]), ".4f")
+        source = "one closed-loop transient of the whole PLL on transistors (lock)"
+        runs.append(("initial_error_ps, cycle_slips, lock_error_ps, static_phase_error_calibrated_ps, "
+                     "feedback_lag_ps, settling_ns, power_mw, vctl_final_v, lock_vreg_v, preset_offset_mv, "
+                     "model_error_pct", source))
     else:
-        print("the phase error is still above 150 ps at the end of the run", file=sys.stderr)
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"vctl_final_v = {np.mean(waves['v(vctl)'][time > window[0]]):.4f}")
+        # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDER
+        print(f"the lock run would need {projected:.0f} time points, over the budget of {POINT_BUDGET}, "
+              "so the two-run form serves", file=sys.stderr)
+        figure("tuning_fit_residual_pct", 100 * residual, ".4f")
+        lock = settling_run(corner, trim, preset, tuning, feedback_rise, stop, figure)
+        source = ("a settling run with the oscillator and divider behavioural, fitted at this corner to the oscillator "
+                  "runs and the probe's feedback edge, and bias, regulator, V-to-I, detector, pump and filter on "
+                  "transistors (settle)")
+        runs.append(("initial_error_ps, cycle_slips, lock_error_ps, static_phase_error_calibrated_ps, "
+                     "feedback_lag_ps, settling_ns, vctl_final_v, model_error_pct", source))
+        runs.append(("preset_offset_mv", "the probe's frequency at the preset and the local Kvco (probe), since the "
+                     "settling run's oscillator is fitted at the preset"))
+
+    figure("initial_error_ps", lock["initial"] * 1e12, ".1f")
+    figure("cycle_slips", lock["slips"], "d")
+    figure("lock_error_ps", lock["lock_error"] * 1e12, ".2f")
+    figure("static_phase_error_calibrated_ps", abs(lock["static"]) * 1e12, ".2f")
+    figure("feedback_lag_ps", lock["static"] * 1e12, ".2f")
+    if lock["settling"] is not None:
+        figure("settling_ns", lock["settling"] * 1e9, ".1f")
+    else:
+        failures.append("the phase error is still above 150 ps at the end of the run")
+    figure("vctl_final_v", lock["vctl"], ".4f")
+    figure("preset_offset_mv", abs((preset - lock["vctl"]) if one_run else probe_offset) * 1e3, ".2f")
+    if one_run:
+        figure("preset_minus_locked_mv", (preset - lock["vctl"]) * 1e3, ".2f")
+    if abs(lock["initial"]) < 2e-9:
+        failures.append(f"the loop closed with {lock['initial'] * 1e12:.0f} ps of phase error, less than 2 ns")
+    np.savetxt(lock["folder"] / "phase_error.txt", np.column_stack([lock["reference"], lock["errors"]]),
+               header="reference_edge_s error_s")
+
+    # MODEL AGAINST THE PHASE STEP
+    def model_error():
+        fitted = loop.Loop(pump_current=current, oscillator_gain=control["kvco_local"], divide_ratio=DIVIDE, r=r, c1=c1,
+                           c2=c2, reference_frequency=decks.REFERENCE_HZ, delay_cycles=model.SAMPLING_DELAY_CYCLES)
+        return model.model_error_pct(lock["reference"], lock["errors"], fitted, vctl_offset=preset - lock["vctl"])
+
+    error_pct = attempt("model_error_pct", model_error)
+    if error_pct is not None:
+        figure("model_error_pct", error_pct, ".2f")
+
+    # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+    # The short runs close while VREG still recovers, so their ring starts slow by the preset's VREG correction
+    # and the feedback drifts late over the first cycles, most at the smallest pump current.
+    locked = lock["vctl"]
+    if not one_run:
+        lag = lock["static"] + HOLD_OFFSET
+        hold = attempt("hold run", lambda: hold_run(corner, "hold", band, trim, locked,
+                                                    reference_for(feedback_at(locked), lag), c1, c2))
+        if hold is not None:
+            report_hold(figure, hold, current, failures)
+            if not hold["charge"] < 0:
+                failures.append("the hold run started with the feedback late, yet the pump did not lower vctl")
+            figure("power_mw", hold["power"] * 1e3)
+            runs.append(("hold_*, power_mw", f"{HOLD_CYCLES} reference cycles of the whole PLL on transistors, "
+                         f"started at the locked vctl with the feedback {HOLD_OFFSET * 1e12:.0f} ps later than its "
+                         "static error (hold)"))
+    else:
+        figure("power_mw", lock["power"] * 1e3)
+
+    # STATIC PHASE ERROR AT EVERY TRIM CODE
+    errors = attempt("static phase error", lambda: bench_module("static_phase").static_phase_errors(
+        corner, locked, codes=range(32), workers=workers))
+    if errors is not None:
+        worst, value = measure.worst({code: abs(error) for code, error in errors.items()})
+        figure("static_phase_error_ps", value * 1e12, ".2f")
+        figure("static_phase_error_worst_code", worst, "d")
+        for code, error in sorted(errors.items()):
+            print(f"static phase error, code {code}: {error * 1e12:.2f} ps", file=sys.stderr)
+        runs.append(("static_phase_error_ps, static_phase_error_worst_code",
+                     "charge-balance runs of detector, pump, filter and V-to-I at the locked vctl (static_phase)"))
+        if corner["name"] == CHECK_CORNER:
+            attempt("whole-loop check", lambda: check_codes(corner, band, locked, errors, feedback_at, c1, c2, workers,
+                                                            figure, failures))
+            runs.append(("static_phase_error_code*_ps",
+                         f"charge balance, and {HOLD_CYCLES} cycles of the whole PLL started at that offset (check_*)"))
 
     # REGULATOR DROPOUT
-    print(f"ldo_dropout_mv = {dropout(corner) * 1e3:.1f}")
-    for figures, source in RUNS:
-        print(f"{figures}: {source}", file=sys.stderr)
+    figure("ldo_dropout_mv", dropout(corner) * 1e3, ".1f")
+    runs.append(("ldo_dropout_mv", "a DC sweep of bias and regulator at 3 mA (dropout)"))
+
+    for figures, where in runs:
+        print(f"{figures}: {where}", file=sys.stderr)
+    for failure in failures:
+        print(f"failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

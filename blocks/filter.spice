@@ -1,13 +1,12 @@
 .subckt filter vdd vss vref vctl force_lo force_mid force_hi
 
 * LOOP FILTER
-XR1a vctl r_half vss sky130_fd_pr__res_high_po W=0.69 L=84 $ 40k, two in series for 80k
-XR1b r_half vc1 vss sky130_fd_pr__res_high_po W=0.69 L=84 $ 40k
-XC1a vc1 vss sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85 $ 1.8 pF, four make C1
-XC1b vc1 vss sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85 $ 1.8 pF
-XC1c vc1 vss sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85 $ 1.8 pF
-XC1d vc1 vss sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85 $ 1.8 pF
-XC2 vctl vss sky130_fd_pr__cap_mim_m3_1 W=11.85 L=14.85 $ 0.36 pF
+XR1 vctl vc1 vss sky130_fd_pr__res_high_po W=0.69 L=105 $ 50k, the pump's unit-current segment
+XC1a vc1 vss sky130_fd_pr__cap_mim_m3_1 W=37.9 L=37.9 $ 2.9 pF, four make C1
+XC1b vc1 vss sky130_fd_pr__cap_mim_m3_1 W=37.9 L=37.9 $ 2.9 pF
+XC1c vc1 vss sky130_fd_pr__cap_mim_m3_1 W=37.9 L=37.9 $ 2.9 pF
+XC1d vc1 vss sky130_fd_pr__cap_mim_m3_1 W=37.9 L=37.9 $ 2.9 pF
+XC2 vctl vss sky130_fd_pr__cap_mim_m3_1 W=16.9 L=16.9 $ 0.58 pF
 
 * FORCE LADDER
 * 24 equal 20k units from vref: taps at 12/24, 17/24 and 22/24 of vref (0.6, 0.85 and 1.1 V at 1.2 V)
@@ -78,10 +77,34 @@ XMca buf_a force_any vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=
 XMcb buf_b force_any vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle clamp
 XMcm buf_m force_none vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ idle clamp
 
+* IDLE FOLLOWER
+* While no force is asserted, vforce follows vc1 and carries the bodies of the force switches, so their
+* junctions on vc1 and vctl sit within the follower's offset of zero bias. The follower has two stages
+* for an offset under 0.5 mV over the window. With bodies at the rails they
+* leak about 100 pA into the filter at ss and 125 C, and a floating vforce rises to 1.54 V and adds 3 nA
+* through the off lvt switches.
+XRfb vdd follow_r vss sky130_fd_pr__res_high_po W=0.35 L=1073 $ 1 Mohm, about 1 uA always on
+XMfbd follow_r follow_r vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias diode
+XMft follow_t follow_r vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA tail
+XMfi1 follow_s vc1 follow_t vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate only on vc1, low threshold for 0.6 V
+XMfi2 follow_d vforce follow_t vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback side
+XMfl1 follow_d follow_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+XMfl2 follow_s follow_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
+XMfs follow_o follow_s vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second stage, 4x the mirror density
+XMfk follow_o follow_r vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, balances XMfs at follow_s = follow_d
+XRfz follow_s follow_z vss sky130_fd_pr__res_high_po W=0.69 L=52.5 $ 25k, near 1/gm of XMfs
+XCfc follow_z follow_o sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 $ 0.3 pF Miller
+XMfon follow_o force_none vforce vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ connects the follower while idle
+XMfop follow_o force_any vforce vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ connects the follower while idle
+
+* SWITCH TUB
+* The four force switches sit in one deep n-well tied to vforce, the NMOS in an isolated p-well on the same node.
+XDtub vss vforce sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80 $ tub to substrate, 20 x 20 um
+
 * FORCE SWITCHES
-XMfcn vforce force_any vctl vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vctl side carries only C2
-XMfcp vforce force_none vctl vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, conducts at the hi tap, shortest lvt bin
-XMf1n vforce force_any vc1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 1 kohm into C1 at the lo tap
-XMf1p vforce force_none vc1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold, under 1 kohm into C1 at the hi tap
+XMfcn vforce force_any vctl vforce sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vctl side carries only C2
+XMfcp vforce force_none vctl vforce sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, conducts at the hi tap, shortest lvt bin
+XMf1n vforce force_any vc1 vforce sky130_fd_pr__nfet_01v8 W=10 L=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 1 kohm into C1 at the lo tap
+XMf1p vforce force_none vc1 vforce sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low threshold, under 1 kohm into C1 at the hi tap
 
 .ends filter

@@ -12,7 +12,6 @@ Xt4b t4 vss vss vdd vdd t4_b sky130_fd_sc_hd__inv_1
 XMnb ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ib diode, long for matching
 XMnboff ib en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls ib low when disabled
 XMtail1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of ib for the vref/R amplifier
-XMtail2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times ib, above the largest trim current
 XMpcas pcas ib vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of ib for the PMOS cascode bias
 
 * VREF ACROSS R
@@ -22,13 +21,19 @@ XMa3 amp1_d amp1_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 p
 XMa4 pbias amp1_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for input pair headroom at 1.71 V
 XMp0 p0 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ ten unit fingers for the 1:10 mirror
 XMpc0 unit_x pcas p0 vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ cascode, same density as the legs
-XRu0 unit_x unit_r1 vss sky130_fd_pr__res_high_po W=0.69 L=84 $ 40k, the filter resistor's own segment
-XRu1 unit_r1 unit_r2 vss sky130_fd_pr__res_high_po W=0.69 L=84 $ 40k
-XRu2 unit_r2 unit_r3 vss sky130_fd_pr__res_high_po W=0.69 L=84 $ 40k
-XRu3 unit_r3 unit_r4 vss sky130_fd_pr__res_high_po W=0.69 L=84 $ 40k
-XRu4 unit_r4 vss vss sky130_fd_pr__res_high_po W=0.69 L=84 $ 40k
+XRu0 unit_x unit_r1 vss sky130_fd_pr__res_high_po W=0.69 L=105 $ 50k, the filter resistor's own segment
+XRu1 unit_r1 unit_r2 vss sky130_fd_pr__res_high_po W=0.69 L=105 $ 50k
+XRu2 unit_r2 unit_r3 vss sky130_fd_pr__res_high_po W=0.69 L=105 $ 50k
+XRu3 unit_r3 vss vss sky130_fd_pr__res_high_po W=0.69 L=105 $ 50k
 XMcomp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ compensation, dominant pole on pbias
 XMpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sources off when disabled
+
+* REPLICA BIAS
+* Eight units into a wide diode. A copy of ib left the replica's tail in triode at vctl 0.6 V.
+XMrbp rep_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ eight unit fingers
+XMrbd rep_bias rep_bias vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density for a low tail Vdsat
+XMrboff rep_bias en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the replica off when disabled
+XMtail2 rep_tail rep_bias vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two diodes, about 9 uA
 
 * CASCODE BIASES
 XMpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low density sets pcas below pbias
@@ -82,24 +87,53 @@ XMd4c d4_c ncas d4_s vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=16 ad=2.61 as=2.61 
 XMd4 d4_s nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=16 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ 16 unit fingers
 
 * STEERING DRIVERS
-Xupinv up vss vss vdd vdd up_b sky130_fd_sc_hd__inv_1
-XMuppn up vdd up_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the inverter delay
-XMuppp up vss up_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
-Xdninv dn vss vss vdd vdd dn_b sky130_fd_sc_hd__inv_1
-XMdnpn dn vdd dn_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the inverter delay
-XMdnpp dn vss dn_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
+* Each pair is driven by two identical inverters, so its window opens and closes on like edges and the
+* switch threshold, which moves with vctl, drops out. The inverters take their inputs from an inverter
+* and a pass gate of matched delay.
+Xupa up vss vss vdd vdd up_a sky130_fd_sc_hd__inv_1
+XMupqn up vdd up_q vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the inverter delay
+XMupqp up vss up_q vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
+XMukn1 up_q up_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, the pair crosses at mid-rail
+XMukp1 up_q up_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XMukn2 up_a up_q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XMukp2 up_a up_q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+Xupp up_a vss vss vdd vdd up_p sky130_fd_sc_hd__inv_2
+Xupb up_q vss vss vdd vdd up_b sky130_fd_sc_hd__inv_2
+Xdna dn vss vss vdd vdd dn_a sky130_fd_sc_hd__inv_1
+XMdnqn dn vdd dn_q vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the inverter delay
+XMdnqp dn vss dn_q vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
+XMdkn1 dn_q dn_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, the pair crosses at mid-rail
+XMdkp1 dn_q dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XMdkn2 dn_a dn_q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XMdkp2 dn_a dn_q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+Xdnb dn_q vss vss vdd vdd dn_b sky130_fd_sc_hd__inv_2
+Xdnp dn_a vss vss vdd vdd dn_p sky130_fd_sc_hd__inv_2
 
 * STEERING SWITCHES
-XMsu vctl up_b up_src vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ minimum length for low injection, wide for drop at 23 uA
-XMsud dummy up_p up_src vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the vctl switch
-XMsd vctl dn_p dn_src vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ minimum length for low injection, wide for drop at 23 uA
-XMsdd dummy dn_b dn_src vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the vctl switch
+* The four switches sit in one deep n-well tied to dummy, the NMOS in an isolated p-well on the same node,
+* so their junctions on vctl see only the replica's offset. With bodies at the rails they leaked 9 pA
+* into vctl at ss and 125 C.
+* The PMOS pair is W 8 rather than 2. At W 2 it dropped 220 mV at 27 uA and -40 C, and the up window came
+* out about 20 ps shorter than the down window at code 31 (static_phase runs at ff_cold, schematic).
+XDtub vss dummy sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60 $ tub to substrate, 20 x 10 um
+XMsu vctl up_b up_src dummy sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum length, wide for a low drop at 27 uA and -40 C
+XMsud dummy up_p up_src dummy sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the vctl switch
+XMsd vctl dn_p dn_src dummy sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ minimum length and narrow for low injection, drop about 55 mV at 27 uA
+XMsdd dummy dn_b dn_src dummy sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ matches the vctl switch
 
 * REPLICA AMPLIFIER
-XMr1 rep_d vctl tail2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold for vctl down to 0.6 V
-XMr2 dummy dummy tail2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unity feedback
-XMr3 rep_d rep_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps the pair saturated at vctl 1.1 V
-XMr4 dummy rep_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps the pair saturated at vctl 1.1 V
+* Two stages, so that both input drains sit at one PMOS VSG whatever vctl is. The single-stage version
+* was off by 10 mV at vctl 0.6 V, and every switch edge moved that step of charge between dummy and vctl.
+* With 0.5 pF of Miller capacitance the crossover sat above the second pole, and after a held source
+* dummy rang at 50 mV peak to peak (pump.sp, tt, schematic). 2 pF and the larger zero resistor damp it.
+XMr1 rep_o vctl rep_tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low threshold and weak inversion for vctl down to 0.6 V
+XMr2 rep_d dummy rep_tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ feedback side
+XMr3 rep_d rep_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode, long for gain
+XMr4 rep_o rep_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+XMr5 dummy rep_o vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 8x the mirror density, balances XMr6 at rep_o = rep_d
+XMr6 dummy rep_bias vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=8 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ eight diodes, 1.6 times the largest trim current
+XRz rep_o rep_z vss sky130_fd_pr__res_high_po W=0.69 L=10 $ about 5k, above 1/gm of XMr5, puts the zero in the left half plane
+XCc rep_z dummy sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4 $ 2 pF Miller, unity gain near 10 MHz below the output pole
 XMrcap vss dummy vss vss sky130_fd_pr__nfet_01v8 W=10 L=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds dummy during steering
 
 .ends pump

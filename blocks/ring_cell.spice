@@ -1,18 +1,18 @@
 .subckt ring_cell inp inn sp sn outp outn bn0 bn1 bn2 bn3 bn4 vlat start vreg vss
 
 * MAIN LOOP PAIR
-XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Lmin, the pull-down sets the top band
-XN2 outp inn vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Lmin, the pull-down sets the top band
+XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ Lmin, sets the top band with its headroom at ss_hot
+XN2 outp inn vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ Lmin, sets the top band with its headroom at ss_hot
 
 * SECONDARY LOOP PAIR
 * Every PMOS on VREG is lvt. The standard PMOS has |VTH| near 1.1 V and would barely conduct from 1.35 V.
-XP3 outn sp vreg vreg sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, sets the lowest band with every load off
-XP4 outp sn vreg vreg sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, sets the lowest band with every load off
+XP3 outn sp vreg vreg sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lifts band 0 so that its step fits 2.2 times in its fine span
+XP4 outp sn vreg vreg sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lifts band 0 so that its step fits 2.2 times in its fine span
 
 * LATCH AND TAIL
 XN4 outn outp latch vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the fine span with the tail current
 XN5 outp outn latch vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the fine span with the tail current
-XN3 latch vlat vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.9x the V-to-I diode
+XN3 latch vlat vss vss sky130_fd_pr__nfet_01v8 W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 3.2x the V-to-I diode, restores the fine span
 
 * BAND LOADS
 * A load is on with its gate at 0 V. With the gate at 1.8 V its VSG is -0.45 V, so it is off without a level shifter.

@@ -27,6 +27,11 @@ Bias and regulator
 - **Current-source flicker.** The cascode current sources set the output noise at 58 nV/√Hz. Long mirrors, a larger input pair and 5 pF on ib bring it to 45 nV/√Hz at 316 kHz, still above 20 nV/√Hz.
 - **Mirrors in triode at ss.** W = 1, L = 8 mirrors needed 1.57 V of VGS at ss 125 °C. They are now W = 8, L = 4 units.
 - **VREG rising to VDD at ss.** The PMOS mirror load could not carry 40 uA at ss, so the amplifier lost the loop. A wider load and a higher cascode bias cure it, at the price of dropout (84 mV rose to 372 mV at tt) and PSR.
+- **Pass device in triode at ss_hot.** The W/L = 960 pass device had about 330 mV across it at 3 mA but needed 420 mV to saturate, so its drain conductance against the decoupling held the PSR at 10 MHz to −17 dB. It was sized by its saturation voltage instead (W/L = 6700, Vdsat 0.17 V at 1.70 V and 3 mA at ss_hot), with MIM capacitors stacked over the MOS decoupling. PSR at 10 MHz is now −34.1 dB at ss_hot with 3 mA.
+- **Margin hidden by the bench.** The loop-gain bench took the phase at 100 Hz as its reference, which overstated the margin. The earlier regulator had 27 to 31° at 0.1 mA where the bench read 37°. The bench now reads 180° plus the phase at crossover, and a load-tracking tail with Cc = 39 pF gives at least 49° from 0.1 to 4.5 mA.
+- **Ringing on a faster loop.** Raising the error amplifier's current alone overshot VREG by 1.3 mV after a load step, until Cc was raised.
+- **Regulator bench stalling.** The tt load step stalled with the trapezoidal rule. The bench uses Gear.
+- **VREG recovery slower than 100 ns.** A small load step at ss_hot decays with a time constant of 35 to 40 ns, near the output capacitance (about 1 nF) over the pass device's transconductance (about 32 mS), so a step from 0.3 to 3 mA needs 341 ns to come within 1 mV. A smaller capacitance would break the PSR, and more amplifier current did not help. The sequencer waits 20 cycles (400 ns) for VREG before every count instead of 6.
 
 Divider
 -------
@@ -46,17 +51,34 @@ Detector, pump and filter
 - **Ladder too weak to force C1.** Straight from a tap, C1 would charge with a time constant near 0.6 us against the 200 ns allowed (arithmetic, not simulated). A buffer powered only while forcing drives both filter nodes.
 - **Force switches too weak.** W = 2, L = 0.5 gates with an hvt PMOS left C1 250 mV short after 200 ns at the hi tap. Wider gates with an lvt PMOS settle within 5 mV in 110 ns.
 - **No model bin.** pfet_01v8_lvt at L = 0.3 has no model; L = 0.35 is used.
+- **Up window short at −40 °C.** The W = 2 PMOS steering switch dropped 220 mV at 27 µA at ff_cold, so the up current window came out about 20 ps shorter than the down window and left 0.54 fC a locked cycle at code 31 (charge-balance runs, schematic). The PMOS pair is now W = 8, and the worst net charge is 0.33 fC.
+- **Replica amplifier ringing.** The two-stage replica had 0.5 pF of Miller capacitance, which put its crossover near 40 MHz, above the second pole of the 1.1 pF output gate. After a held source the dummy node rang at 50 to 65 mV peak to peak and the held up and dn currents read 4 % apart. With 2 pF and a 5 kΩ zero resistor it settles to about 1 mV and the mismatch to 0.02 % (pump testbench, tt).
+- **Driver keepers slowing one edge.** The cross-coupled keepers between the inverter and pass-gate paths are as strong as the pass gate, so its output rises 89 ps after its input but falls in 41 ps at ff_cold. Resizing the pass gate did nothing and long keepers slowed every edge by about 100 ps, so the skew was taken out at the switches instead.
+- **Locked charge read during recovery.** The pump testbench integrated the third locked cycle after its held up and dn periods and read −8 to +11 fC, which was the replica recovering. It now measures on a second pump that only ever sees locked pulses and reads −0.13 to +0.09 fC.
+- **Filter forcing from 0 V.** With the stable replica the dummy node, which also carries the switch tub, lags a forced vctl, so the PMOS drain-to-tub junction forward-biases and drags vctl. The mid and hi taps from 0 V settle in 301 and 348 ns, against 147 and 158 ns before. The sequencer's wait after a tap change is now 400 ns. From 0 V the large force switch also kicks vforce to about −0.27 V, and one case of the filter testbench (lo tap from 0 V) stops with a time step too small.
+
+Logic
+-----
+
+- **Detector released just after a reference edge.** In the behavioural loop, close rose on the rising reference edge, so the detector missed that edge and first saw the feedback edge. A small lag then read as a lead of nearly a whole period and kicked the loop the wrong way. Close is now driven from a flop on the falling reference edge, half a period before the detector's first reference edge.
+- **Stale phase_ok at close.** The first samples of phase_ok after close were taken before the detector was released (the feedback retime and the two synchroniser flops), so lock detect could count them as clean cycles. Found by reading the sequencer. Lock detect now starts three cycles after close.
 
 Loop
 ----
 
 - **Detector started in the wrong state.** At ss_hot the detector's dn flip-flop came out of the operating point set. When the loop closed, the first reference edge cleared it, and the feedback edge 2.7 ns later set dn again, so the detector read a 2.7 ns lag as a 17.3 ns lead. The loop drove vctl to 1.5 V, slipped a cycle at 0.4 us and was still 530 ps off after 2 us. The detector now holds both flip-flops reset until close rises, so the loop closes from a cleared detector, and the bench closes the loop with the reference edge first.
 - **Pump current arriving late.** The pump's unit-current loop needs about 0.7 us to settle after pump_en. With the pump enabled at the moment the loop closed, vctl hardly moved for the first 0.25 us while the phase error ran to −4.5 ns. The pump is now enabled from the start, steered to its dummy branch, and a separate close input releases the detector when the loop closes.
-- **Preset control voltage off by 90 mV.** At tt the oscillator runs put 600 MHz at vctl = 0.837 V, but the locked loop settled at 0.930 V. The oscillator runs measure 15 to 40 ns after the ring starts, while VREG is still recovering from the start (1.343 V then, 1.348 V after 2 us). The 16 MHz difference would need a supply sensitivity of about 3 MHz for each millivolt of VREG, which the ripple bench will measure directly. The loop absorbs the difference. The preset stays as it is until then.
+- **Preset control voltage off by 90 mV.** At tt the oscillator runs put 600 MHz at vctl = 0.837 V, but the locked loop settled at 0.930 V. Their window, 15 to 40 ns after the ring started, fell in the regulator's start-up sag, where VREG averaged 1.332 V, about 15 mV under its final 1.347 V. At the measured 0.153 %/mV that is 2.3 % of frequency, most of the 2.5 % error (the ring read 602.3 MHz there against 614.9 MHz at 160 to 184 ns). The oscillator runs now use the lock run's own netlist with the detector held, at the lock run's time step, measure from 150 ns, and move the preset by the supply sensitivity times VREG's remaining recovery. The offset is now 1.4 mV at tt and 4.2 mV at ss_hot (loop bench runs, schematic).
 
 Loop benches
 ------------
 
+- **Oscillator runs stopped by VREG drift.** The check that VREG moves less than 0.2 mV between the two halves of a window stopped the band search, since VREG still recovers for about 200 ns after the ring starts. The preset is now taken at close and corrected to the extrapolated final VREG.
+- **Too few cycles at band 0.** Band 0 runs only 312 MHz at tt, fewer than the eight cycles asked of a 24 ns window. Six are now enough, and the search starts at bands 8 and 24 and interpolates.
+- **Supply stimulus sized for tt.** Steps of ±4 mV on the regulator's reference moved VREG by only 1.9 mV at ss_hot, under the 2 mV the supply run asks for, so the run failed. The steps are now ±8 mV.
+- **Code-0 check drifting late.** The whole-loop check at code 0 closes at 150 ns with VREG still about 1.9 mV short, so its ring starts 0.3 % slow and the least pump current pulls it back slowly. It read −20.8 ps against −8.0 ps from charge balance at tt, while code 31 agreed within 0.8 ps.
+- **Tuning curves depending on the sweep direction.** The regulator lags the ring's load, so VREG in a band slot read 1.31 to 1.33 V on upward band sweeps and 1.37 to 1.39 V on downward ones, and at about 1 MHz a millivolt band 0 came out non-monotone in vctl (blocks bench, tt). Bands are now swept downward only, with 300 ns after the ring starts and 200 ns after each climb back to band 31, and each slot's frequency is moved to the settled VREG with the ring's measured supply sensitivity.
+- **ff_cold fit still rejected.** With that correction, band 0 at ff_cold reads 483.0 MHz at 0.561 V and 483.7 MHz at 0.591 V, so the fit is not monotone and the bench exits. One sensitivity measured at band 4 does not move a slot by up to 6 % exactly, and the slot just after a run's start sits at another VREG. Open, with the blocks rows at ff_cold.
 - **Divider edge before the first reference edge.** In the behavioural loop the divider's first edge came at 0.44 ns, so the detector started with dn set and vctl moved before the phase step. The reference is now placed relative to the divider's first measured edge. The transistor loop bench does the same from a probe run with the pump off.
 - **Second transient in batch mode.** ngspice ran the transient again after the control block, doubling the run time. Every control block now ends with quit.
 - **False lock from skipped edges.** When the behavioural loop diverged, the lock error read 0 ps because failed edge measures were skipped. A missed edge now fails the run.

@@ -1,5 +1,6 @@
 """Testbench decks around the whole PLL, shared by the blocks and loop benches."""
 
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,6 +102,38 @@ def tuning_at(band, vctl, options):
             + f".option {options}\n")
 
 
+def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),), n=12):
+    """The PLL's blocks placed one by one with the pump off and vctl held from a bench source. A source in
+    series between the bias's vref_ldo and the regulator's reference input moves VREG through the real
+    regulator: reference_offset is a list of (time, volts) corners of its waveform."""
+    points = " ".join(f"{when:.6e} {volts:.6e}" for when, volts in reference_offset)
+    phases = " ".join(f"r{index}" for index in range(16))
+    lines = ["* BIAS AND REGULATOR",
+             "xbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias",
+             f"v_reference_step ldo_reference vref_ldo pwl({points})",
+             "xldo vdd 0 en ldo_reference ib_ldo vreg ldo",
+             "* OSCILLATOR",
+             "xvtoi vreg 0 vctl vlat vtoi",
+             f"xring vdd vreg 0 band0 band1 band2 band3 band4 vlat start {phases} ring",
+             "* PHASE BUFFERS AND DIVIDER TAP"]
+    lines += [f"xbuffer{index} r{index} ph{index} vreg 0 phase_buffer" for index in range(16)]
+    lines += ["xtap ph0 clk vdd 0 level_restore"]
+    lines += [f"xdummy{index} ph{index} idle{index} vdd 0 level_restore" for index in range(1, 16)]
+    lines += ["* DIVIDER, DETECTOR, PUMP AND FILTER, IDLE",
+              "xdivider vdd 0 clk n0 n1 n2 n3 fb cnt_clk divider",
+              "xpfd vdd 0 close ref fb up dn phase_ok pfd",
+              "xpump vdd 0 pump_en dn up trim0 trim1 trim2 trim3 trim4 vref ib_pump vctl pump",
+              "xfilter vdd 0 vref vctl force_lo force_mid force_hi filter",
+              "* WIRE LOADS",
+              "cw_vctl vctl 0 15f", "cw_vlat vlat 0 30f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_dn dn 0 5f",
+              "cw_clk clk 0 8f", "cw_vref vref 0 20f"]
+    return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, 0, False)
+            + control("vctl", vctl) + "v_ref ref 0 0\n"
+            + "\n".join(lines) + "\n"
+            + "* LOADS\n" + loads()
+            + f".option {options}\n")
+
+
 def closed_loop(n, band, trim, vctl, first_edge, options, filter_node, close):
     """The whole PLL from preset band and control voltage. The pump is enabled from the start and the loop
     is closed at close (never if None); the reference starts at first_edge (idle if None)."""
@@ -115,5 +148,51 @@ def closed_loop(n, band, trim, vctl, first_edge, options, filter_node, close):
     return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, trim, None) + pump + reference_text
             + "* DEVICE UNDER TEST\n" + pll_instance()
             + "* LOADS\n" + loads()
+            + "* PRESET\n" + ic
+            + f".option {options}\n")
+
+
+def behavioural_settling(trim, vctl, first_edge, options, filter_node, close, vdd, tuning, feedback_phase,
+                         feedback_edge, n=12):
+    """The loop with its oscillator and divider as one behavioural phase integrator, fitted at the corner, and
+    bias, regulator, V-to-I, detector, pump and filter on transistors.
+
+    tuning holds the ring's frequency as polynomial coefficients in vctl - tuning_centre, lowest order first:
+    (centre, [c0, c1, ...]). fb rises where the reference-rate phase plus the ring's excess cycles over n plus
+    feedback_phase is a whole number, with a 10-90 % edge of feedback_edge."""
+    centre, coefficients = tuning
+    offset = f"(v(vctl)-({centre:.6f}))"
+    excess = f"({coefficients[0] - n * REFERENCE_HZ:.6e})" + "".join(
+        f"+({value:.6e})*{offset}**{order}" if order > 1 else f"+({value:.6e})*{offset}"
+        for order, value in enumerate(coefficients) if order)
+    # tanh(k sin x) spends 2.2/k radians between 10 % and 90 %.
+    sharpness = 2.2 / (2 * math.pi * REFERENCE_HZ * feedback_edge)
+    ic = f".ic v(vctl)={vctl:.5f} v(xfilter.{filter_node})={vctl:.5f} v(excess)=0\n"
+    lines = ["* BIAS AND REGULATOR",
+             "xbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias",
+             "xldo vdd 0 en vref_ldo ib_ldo vreg ldo",
+             "r_ring vreg 0 680 $ ring and buffers, about 2 mA",
+             "* V-TO-I AS THE LOAD ON VCTL",
+             "xvtoi vreg 0 vctl vlat vtoi",
+             "* OSCILLATOR AND DIVIDER, BEHAVIOURAL",
+             "* The integrator holds the ring's cycles beyond n times the reference, and starts at zero after the",
+             "* operating point. Its 1 Tohm leak only gives the operating point a DC path.",
+             f"b_excess 0 excess i = 1e-12*({excess})*(time > 0 ? 1 : 0)",
+             "c_excess excess 0 1p",
+             "r_excess excess 0 1e12",
+             f"b_feedback fb_drive 0 v = {vdd / 2:.4f}*(1+tanh({sharpness:.4f}*sin(2*3.14159265358979*"
+             f"({REFERENCE_HZ:.6e}*time+v(excess)/{n}+({feedback_phase:.9f})))))",
+             f"r_feedback fb_drive fb {REFERENCE_RESISTANCE:g}",
+             "* DETECTOR, PUMP AND FILTER",
+             "xpfd vdd 0 close ref fb up dn phase_ok pfd",
+             "xpump vdd 0 pump_en dn up trim0 trim1 trim2 trim3 trim4 vref ib_pump vctl pump",
+             "xfilter vdd 0 vref vctl force_lo force_mid force_hi filter",
+             "* WIRE LOADS",
+             "cw_vctl vctl 0 15f", "cw_vlat vlat 0 30f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_dn dn 0 5f",
+             "cw_vref vref 0 20f"]
+    pump = control("pump_en", "{vdd}") + (f"v_close close_drive 0 pwl(0 0 {close:.4e} 0 {close + 100e-12:.4e} {{vdd}})\n"
+                                          f"r_close close_drive close {CONTROL_RESISTANCE:g}\n")
+    return ("* SOURCES\n" + supplies() + static_controls(n, None, trim, None) + pump + reference(first_edge)
+            + "\n".join(lines) + "\n"
             + "* PRESET\n" + ic
             + f".option {options}\n")

@@ -10,10 +10,10 @@ from scipy.optimize import brentq
 # NOMINAL LOOP AT 600 MHZ
 REFERENCE_FREQUENCY = 50e6
 DIVIDE_RATIO = 12
-FILTER_R = 80e3
-FILTER_C1 = 7.2e-12
-FILTER_C2 = 0.36e-12
-OSCILLATOR_GAIN = -90e6  # Hz/V, frequency falls as vctl rises
+FILTER_R = 50e3
+FILTER_C1 = 11.6e-12
+FILTER_C2 = 0.58e-12
+OSCILLATOR_GAIN = -160e6  # Hz/V, frequency falls as vctl rises; mid of the measured 120 to 212 MHz/V
 CROSSOVER = 1.2e6
 
 # Transfer functions are built in microseconds so that their coefficients stay near one.
@@ -63,6 +63,12 @@ def nominal_loop(**changes):
         reference_frequency=REFERENCE_FREQUENCY,
     )
     return dataclasses.replace(loop, **changes)
+
+
+def behavioural_deck_loop():
+    """The loop that benches/loop_behavioural.sp builds from ideal parts, on the first filter."""
+    return Loop(pump_current=13.13e-6, oscillator_gain=-90e6, divide_ratio=12, r=80e3, c1=7.2e-12, c2=0.36e-12,
+                reference_frequency=REFERENCE_FREQUENCY)
 
 
 def with_gain_error(loop, factor):
@@ -357,7 +363,7 @@ def main(argv=None):
         print(f"model.peaking_{label}_db = {peaking(skewed):.4g}")
 
     if args.deck_log is not None:
-        for name, value in compare_with_deck(loop, args.deck_log, args.plot).items():
+        for name, value in compare_with_deck(behavioural_deck_loop(), args.deck_log, args.plot).items():
             print(f"deck.{name} = {value:.4g}")
         if args.plot is not None:
             print(f"plot written to {args.plot}")

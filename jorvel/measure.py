@@ -36,6 +36,23 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rise_time(time, value, low, high):
+    """Mean time from low to high over the rising edges that cross both levels in turn."""
+    if not low < high:
+        raise MeasurementError("the low level must lie below the high level")
+    starts = crossings(time, value, low, "rise")
+    ends = crossings(time, value, high, "rise")
+    spans = []
+    for start in starts:
+        later = ends[ends > start]
+        following = starts[starts > start]
+        if later.size and (not following.size or later[0] < following[0]):
+            spans.append(later[0] - start)
+    if not spans:
+        raise MeasurementError("no rising edge crosses both levels")
+    return float(np.mean(spans))
+
+
 def frequency(time, value, level, start=None, stop=None, minimum_cycles=3, edge="rise"):
     """Mean frequency over whole cycles inside the window.
 
@@ -92,6 +109,16 @@ def peak_abs(values, last):
     return float(np.max(np.abs(values[-last:])))
 
 
+def mean(time, value, start, stop):
+    """Mean of a waveform over a window, by the trapezoidal rule."""
+    time, value = _checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 def mean_power(time, current, voltage, start, stop):
     """Mean of voltage times current over a window, by the trapezoidal rule.
 
@@ -99,12 +126,22 @@ def mean_power(time, current, voltage, start, stop):
     """
     time, current = _checked(time, current)
     _, voltage = _checked(time, np.broadcast_to(voltage, time.shape))
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError("the power window lies outside the waveform")
-    inside = (time >= start) & (time <= stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    power = np.interp(grid, time, current * voltage)
-    return float(np.trapezoid(power, grid) / (stop - start))
+    return mean(time, current * voltage, start, stop)
+
+
+def fractional_slope(x, y):
+    """Least-squares slope of ln(y) against x: the fractional change of y for each unit of x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasurementError("a slope needs two points at least, as equal-length lists")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a point is not a number")
+    if np.any(y <= 0):
+        raise MeasurementError("a fractional slope needs positive values")
+    if np.ptp(x) == 0:
+        raise MeasurementError("the points do not spread along x")
+    return float(np.polyfit(x, np.log(y), 1)[0])
 
 
 def worst(values_by_case, sense="max"):

@@ -1,5 +1,4 @@
-"""Plots of the lock transient and the tuning curves, from a bench's run folder."""
-
+import json
 import sys
 from pathlib import Path
 
@@ -52,9 +51,15 @@ def tuning(folder, output):
     for row in data:
         axis.plot(voltages, row[1:] / 1e6, color="tab:blue", linewidth=0.8)
     axis.axhspan(400, 600, color="tab:green", alpha=0.1)
+    fit = table.parent / "fit.json"
+    if fit.exists():
+        vref = json.loads(fit.read_text())["vref_v"]
+        for fraction, tap in ((12 / 24, "lo"), (17 / 24, "mid"), (22 / 24, "hi")):
+            axis.axvline(fraction * vref, color="grey", linestyle="--", linewidth=0.6)
+            axis.text(fraction * vref, axis.get_ylim()[0], f" {tap} tap", ha="left", va="bottom", fontsize=8)
     axis.set_xlabel("vctl (V)")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Tuning curves of 32 bands, schematic, " + table.parent.name)
+    axis.set_title("Tuning curves of 32 bands at the settled VREG, schematic, " + table.parent.name)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

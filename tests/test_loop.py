@@ -14,33 +14,39 @@ def nominal():
 
 # FILTER
 def test_filter_zero_and_pole():
-    assert pll.filter_zero(80e3, 7.2e-12) == pytest.approx(1 / (2 * math.pi * 80e3 * 7.2e-12))
-    assert pll.filter_zero(80e3, 7.2e-12) == pytest.approx(276.3e3, rel=1e-3)
+    assert pll.filter_zero(50e3, 11.6e-12) == pytest.approx(1 / (2 * math.pi * 50e3 * 11.6e-12))
+    assert pll.filter_zero(50e3, 11.6e-12) == pytest.approx(274.4e3, rel=1e-3)
 
-    series = 7.2e-12 * 0.36e-12 / (7.2e-12 + 0.36e-12)
-    assert pll.filter_pole(80e3, 7.2e-12, 0.36e-12) == pytest.approx(1 / (2 * math.pi * 80e3 * series))
-    assert pll.filter_pole(80e3, 7.2e-12, 0.36e-12) == pytest.approx(5.803e6, rel=1e-3)
+    series = 11.6e-12 * 0.58e-12 / (11.6e-12 + 0.58e-12)
+    assert pll.filter_pole(50e3, 11.6e-12, 0.58e-12) == pytest.approx(1 / (2 * math.pi * 50e3 * series))
+    assert pll.filter_pole(50e3, 11.6e-12, 0.58e-12) == pytest.approx(5.763e6, rel=1e-3)
+
+
+def test_rescaled_filter_keeps_zero_and_pole():
+    assert pll.filter_zero(50e3, 11.6e-12) == pytest.approx(pll.filter_zero(80e3, 7.2e-12), rel=0.01)
+    assert pll.filter_pole(50e3, 11.6e-12, 0.58e-12) == pytest.approx(pll.filter_pole(80e3, 7.2e-12, 0.36e-12), rel=0.01)
 
 
 def test_filter_impedance_limits():
     low = 2j * math.pi * 1e3
-    assert abs(pll.filter_impedance(low, 80e3, 7.2e-12, 0.36e-12)) == pytest.approx(
-        1 / (2 * math.pi * 1e3 * 7.56e-12), rel=0.01
+    assert abs(pll.filter_impedance(low, 50e3, 11.6e-12, 0.58e-12)) == pytest.approx(
+        1 / (2 * math.pi * 1e3 * 12.18e-12), rel=0.01
     )
-    middle = 2j * math.pi * math.sqrt(276.3e3 * 5.803e6)
-    assert abs(pll.filter_impedance(middle, 80e3, 7.2e-12, 0.36e-12)) == pytest.approx(80e3, rel=0.1)
+    middle = 2j * math.pi * math.sqrt(274.4e3 * 5.763e6)
+    assert abs(pll.filter_impedance(middle, 50e3, 11.6e-12, 0.58e-12)) == pytest.approx(50e3, rel=0.1)
 
 
 # NOMINAL LOOP
 def test_nominal_crossover_and_pump_current(nominal):
     assert pll.crossover_frequency(nominal) == pytest.approx(1.2e6, rel=1e-6)
-    assert nominal.pump_current == pytest.approx(13.13e-6, rel=1e-3)
+    # 2 pi 1.2 MHz x 12 / (160 MHz/V x 47.82 kohm)
+    assert nominal.pump_current == pytest.approx(11.82e-6, rel=1e-3)
     assert pll.crossover_estimate(nominal) == pytest.approx(1.2e6, rel=0.06)
 
 
 def test_nominal_phase_margin(nominal):
     delay_deg = 360 * 1.2e6 * 0.5 / 50e6
-    expected = math.degrees(math.atan(1.2e6 / 276.31e3) - math.atan(1.2e6 / 5.8025e6)) - delay_deg
+    expected = math.degrees(math.atan(1.2e6 / 274.41e3) - math.atan(1.2e6 / 5.7625e6)) - delay_deg
     assert pll.phase_margin(nominal) == pytest.approx(expected, abs=0.05)
     assert pll.phase_margin(nominal) == pytest.approx(61.0, abs=0.2)
 
@@ -73,10 +79,16 @@ def test_factor_of_two_gain_error_is_caught(nominal):
 
 
 def test_pump_current_follows_divide_ratio_not_kvco_sign():
-    args = (1.2e6, -90e6, 12, 80e3, 7.2e-12, 0.36e-12)
+    args = (1.2e6, -160e6, 12, 50e3, 11.6e-12, 0.58e-12)
     base = pll.pump_current_for_crossover(*args)
-    assert pll.pump_current_for_crossover(1.2e6, 90e6, 12, 80e3, 7.2e-12, 0.36e-12) == base
-    assert pll.pump_current_for_crossover(1.2e6, -90e6, 8, 80e3, 7.2e-12, 0.36e-12) == pytest.approx(base * 8 / 12)
+    assert pll.pump_current_for_crossover(1.2e6, 160e6, 12, 50e3, 11.6e-12, 0.58e-12) == base
+    assert pll.pump_current_for_crossover(1.2e6, -160e6, 8, 50e3, 11.6e-12, 0.58e-12) == pytest.approx(base * 8 / 12)
+
+
+def test_rescaled_filter_needs_1p6_times_the_current():
+    old = pll.pump_current_for_crossover(1.2e6, -160e6, 12, 80e3, 7.2e-12, 0.36e-12)
+    new = pll.pump_current_for_crossover(1.2e6, -160e6, 12, 50e3, 11.6e-12, 0.58e-12)
+    assert new / old == pytest.approx(1.6, abs=0.03)
 
 
 # TIME DOMAIN
@@ -113,14 +125,14 @@ def test_bad_oscillator_gain_raises(nominal, value):
 
 def test_missing_parameter_raises():
     with pytest.raises(TypeError):
-        pll.Loop(pump_current=13e-6, oscillator_gain=-90e6, divide_ratio=12, r=80e3, c1=7.2e-12, c2=0.36e-12)
+        pll.Loop(pump_current=13e-6, oscillator_gain=-160e6, divide_ratio=12, r=50e3, c1=11.6e-12, c2=0.58e-12)
 
 
 def test_bad_pump_current_request_raises():
     with pytest.raises(ValueError):
-        pll.pump_current_for_crossover(-1.2e6, -90e6, 12, 80e3, 7.2e-12, 0.36e-12)
+        pll.pump_current_for_crossover(-1.2e6, -160e6, 12, 50e3, 11.6e-12, 0.58e-12)
     with pytest.raises(ValueError):
-        pll.pump_current_for_crossover(1.2e6, 0, 12, 80e3, 7.2e-12, 0.36e-12)
+        pll.pump_current_for_crossover(1.2e6, 0, 12, 50e3, 11.6e-12, 0.58e-12)
 
 
 # DECK COMPARISON

@@ -86,6 +86,21 @@ def test_garbled_waveforms_fail(garbled):
         measure.crossings(time, value, 0.675)
 
 
+def test_rise_time_of_a_known_edge():
+    time, value = square_wave(50e6, delay=1e-9, edge=100e-12, cycles=4, high=1.8, step=2e-12)
+    assert measure.rise_time(time, value, 0.18, 1.62) == pytest.approx(80e-12, abs=2e-12)
+    slower = square_wave(50e6, delay=1e-9, edge=200e-12, cycles=4, high=1.8, step=2e-12)[1]
+    assert measure.rise_time(time, slower, 0.18, 1.62) == pytest.approx(160e-12, abs=2e-12)
+
+
+def test_rise_time_needs_rising_edges_and_ordered_levels():
+    time, value = square_wave(50e6, delay=1e-9, edge=100e-12, cycles=4, high=1.8, step=2e-12)
+    with pytest.raises(MeasurementError):
+        measure.rise_time(time, value, 1.62, 0.18)
+    with pytest.raises(MeasurementError):
+        measure.rise_time(time, value, 0.18, 2.0)
+
+
 def test_edge_must_be_named():
     time, value = square_wave(600e6)
     with pytest.raises(MeasurementError):
@@ -169,3 +184,37 @@ def test_band_overlap_share():
     assert measure.band_overlap_pct((580e6, 620e6), (630e6, 670e6)) == pytest.approx(-25.0)
     with pytest.raises(MeasurementError):
         measure.band_overlap_pct((620e6, 580e6), (600e6, 640e6))
+
+
+# WINDOW MEANS AND SLOPES
+
+def test_mean_of_a_known_waveform():
+    time = np.linspace(0, 100e-9, 2001)
+    value = 1.35 + 0.01 * np.sin(2 * np.pi * 100e6 * time)
+    assert measure.mean(time, value, 10e-9, 90e-9) == pytest.approx(1.35, abs=1e-6)
+    assert measure.mean(time, 2 * value, 10e-9, 90e-9) == pytest.approx(2.7, abs=1e-6)
+
+
+def test_mean_window_must_lie_inside():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasurementError):
+        measure.mean(time, np.ones_like(time), 50e-9, 150e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean(time, np.ones_like(time), 60e-9, 50e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fractional_slope_of_a_known_law(order):
+    vreg = np.array([1.340, 1.350, 1.345])[::order]
+    frequency = 600e6 * np.exp(1.55 * (vreg - 1.345))
+    assert measure.fractional_slope(vreg, frequency) == pytest.approx(1.55, rel=1e-6)
+    assert measure.fractional_slope(vreg, 1 / frequency) == pytest.approx(-1.55, rel=1e-6)
+
+
+@pytest.mark.parametrize("garbled", ["one point", "nan", "negative", "flat", "ragged"])
+def test_garbled_slopes_fail(garbled):
+    x, y = [1.34, 1.35], [5.9e8, 6.0e8]
+    x, y = {"one point": ([1.34], [5.9e8]), "nan": ([1.34, np.nan], y), "negative": (x, [5.9e8, -6.0e8]),
+            "flat": ([1.35, 1.35], y), "ragged": (x, [5.9e8])}[garbled]
+    with pytest.raises(MeasurementError):
+        measure.fractional_slope(x, y)

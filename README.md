@@ -36,6 +36,25 @@ Each ring cell has a main NMOS pair fed by the previous cell, a secondary PMOS p
 
 All controls are 1.8 V logic.
 
+## Control logic and registers
+
+The logic in `rtl/` (top `jorvel_logic`) runs on the 50 MHz reference and drives every control input above. Once enabled it holds en, bypass and start for 100 cycles (2 µs, against the enable bench's worst of 1.23 µs at ss_hot), releases start, runs a binary band search on 32-cycle counts of cnt_clk at the mid tap, compares bands b and b + 1 on 64-cycle counts and keeps the nearer, recounts an end band with the filter forced to its lo or hi tap before it reports a miss, counts at the lo and hi taps to set the pump trim from N and the count difference, holds the filter at mid for 10 cycles and closes the loop on a falling reference edge. Before every count it waits 20 cycles (400 ns), for VREG after the ring starts or changes band and for the filter after a tap change. The regulator's slowest recovery to within 1 mV is 341 ns at ss_hot (a 0.3 to 3 mA step, regulator bench), and the filter's slowest forced settling is 348 ns (hi tap from 0 V, filter testbench at tt). Lock is set after 64 clean phase_ok cycles and cleared by 2 dirty ones. A loss of lock or a write to N sends it back to band search, and 1000 cycles from close without lock end in the time-out error.
+
+The register port is APB with 16-bit data and a 5-bit address.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | RW | [0] enable, [1] manual (band and trim from MANUAL, no search) | 0x0000 |
+| 0x04 | DIVIDE | RW | [3:0] N, 8 to 12; a write while enabled starts a new band search | 0x000C |
+| 0x08 | MANUAL | RW | [4:0] band, [12:8] trim | 0x1010 |
+| 0x0C | STATUS | RO, bit 5 W1C | [3:0] state, [4] lock, [5] loss of lock (sticky), [6] band miss, [7] calibration error, [8] time-out | 0x0000 |
+| 0x10 | COUNT | RO | [10:0] last cnt_clk count | 0x0000 |
+| 0x14 | COUNT_LO | RO | [10:0] calibration count at the lo tap | 0x0000 |
+| 0x18 | COUNT_HI | RO | [10:0] calibration count at the hi tap | 0x0000 |
+| 0x1C | SETTING | RO | [4:0] band in use, [12:8] trim in use | 0x1010 |
+
+The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 lo count, 6 hi count, 7 trim, 8 centre, 9 acquire, 10 locked and 11 miss.
+
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), made by `signoff run signoff/jorvel.toml` in `.ci/run` on a clean clone of the commit that holds these netlists and benches (about 32 minutes on the 8-core machine), whose verdict is SIGNOFF OPEN with every miss listed in `signoff/pending`. Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
