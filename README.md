@@ -57,59 +57,65 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), made by `signoff run signoff/jorvel.toml` in `.ci/run` on a clean clone of the commit that holds these netlists and benches (about 32 minutes on the 8-core machine), whose verdict is SIGNOFF OPEN with every miss listed in `signoff/pending`. Each loop figure comes from the loop bench's closed-loop transient ("lock" run) at N = 12, except where the row names another run.
+Every figure below is from the schematic (no layout is drawn yet). Each was made by `signoff sim signoff/jorvel.toml BENCH --corner CORNER`, one bench at one corner, on the netlists of this commit unless the row says otherwise. `.ci/run` has not yet been run on a clean clone of this commit, so no `signoff run` verdict is quoted here. Loop figures come from the loop bench's closed-loop transient ("lock" run) at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| lock_typical: peak phase error, last ten cycles | ≤ 150 ps | 20.5 ps | tt | loop bench, lock run |
-| lock: the same at every corner | ≤ 150 ps | 20.5 ps tt, 89.0 ps ss_hot; ff_cold pending | tt, ss_hot, ff_cold | loop bench, lock run; at ff_cold the run is over its point budget and the two-run form is not built |
-| static phase error at the calibrated trim code | (row needs all 32 codes) | 2.3 ps | tt | loop bench, lock run |
-| power, regulator and buffers included | ≤ 9 mW | 5.57 mW | tt | loop bench, lock run, last ten cycles |
-| osc_low: lowest frequency of any band | ≤ 400 MHz | 261.5 MHz (worst) | ff_cold | blocks bench, tuning runs |
-| osc_high: highest frequency of any band | ≥ 600 MHz | 665.8 MHz (worst) | ss_hot | blocks bench, tuning runs |
-| band_overlap: least overlap of adjacent bands | ≥ 5 % | 46.8 % (worst) | ss_hot | blocks bench, tuning runs |
-| ring_devices: ring core | ≤ 150 | 144 | all | blocks bench, netlist count |
-| ldo_dropout at 3 mA (datasheet) | none | 370.8 mV | tt | loop bench, DC sweep of bias and regulator |
-| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 0.90 to 1.23 µs, worst at ss_hot | all | enable bench |
-| ring_release: swing after release from common mode | ≥ 1.0 V | 1.14 to 1.19 V, worst at ss_hot | all | release bench |
-| window_leading, window_lagging: phase_ok with fb 3 ns off | ≤ 0.3 V | under 0.2 mV at every corner | all | window bench |
-| window_locked: phase_ok with fb on ref | ≥ 1.5 V | 1.71 to 1.89 V, worst at ss_hot | all | window bench |
-| window_fast: mean phase_ok with the ring 4 % fast | ≤ 0.3 V | under 12 nV at every corner (never high) | all | window bench |
-| static_phase_error at every trim code | ≤ 150 ps | pending | | charge-balance runs not built |
-| phase_spacing | ≤ 6 ps | pending | | phases bench not built |
-| jitter (estimate), bandwidth, phase_margin, lock_time, model_agreement | | pending | | model not built |
-| supply_ripple | ≤ 0.05 % | pending | | ripple bench not built |
-| logic_bench, logic_reset, flow rows | | pending | | logic not built |
-| reference_spur, jitter_stretch, area (stretch) | | pending | | not built |
+| Row | Limit | Figure | Corner | View | Run |
+|---|---|---|---|---|---|
+| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 93.9 ps tt, 106.9 ps ss_hot; ff_cold open | tt, ss_hot | schematic | loop bench, lock run (one transient of 43,300 points) |
+| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 14.7 ps tt, 35.9 ps ss_hot | tt, ss_hot | schematic | loop bench, charge-balance runs at the locked vctl |
+| static phase error at codes 0 and 31, whole loop | | −20.8 and −13.9 ps (charge balance −8.0 and −14.7 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
+| model_agreement: model against transistor loop | ≤ 20 % | 13.6 % tt, 13.6 % ss_hot | tt, ss_hot | model and schematic | loop bench, lock run |
+| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.4 mV tt, 4.2 mV ss_hot | tt, ss_hot | schematic | loop bench, oscillator runs and lock run |
+| power, regulator and buffers included | ≤ 9 mW | 5.38 mW | tt | schematic | loop bench, lock run, last ten cycles |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.09 to 2.42 MHz tt, 1.95 to 2.19 MHz ss_hot | tt, ss_hot | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 59.8° tt, 59.4° ss_hot | tt, ss_hot | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 23.4 µs tt, 23.2 µs ss_hot | tt, ss_hot | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 894 MHz tt, 237 to 691 MHz ss_hot | tt, ss_hot | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 55.7 % tt, 51.1 % ss_hot | tt, ss_hot | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.65 tt, 2.34 ss_hot | tt, ss_hot | schematic | blocks bench, tuning runs |
+| ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
+| ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.144 %/mV ff_cold | all | schematic | loop bench, supply run |
+| regulator PSR at 10 MHz, 3 mA | | −34.7 dB tt, −34.1 dB ss_hot, −33.4 dB ff_cold | all | schematic | blocks bench, regulator run |
+| VREG recovery to 1 mV after a 0.3 to 3 mA step | | 244 ns tt, 341 ns ss_hot, 281 ns ff_cold | all | schematic | blocks bench, regulator run |
+| ldo_dropout at 3 mA (datasheet) | none | 375 mV tt, 349 mV ss_hot | tt, ss_hot | schematic | loop bench, DC sweep of bias and regulator |
+| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.30 µs | ss_hot | schematic | enable bench |
+| logic_bench: failed checks | 0 | 0 | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the tt, ss_hot and ff_cold parameter sets |
+| logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
+| ring_top_band (ring configuration) | ≥ 600 MHz | 872.5 MHz tt, 672.4 MHz ss_hot, 1167 MHz ff_cold | all | schematic, ring cell of the previous commit | core bench |
 
-At tt the loop locks from a preset band and control voltage with a phase error of 2.09 ns and settles within 150 ps in 1.47 µs. The lock transient is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning_curves.png`. Both are drawn by `jorvel/plots.py` from the runs of `make lock` and `make tune`.
+ff_cold has no loop or model figure yet. Its loop bench has not completed within signoff's limit, and its blocks bench rejects its own fit (band 0 is not monotone after the VREG correction). Both are listed in `signoff/pending`, with the rows they hold open. The rows ring_release and the window rows last passed at every corner in the clean-clone run of the previous design (before the regulator, pump and ring cell changed) and have not been run since.
 
-The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points. The budget is 75,000 points, which is 30 minutes on one thread at 24 ms a point. At tt and ss_hot the projection is about 62,600 points and the whole transistor loop runs in one transient (16 minutes of CPU at tt). At ff_cold the edges are faster and the projection is about 89,000 points, so the bench stops there and says that the two-run form is needed. That form is not built yet, so row lock stays pending.
+We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
-Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the regulator's dropout, PSR and noise, the ring's temperature drift and its headroom for extraction, the Kvco curvature and size, and the pump's net charge in lock. The logic, the model, the phases and ripple benches, the layout and the four faults are not built yet.
+The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock run) and the tuning curves in `doc/plots/tuning_curves.png` (blocks bench at tt). Both are drawn by `jorvel/plots.py`.
+
+The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 45,000 points, which is 30 minutes on one thread at 40 ms a point, the cost measured at ff_cold. At tt and ss_hot the projection is about 42,500 points and the whole transistor loop runs in one transient. At ff_cold the projection is about 56,000 points, so the two-run form serves there: settling with the behavioural oscillator and divider fitted at that corner, then ten reference cycles on transistors started in lock.
+
+Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the regulator's recovery time, dropout and noise, the ring's temperature drift and its headroom for extraction, and the Kvco curvature. The phases and ripple benches, the phase-noise model, the layout and the OpenROAD flow are not built yet.
 
 ## Running it
 
-The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, Icarus Verilog (iverilog and vvp), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine:
 
 ```
 make lock     # the transistor loop locking at N = 12 at tt; prints its figures, draws doc/plots/lock_transient.png
-make test     # unit tests of the measurements and the loop equations (what .ci/run calls)
+make test     # unit tests of the measurements, the model and the logic wrappers (what .ci/run calls)
 ```
 
-Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make signoff` (every bench at every corner) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
+Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages through pip), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block: bias, ldo, vtoi, ring_cell, ring, phase_buffer, divider (with level_restore), pfd, pump, filter, and the top level pll |
-| `benches/` | block testbenches (ngspice decks), the switch-driver load, and the signoff command benches `blocks.py` and `loop.py` |
-| `jorvel/` | loop equations, measurements, deck writers and plots |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | loop note, design review table, failure log and plots |
+| `rtl/` | the control logic in SystemVerilog: sequencer, counter, trim, lock detect, synchroniser and the register block |
+| `benches/` | block testbenches (ngspice decks), the switch-driver load, the signoff command benches `blocks.py`, `loop.py` and `logic.py` with their run modules (`regulator.py`, `supply.py`, `static_phase.py`), and the logic bench's SystemVerilog in `benches/logic/` |
+| `jorvel/` | loop equations, the fitted model, measurements, deck writers, the Icarus wrapper, the fit-to-SystemVerilog writer and plots |
+| `signoff/` | the configurations (`jorvel.toml`, `ring.toml`), the locked limits copies and the pending list |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | loop note, model note, design review table, failure log and plots |
