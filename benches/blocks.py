@@ -19,11 +19,10 @@ from jorvel import decks, loop, measure, model, netlist, spice  # noqa: E402
 # TUNING RUNS
 OPTIONS = "method=trap reltol=1e-3"
 STEP = 20e-12
-# Bands are swept downward only. Swept upward, VREG read up to 50 mV lower than swept downward at the same slot
-# (blocks bench at tt, schematic) and the curves zigzagged with the sweep direction, so only the climb back to
-# band 31 at the next vctl, and the ring's start, are given time for VREG.
+# Each run holds one vctl and sweeps the bands from 31 down to 0 after its lead, so that a band meets the same VREG
+# history at every vctl. Swept upward, VREG read up to 50 mV lower than swept downward (blocks bench at tt,
+# schematic), and a run cut mid-sweep put one band's slots 22 mV apart (blocks bench at ff_cold, schematic).
 LEAD = 300e-9
-RESETTLE = 200e-9
 # The regulator lags the falling load of a band sweep, so VREG in a slot reads up to 45 mV above its settled value
 # (blocks bench at tt, schematic). The ring follows VREG at once, so each slot is moved to the settled VREG along
 # the ring's supply sensitivity, measured at the N = 12 lock point of a first fit made with this value.
@@ -55,39 +54,17 @@ def control_voltages(vref):
 
 def schedule(slots):
     """(start, window start, window end) of each (band, vctl index) slot of one run."""
-    rows, time, previous = [], 0.0, None
-    for band, index in slots:
-        settle = LEAD if previous is None else RESETTLE if index != previous else SETTLE
+    rows, time = [], 0.0
+    for band, _ in slots:
+        settle = SETTLE if rows else LEAD
         rows.append((time, time + settle, time + settle + WINDOW[band]))
-        time, previous = rows[-1][2], index
+        time = rows[-1][2]
     return rows
 
 
-def tuning_plan(points, runs):
-    """Slots vctl by vctl, the bands from 31 down to 0, cut into at most runs runs with the longest kept short.
-
-    Each run pays its own LEAD, so the cuts are found by packing runs up to a trial length."""
-    slots = [(band, index) for index in range(points) for band in reversed(range(32))]
-
-    def packed(limit):
-        plan, run, length = [], [], 0.0
-        for slot in slots:
-            settle = SETTLE if run and run[-1][1] == slot[1] else RESETTLE if run else LEAD
-            if run and length + settle + WINDOW[slot[0]] > limit:
-                plan.append(run)
-                run, length, settle = [], 0.0, LEAD
-            run.append(slot)
-            length += settle + WINDOW[slot[0]]
-        return plan + [run]
-
-    low, high = 0.0, schedule(slots)[-1][2]
-    while high - low > 1e-9:
-        middle = 0.5 * (low + high)
-        if len(packed(middle)) <= runs:
-            high = middle
-        else:
-            low = middle
-    return packed(high)
+def tuning_plan(points):
+    """One run for each vctl point, the bands from 31 down to 0."""
+    return [[(band, index) for band in reversed(range(32))] for index in range(points)]
 
 
 def held(name, levels, starts, resistance=decks.CONTROL_RESISTANCE, edge=100e-12):
@@ -356,7 +333,7 @@ def main(argv=None):
 
     # BLOCK RUNS
     vctl = control_voltages(vref)
-    plan = tuning_plan(len(vctl), max(1, args.workers))
+    plan = tuning_plan(len(vctl))
     regulator = optional_module("regulator")
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         pump = pool.submit(pump_currents, corner, taps["mid"])

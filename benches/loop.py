@@ -523,7 +523,10 @@ def main(argv=None):
                   "runs and the probe's feedback edge, and bias, regulator, V-to-I, detector, pump and filter on "
                   "transistors (settle)")
         runs.append(("initial_error_ps, cycle_slips, lock_error_ps, static_phase_error_calibrated_ps, "
-                     "feedback_lag_ps, settling_ns, vctl_final_v, model_error_pct", source))
+                     "feedback_lag_ps, settling_ns, vctl_final_v", source))
+        runs.append(("model_error_pct", "the model against the settling run alone, so it judges the model of "
+                     "detector, pump and filter on transistors around the fitted oscillator; the ring and divider on "
+                     "transistors are judged by the hold run's cycle count and correction sign, not by the model"))
         runs.append(("preset_offset_mv", "the probe's frequency at the preset and the local Kvco (probe), since the "
                      "settling run's oscillator is fitted at the preset"))
 

@@ -62,6 +62,7 @@ Logic
 
 - **Detector released just after a reference edge.** In the behavioural loop, close rose on the rising reference edge, so the detector missed that edge and first saw the feedback edge. A small lag then read as a lead of nearly a whole period and kicked the loop the wrong way. Close is now driven from a flop on the falling reference edge, half a period before the detector's first reference edge.
 - **Stale phase_ok at close.** The first samples of phase_ok after close were taken before the detector was released (the feedback retime and the two synchroniser flops), so lock detect could count them as clean cycles. Found by reading the sequencer. Lock detect now starts three cycles after close.
+- **Jitter case losing lock with the measured window.** With the hand-made fits the behavioural phase window was 1.3 ns, and the case with 150 ps rms on each reference and feedback edge held lock. With the ss_hot fit of the blocks bench the window is the detector's measured 0.47 ns, and about 212 ps rms of phase difference gives dirty cycles that clear lock; the case passes with a window of 0.8 ns. The case stays in as a listed miss of the logic bench, since the jitter it applies is over ten times the 15 ps of the jitter row.
 
 Loop
 ----
@@ -78,7 +79,8 @@ Loop benches
 - **Supply stimulus sized for tt.** Steps of ±4 mV on the regulator's reference moved VREG by only 1.9 mV at ss_hot, under the 2 mV the supply run asks for, so the run failed. The steps are now ±8 mV.
 - **Code-0 check drifting late.** The whole-loop check at code 0 closes at 150 ns with VREG still about 1.9 mV short, so its ring starts 0.3 % slow and the least pump current pulls it back slowly. It read −20.8 ps against −8.0 ps from charge balance at tt, while code 31 agreed within 0.8 ps.
 - **Tuning curves depending on the sweep direction.** The regulator lags the ring's load, so VREG in a band slot read 1.31 to 1.33 V on upward band sweeps and 1.37 to 1.39 V on downward ones, and at about 1 MHz a millivolt band 0 came out non-monotone in vctl (blocks bench, tt). Bands are now swept downward only, with 300 ns after the ring starts and 200 ns after each climb back to band 31, and each slot's frequency is moved to the settled VREG with the ring's measured supply sensitivity.
-- **ff_cold fit still rejected.** With that correction, band 0 at ff_cold reads 483.0 MHz at 0.561 V and 483.7 MHz at 0.591 V, so the fit is not monotone and the bench exits. One sensitivity measured at band 4 does not move a slot by up to 6 % exactly, and the slot just after a run's start sits at another VREG. Open, with the blocks rows at ff_cold.
+- **ff_cold fit rejected.** With that correction, band 0 at ff_cold read 483.0 MHz at 0.561 V and 483.7 MHz at 0.591 V, so the fit was not monotone and the bench exited. The two slots had run at 1.4005 and 1.3781 V of VREG, because the 0.591 V slot sat just after one run's lead, and the correction moved them by 5.9 % and 2.1 %. Each control voltage now has its own run, which starts at band 31 and sweeps down, so a band's slots share one VREG history at every control voltage.
+- **Lock time over 25 µs at ff_cold and N = 8 (first attempt).** The model gives 25.21 µs. At ff_cold the 400 MHz target lies below band 0's mid-tap frequency (435 MHz, 388 MHz at the hi tap), so band search adds its 64-cycle recount of band 0 at the hi tap, about 1.8 µs. N = 10 and 12 lock in 23.25 and 22.63 µs. The 400 ns waits for VREG and the filter before each count (raised from 120 and 200 ns with the regulator and filter changes) added about 2.6 µs to every lock in the logic bench. Row lock_time stays open.
 - **Divider edge before the first reference edge.** In the behavioural loop the divider's first edge came at 0.44 ns, so the detector started with dn set and vctl moved before the phase step. The reference is now placed relative to the divider's first measured edge. The transistor loop bench does the same from a probe run with the pump off.
 - **Second transient in batch mode.** ngspice ran the transient again after the control block, doubling the run time. Every control block now ends with quit.
 - **False lock from skipped edges.** When the behavioural loop diverged, the lock error read 0 ps because failed edge measures were skipped. A missed edge now fails the run.

@@ -15,7 +15,7 @@ Every value is measured on the schematic at the bench's corner. Nothing in the f
    * - Field
      - Run
    * - ``vctl_v``, ``frequency_hz``
-     - Tuning curves of all 32 bands on the whole PLL with its pump off, vctl held through 100 Ω. The five control voltages are the three force taps and one point 30 mV beyond each end of the taps or of the 0.6 to 1.1 V window, whichever reaches further. At each control voltage the bands are stepped from 31 down to 0, 4 ns before each window, which lasts 5 ns in the top bands and up to 9 ns in the lowest. VREG is given 300 ns after the ring starts and 200 ns after each climb back to band 31. The frequency is read over whole cycles of ph0 − ph8. The regulator lags the falling load of a sweep, so each slot's frequency is moved from its own mean VREG to the settled VREG, read over the last 50 ns of each run's lead, as f × exp(S (VREG_settled − VREG_slot)). S is the supply sensitivity of the supply bench at the N = 12 lock point of a first fit made with S = 1.45 /V. The fit keeps the measured table (``frequency_measured_hz``), each slot's VREG (``ring_vreg_v``), the settled VREG and the S used. The 160 slots are shared among three runs of about equal length.
+     - Tuning curves of all 32 bands on the whole PLL with its pump off, vctl held through 100 Ω. The five control voltages are the three force taps and one point 30 mV beyond each end of the taps or of the 0.6 to 1.1 V window, whichever reaches further. Each control voltage has its own run, in which the bands are stepped from 31 down to 0 after a 300 ns lead for VREG, 4 ns before each window, which lasts 5 ns in the top bands and up to 9 ns in the lowest. The frequency is read over whole cycles of ph0 − ph8. The regulator lags the falling load of a sweep, so each slot's frequency is moved from its own mean VREG to the settled VREG, read over the last 50 ns of each run's lead, as f × exp(S (VREG_settled − VREG_slot)). S is the supply sensitivity of the supply bench at the N = 12 lock point of a first fit made with S = 1.45 /V. The fit keeps the measured table (``frequency_measured_hz``), each slot's VREG (``ring_vreg_v``), the settled VREG and the S used.
    * - ``pump_up_a``, ``pump_dn_a``
      - One deck of bias, regulator and pump into vctl held at the mid tap, with the trim and steering sources altered through all 32 codes.
    * - ``filter_r_ohm``, ``filter_c1_f``, ``filter_c2_f``
@@ -88,4 +88,4 @@ Limits
 - The filter values are those of the filter block. In the whole PLL the pump's replica amplifier and the V-to-I also load vctl. An AC run of the whole PLL held at tt puts \|Z\| 1 to 4 % lower and its phase 1 to 5° later between 1 and 10 MHz, which costs about 1.2° of margin at crossover.
 - The model has no static phase error, dead zone or noise. Jitter is added later from the noise sources.
 - The tuning curves are measured at a 20 ps step. A coarser step reads the ring slower (Design failures, Loop benches).
-- The bands are always swept downward because the regulator lags a changing load. Swept upward, VREG read up to 50 mV lower at the same slot and the frequency up to 9 % lower (tt, schematic). Swept downward, VREG reads up to 45 mV above its settled value (tt, schematic), and the correction moves a slot by up to 6 %. The ring's sensitivity was found between 1.25 and 1.58 /V over every band and control voltage at tt, so a single S leaves under 1 % in any slot.
+- The bands are always swept downward because the regulator lags a changing load. Swept upward, VREG read up to 50 mV lower at the same slot and the frequency up to 9 % lower (tt, schematic). Swept downward, VREG reads up to 45 mV above its settled value (tt, schematic), and the correction moves a slot by up to 6 %. The ring's sensitivity was found between 1.25 and 1.58 /V over every band and control voltage at tt, so a single S leaves under 1 % in any slot. Each control voltage has its own run starting at band 31, so that every slot of a band lies at the same point of a sweep and the correction moves them alike. When the runs were instead cut mid-sweep, band 0 at ff_cold had two neighbouring slots 22 mV apart in VREG (blocks bench at ff_cold, schematic), and their correction by 5.9 and 2.1 % turned a monotone curve into a rising one.

@@ -323,3 +323,37 @@ def test_miss_check_needs_a_target_out_of_reach():
     case.log["table"] = {band: tuple(0.6 * value for value in row) for band, row in case.log["table"].items()}
     assert bench.check_miss(31)(case) == []
     assert bench.check_miss(0)(case) != []
+
+
+# LISTED MISSES
+def listed_case(name, problems):
+    bench = load_bench()
+    return bench.Case(name, "tt", {}, [], "", problems=list(problems))
+
+
+def test_tally_counts_unlisted_failures():
+    bench = load_bench()
+    done = [listed_case("a", ["x", "y"]), listed_case("b", [])]
+    assert bench.tally(done, {}) == (2, 0, [])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tally_keeps_a_listed_miss_out_of_failures(order):
+    bench = load_bench()
+    done = [listed_case("a", ["x"]), listed_case("b", ["y", "z"])]
+    failures, listed, notes = bench.tally(done[order:] + done[:order], {"b": "reason"})
+    assert (failures, listed) == (1, 1)
+    assert notes == ["case b: listed miss, reason"]
+
+
+def test_tally_fails_a_listed_case_that_passes():
+    bench = load_bench()
+    failures, listed, notes = bench.tally([listed_case("a", [])], {"a": "reason"})
+    assert (failures, listed) == (1, 0)
+    assert "remove it" in notes[0]
+
+
+def test_tally_rejects_a_listed_name_with_no_case():
+    bench = load_bench()
+    with pytest.raises(LogicError):
+        bench.tally([listed_case("a", [])], {"nokase": "reason"})

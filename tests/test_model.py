@@ -467,22 +467,22 @@ def test_sweep_covers_taps_and_window():
             assert fraction * vref in points
 
 
-def test_tuning_plan_visits_every_slot_once():
-    for runs in (1, 2, 4):
-        plan = blocks.tuning_plan(7, runs)
-        slots = [slot for run in plan for slot in run]
-        assert len(plan) == runs
-        assert sorted(slots) == [(band, index) for band in range(32) for index in range(7)]
-        lengths = [blocks.schedule(run)[-1][2] for run in plan]
-        assert max(lengths) - min(lengths) < blocks.LEAD + 2 * blocks.RESETTLE
+def test_tuning_plan_sweeps_each_vctl_down_from_band_31():
+    plan = blocks.tuning_plan(5)
+    assert len(plan) == 5
+    assert sorted(slot for run in plan for slot in run) == [(band, index) for band in range(32) for index in range(5)]
+    for index, run in enumerate(plan):
+        assert [band for band, _ in run] == list(range(31, -1, -1))
+        assert {point for _, point in run} == {index}
 
 
-def test_schedule_waits_for_vreg_after_a_vctl_step():
-    rows = blocks.schedule([(0, 0), (1, 0), (1, 1), (31, 1)])
+def test_schedule_leads_once_then_settles_each_band():
+    rows = blocks.schedule([(31, 2), (30, 2), (1, 2), (0, 2)])
     assert rows[0][1] == blocks.LEAD
     assert rows[1][1] - rows[1][0] == pytest.approx(blocks.SETTLE)
-    assert rows[2][1] - rows[2][0] == pytest.approx(blocks.RESETTLE)
-    assert rows[3][2] - rows[3][1] == pytest.approx(blocks.WINDOW[31])
+    assert rows[3][1] - rows[3][0] == pytest.approx(blocks.SETTLE)
+    assert rows[0][2] - rows[0][1] == pytest.approx(blocks.WINDOW[31])
+    assert rows[3][2] - rows[3][1] == pytest.approx(blocks.WINDOW[0])
     assert all(later[0] == earlier[2] for earlier, later in zip(rows, rows[1:]))
 
 
@@ -548,3 +548,15 @@ def test_vreg_correction_with_bad_input_fails(change):
     arguments = change(np.array([[500e6, 450e6]]), np.array([[1.38, 1.35]]), 1.35, 1.5)
     with pytest.raises(MeasurementError):
         blocks.settled_curves(*arguments)
+
+
+@pytest.mark.parametrize("path", sorted(CASES.glob("fit_blocks_*.json")), ids=lambda path: path.stem)
+def test_logic_parameters_match_the_blocks_fit(path):
+    from jorvel import svfit
+
+    corner = path.stem.removeprefix("fit_blocks_")
+    svh = ROOT / "benches" / "logic" / f"fit_{corner}.svh"
+    fit = model.read_fit(path)
+    assert fit.corner == corner
+    command = f"python3 -m jorvel.svfit tests/cases/{path.name} benches/logic/{svh.name}"
+    assert svh.read_text() == svfit.svh_text(fit, command)

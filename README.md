@@ -61,29 +61,29 @@ Every figure below is from the schematic (no layout is drawn yet). Each was made
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 93.9 ps tt, 106.9 ps ss_hot; ff_cold open | tt, ss_hot | schematic | loop bench, lock run (one transient of 43,300 points) |
-| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 14.7 ps tt, 35.9 ps ss_hot | tt, ss_hot | schematic | loop bench, charge-balance runs at the locked vctl |
+| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 93.9 ps tt, 106.9 ps ss_hot, 62.8 ps ff_cold | all | schematic; ff_cold with behavioural ring and divider | loop bench, lock run (one transient of 43,300 points) at tt and ss_hot; two-run form at ff_cold (settling run, then ten cycles on transistors: 12 ring cycles a period, correction of the right sign) |
+| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 14.7 ps tt, 35.9 ps ss_hot, 12.7 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
 | static phase error at codes 0 and 31, whole loop | | −20.8 and −13.9 ps (charge balance −8.0 and −14.7 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
-| model_agreement: model against transistor loop | ≤ 20 % | 13.6 % tt, 13.6 % ss_hot | tt, ss_hot | model and schematic | loop bench, lock run |
-| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.4 mV tt, 4.2 mV ss_hot | tt, ss_hot | schematic | loop bench, oscillator runs and lock run |
+| model_agreement: model against transistor loop | ≤ 20 % | 13.6 % tt, 13.6 % ss_hot, 6.0 % ff_cold (against the settling run) | all | model and schematic | loop bench, lock run |
+| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.4 mV tt, 4.2 mV ss_hot, 1.6 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
 | power, regulator and buffers included | ≤ 9 mW | 5.38 mW | tt | schematic | loop bench, lock run, last ten cycles |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.09 to 2.42 MHz tt, 1.95 to 2.19 MHz ss_hot | tt, ss_hot | model | blocks bench, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 59.8° tt, 59.4° ss_hot | tt, ss_hot | model | blocks bench |
-| lock_time from reset, both calibrations | ≤ 25 µs | 23.4 µs tt, 23.2 µs ss_hot | tt, ss_hot | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 894 MHz tt, 237 to 691 MHz ss_hot | tt, ss_hot | schematic | blocks bench, tuning runs |
-| band_overlap, least | ≥ 5 % | 55.7 % tt, 51.1 % ss_hot | tt, ss_hot | schematic | blocks bench, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.65 tt, 2.34 ss_hot | tt, ss_hot | schematic | blocks bench, tuning runs |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.08 to 2.19 MHz tt, 1.95 to 2.19 MHz ss_hot, 1.85 to 2.22 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.4° tt, 59.4° ss_hot, 59.6° ff_cold | all | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 22.95 µs tt, 23.2 µs ss_hot, 25.21 µs ff_cold (N = 8, a miss) | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 893 MHz tt, 237 to 691 MHz ss_hot, 385 to 1182 MHz ff_cold | all | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 54.6 % tt, 51.1 % ss_hot, 51.0 % ff_cold | all | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.56 tt, 2.34 ss_hot, 2.40 ff_cold | all | schematic | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
 | ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.144 %/mV ff_cold | all | schematic | loop bench, supply run |
 | regulator PSR at 10 MHz, 3 mA | | −34.7 dB tt, −34.1 dB ss_hot, −33.4 dB ff_cold | all | schematic | blocks bench, regulator run |
 | VREG recovery to 1 mV after a 0.3 to 3 mA step | | 244 ns tt, 341 ns ss_hot, 281 ns ff_cold | all | schematic | blocks bench, regulator run |
 | ldo_dropout at 3 mA (datasheet) | none | 375 mV tt, 349 mV ss_hot | tt, ss_hot | schematic | loop bench, DC sweep of bias and regulator |
 | enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.30 µs | ss_hot | schematic | enable bench |
-| logic_bench: failed checks | 0 | 0 | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the tt, ss_hot and ff_cold parameter sets |
+| logic_bench: failed checks | 0 | 0, with one listed miss (the 150 ps rms jitter case at ss_hot) | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at ss_hot and ff_cold and the hand-made tt set |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
 | ring_top_band (ring configuration) | ≥ 600 MHz | 872.5 MHz tt, 672.4 MHz ss_hot, 1167 MHz ff_cold | all | schematic, ring cell of the previous commit | core bench |
 
-ff_cold has no loop or model figure yet. Its loop bench has not completed within signoff's limit, and its blocks bench rejects its own fit (band 0 is not monotone after the VREG correction). Both are listed in `signoff/pending`, with the rows they hold open. The rows ring_release and the window rows last passed at every corner in the clean-clone run of the previous design (before the regulator, pump and ring cell changed) and have not been run since.
+The ss_hot blocks figures come from the bench's previous tuning plan (three packed runs); tt and ff_cold come from the present one (one run a control voltage). Row lock_time misses at ff_cold and N = 8 and is listed in `signoff/pending`. The rows ring_release and the window rows last passed at every corner in the clean-clone run of the previous design (before the regulator, pump and ring cell changed) and have not been run since.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
