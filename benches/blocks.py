@@ -1,8 +1,6 @@
 import argparse
-import importlib
 import math
 import sys
-import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -290,31 +288,18 @@ def write_table(path, vctl, curves):
 
 
 # REGULATOR AND SUPPLY BENCHES
-def optional_module(name):
-    """A bench module that may not be written yet: None where it is absent."""
-    if not (ROOT / "benches" / f"{name}.py").exists():
-        return None
-    return importlib.import_module(name)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     args = parser.parse_args(argv)
     corner = spice.corner()
     folder = corner["folder"]
-    failures = []
+    attempt = spice.Attempts()
+    failures = attempt.failures
 
     def report(name, value, form=".4g"):
         print(f"{name} = {value:{form}}")
 
-    def attempt(what, action):
-        try:
-            return action()
-        except Exception as error:  # every failure is printed and fails the bench at the end
-            failures.append(f"{what}: {error}")
-            traceback.print_exc(file=sys.stderr)
-            return None
 
     # RING CORE SIZE
     text = corner["netlist"].read_text()
@@ -334,12 +319,12 @@ def main(argv=None):
     # BLOCK RUNS
     vctl = control_voltages(vref)
     plan = tuning_plan(len(vctl))
-    regulator = optional_module("regulator")
+    regulator = spice.bench_module("regulator")
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         pump = pool.submit(pump_currents, corner, taps["mid"])
         detector = pool.submit(detector_timing, corner, taps["mid"])
-        recovery = pool.submit(regulator.vreg_recovery_ns, corner) if regulator else None
-        psr = pool.submit(regulator.ldo_psr_10mhz_db, corner) if regulator else None
+        recovery = pool.submit(regulator.vreg_recovery_ns, corner)
+        psr = pool.submit(regulator.ldo_psr_10mhz_db, corner)
         tuning = [pool.submit(tuning_run, corner, number, slots, vctl) for number, slots in enumerate(plan)]
         runs = [job.result() for job in tuning]
         up, dn = pump.result()
@@ -368,10 +353,8 @@ def main(argv=None):
     report("reset_overlap_ps", timing["reset_delay_s"] * 1e12)
 
     # REGULATOR
-    recovery_ns = attempt("vreg_recovery_ns", recovery.result) if recovery else None
-    psr_db = attempt("ldo_psr_10mhz_db", psr.result) if psr else None
-    if regulator is None:
-        failures.append("benches/regulator.py is not there, so vreg_recovery_ns and ldo_psr_10mhz_db are not measured")
+    recovery_ns = attempt("vreg_recovery_ns", recovery.result)
+    psr_db = attempt("ldo_psr_10mhz_db", psr.result)
     if recovery_ns is not None:
         report("vreg_recovery_ns", recovery_ns)
     if psr_db is not None:
@@ -397,24 +380,18 @@ def main(argv=None):
     data = fit_data(PROVISIONAL_SENSITIVITY, None)
 
     # SUPPLY SENSITIVITY AT THE N = 12 LOCK POINT
-    supply = optional_module("supply")
-    if supply is None:
-        failures.append("benches/supply.py is not there, so the tuning curves keep the provisional VREG correction")
-    else:
-        def sensitivity():
-            point = model.lock_point(model.fit_from_dict(data), SUPPLY_RATIO)
-            print(f"ring supply sensitivity at the N = {SUPPLY_RATIO} lock point: band {point.calibration.band}, "
-                  f"vctl {point.vctl:.4f} V", file=sys.stderr)
-            if not hasattr(supply, "supply_run"):
-                return supply.supply_sensitivity(corner, point.calibration.band, point.vctl)
-            result = supply.supply_run(corner, point.calibration.band, point.vctl)
-            report("supply_run_timepoints", result["points"], "d")
-            return result["per_v"]
+    def sensitivity():
+        point = model.lock_point(model.fit_from_dict(data), SUPPLY_RATIO)
+        print(f"ring supply sensitivity at the N = {SUPPLY_RATIO} lock point: band {point.calibration.band}, "
+              f"vctl {point.vctl:.4f} V", file=sys.stderr)
+        result = spice.bench_module("supply").supply_run(corner, point.calibration.band, point.vctl)
+        report("supply_run_timepoints", result["points"], "d")
+        return result["per_v"]
 
-        per_v = attempt("supply sensitivity", sensitivity)
-        if per_v is not None:
-            report("ring_supply_sensitivity_pct_per_mv", per_v / 10)
-            data = attempt("VREG correction", lambda: fit_data(per_v, per_v)) or data
+    per_v = attempt("supply sensitivity", sensitivity)
+    if per_v is not None:
+        report("ring_supply_sensitivity_pct_per_mv", per_v / 10)
+        data = attempt("VREG correction", lambda: fit_data(per_v, per_v)) or data
 
     # TUNING FIGURES AT THE SETTLED VREG
     curves = np.array(data["frequency_hz"])

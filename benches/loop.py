@@ -1,11 +1,9 @@
 """The whole PLL on transistors at N = 12, locking from a preset band and control voltage with a phase error."""
 
 import argparse
-import importlib
 import math
 import os
 import sys
-import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -359,13 +357,6 @@ def check_codes(corner, band, locked, errors, feedback_at, c1, c2, workers, figu
 
 
 # OTHER ENGINEERS' BENCHES
-def bench_module(name):
-    if not (ROOT / "benches" / f"{name}.py").exists():
-        raise spice.SimulationError(f"benches/{name}.py is not there")
-    sys.path.insert(0, str(ROOT / "benches"))
-    return importlib.import_module(name)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=int(os.environ.get("LOOP_WORKERS", 2)),
@@ -373,22 +364,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     workers = max(1, args.workers)
     corner = spice.corner()
-    failures = []
+    attempt = spice.Attempts()
+    failures = attempt.failures
     runs = []
 
     def figure(name, value, form=".3f"):
         print(f"{name} = {value:{form}}")
 
-    def attempt(what, action):
-        try:
-            return action()
-        except Exception as error:  # every failure is printed and fails the bench at the end
-            failures.append(f"{what}: {error}")
-            traceback.print_exc(file=sys.stderr)
-            return None
 
     # FILTER AND FORCE TAPS AT THIS CORNER
-    vref, r, c1, c2, _ = bench_module("blocks").filter_values(corner)
+    vref, r, c1, c2, _ = spice.bench_module("blocks").filter_values(corner)
     taps = {name: fraction * vref for name, fraction in (("lo", model.TAP_LO), ("hi", model.TAP_HI))}
     runs.append(("filter_r_kohm, filter_c1_pf, filter_c2_pf", "the filter's admittance, bias and filter (filter)"))
     figure("filter_r_kohm", r / 1e3)
@@ -419,7 +404,7 @@ def main(argv=None):
                  f"{(SETTLE + 2 * WINDOW) * 1e9:.0f} ns after start (osc_*)"))
 
     # RING SUPPLY SENSITIVITY AT THE PRESET
-    sensitivity = attempt("supply sensitivity", lambda: bench_module("supply").supply_run(corner, band, at_close))
+    sensitivity = attempt("supply sensitivity", lambda: spice.bench_module("supply").supply_run(corner, band, at_close))
     per_volt = 0.0
     if sensitivity is not None:
         per_volt = sensitivity["per_v"]
@@ -578,7 +563,7 @@ def main(argv=None):
         figure("power_mw", lock["power"] * 1e3)
 
     # STATIC PHASE ERROR AT EVERY TRIM CODE
-    errors = attempt("static phase error", lambda: bench_module("static_phase").static_phase_errors(
+    errors = attempt("static phase error", lambda: spice.bench_module("static_phase").static_phase_errors(
         corner, locked, codes=range(32), workers=workers))
     if errors is not None:
         worst, value = measure.worst({code: abs(error) for code, error in errors.items()})

@@ -36,11 +36,11 @@ XRl23 lad22 lad23 vss sky130_fd_pr__res_high_po W=0.69 L=42 $ unit
 XRl24 lad23 vss vss sky130_fd_pr__res_high_po W=0.69 L=42 $ unit
 
 * FORCE DECODE
-Xnone force_lo force_mid force_hi vss vss vdd vdd force_none sky130_fd_sc_hd__nor3_1
-Xany force_none vss vss vdd vdd force_any sky130_fd_sc_hd__inv_1
-Xlob force_lo vss vss vdd vdd force_lo_b sky130_fd_sc_hd__inv_1
-Xmidb force_mid vss vss vdd vdd force_mid_b sky130_fd_sc_hd__inv_1
-Xhib force_hi vss vss vdd vdd force_hi_b sky130_fd_sc_hd__inv_1
+Xnone force_lo force_mid force_hi vss vss vdd vdd force_none sky130_fd_sc_hd__nor3_1 $ smallest kit gate, static control
+Xany force_none vss vss vdd vdd force_any sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static control
+Xlob force_lo vss vss vdd vdd force_lo_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static control
+Xmidb force_mid vss vss vdd vdd force_mid_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static control
+Xhib force_hi vss vss vdd vdd force_hi_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static control
 
 * TAP SELECT
 XMslon tap_lo force_lo force_in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only
@@ -59,7 +59,7 @@ XRb4 bias_r3 bias_r4 vss sky130_fd_pr__res_high_po W=0.69 L=42 $ unit
 XRb5 bias_r4 bias_n vss sky130_fd_pr__res_high_po W=0.69 L=42 $ unit
 XMbd bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias diode
 XMboff bias_n force_any_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
-Xanyb force_any vss vss vdd vdd force_any_b sky130_fd_sc_hd__inv_1
+Xanyb force_any vss vss vdd vdd force_any_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static control
 
 * FORCE BUFFER
 * Symmetric OTA with 1:4 output mirrors, which slew C1 at about four times the tail current. The load capacitance is its only compensation.

@@ -1,12 +1,12 @@
 .subckt pump vdd vss en up dn t0 t1 t2 t3 t4 vref ib vctl
 
 * ENABLE AND TRIM INVERTERS
-Xenb en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
-Xt0b t0 vss vss vdd vdd t0_b sky130_fd_sc_hd__inv_1
-Xt1b t1 vss vss vdd vdd t1_b sky130_fd_sc_hd__inv_1
-Xt2b t2 vss vss vdd vdd t2_b sky130_fd_sc_hd__inv_1
-Xt3b t3 vss vss vdd vdd t3_b sky130_fd_sc_hd__inv_1
-Xt4b t4 vss vss vdd vdd t4_b sky130_fd_sc_hd__inv_1
+Xenb en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static control
+Xt0b t0 vss vss vdd vdd t0_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static trim bit
+Xt1b t1 vss vss vdd vdd t1_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static trim bit
+Xt2b t2 vss vss vdd vdd t2_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static trim bit
+Xt3b t3 vss vss vdd vdd t3_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static trim bit
+Xt4b t4 vss vss vdd vdd t4_b sky130_fd_sc_hd__inv_1 $ smallest kit inverter, static trim bit
 
 * AMPLIFIER BIAS FROM IB
 XMnb ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ib diode, long for matching
@@ -90,24 +90,24 @@ XMd4 d4_s nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=16 ad=2.61 as=2.61 p
 * Each pair is driven by two identical inverters, so its window opens and closes on like edges and the
 * switch threshold, which moves with vctl, drops out. The inverters take their inputs from an inverter
 * and a pass gate of matched delay.
-Xupa up vss vss vdd vdd up_a sky130_fd_sc_hd__inv_1
+Xupa up vss vss vdd vdd up_a sky130_fd_sc_hd__inv_1 $ smallest kit inverter, its delay matched by the pass gate
 XMupqn up vdd up_q vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the inverter delay
 XMupqp up vss up_q vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
-XMukn1 up_q up_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, the pair crosses at mid-rail
-XMukp1 up_q up_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMukn2 up_a up_q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMukp2 up_a up_q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-Xupp up_a vss vss vdd vdd up_p sky130_fd_sc_hd__inv_2
-Xupb up_q vss vss vdd vdd up_b sky130_fd_sc_hd__inv_2
-Xdna dn vss vss vdd vdd dn_a sky130_fd_sc_hd__inv_1
+XMukn1 up_q up_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate, so the pair crosses at mid-rail
+XMukp1 up_q up_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate
+XMukn2 up_a up_q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate
+XMukp2 up_a up_q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate
+Xupp up_a vss vss vdd vdd up_p sky130_fd_sc_hd__inv_2 $ double drive for the W 8 switch gate
+Xupb up_q vss vss vdd vdd up_b sky130_fd_sc_hd__inv_2 $ double drive for the W 8 switch gate
+Xdna dn vss vss vdd vdd dn_a sky130_fd_sc_hd__inv_1 $ smallest kit inverter, its delay matched by the pass gate
 XMdnqn dn vdd dn_q vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the inverter delay
 XMdnqp dn vss dn_q vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate
-XMdkn1 dn_q dn_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, the pair crosses at mid-rail
-XMdkp1 dn_q dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMdkn2 dn_a dn_q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMdkp2 dn_a dn_q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-Xdnb dn_q vss vss vdd vdd dn_b sky130_fd_sc_hd__inv_2
-Xdnp dn_a vss vss vdd vdd dn_p sky130_fd_sc_hd__inv_2
+XMdkn1 dn_q dn_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate, so the pair crosses at mid-rail
+XMdkp1 dn_q dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate
+XMdkn2 dn_a dn_q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate
+XMdkp2 dn_a dn_q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, as strong as the pass gate
+Xdnb dn_q vss vss vdd vdd dn_b sky130_fd_sc_hd__inv_2 $ same drive as the up side, so the edges match
+Xdnp dn_a vss vss vdd vdd dn_p sky130_fd_sc_hd__inv_2 $ same drive as the up side, so the edges match
 
 * STEERING SWITCHES
 * The four switches sit in one deep n-well tied to dummy, the NMOS in an isolated p-well on the same node,

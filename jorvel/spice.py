@@ -1,9 +1,12 @@
 """Running ngspice decks for the benches and reading what they write."""
 
+import importlib
 import os
 import re
 import resource
 import subprocess
+import sys
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -118,3 +121,31 @@ def read_wrdata(path, names):
         raise SimulationError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows; "
                               f"{1 + len(names)} columns and two rows at least were expected")
     return table[:, 0], {name: table[:, 1 + index] for index, name in enumerate(names)}
+
+
+# BENCH STEPS
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def bench_module(name):
+    """Another bench's module from benches/, whose runs a bench reuses."""
+    if not (BENCHES / f"{name}.py").exists():
+        raise SimulationError(f"benches/{name}.py is not there")
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    return importlib.import_module(name)
+
+
+class Attempts:
+    """Runs the steps of a bench, printing and keeping every failure so that the bench fails at its end."""
+
+    def __init__(self):
+        self.failures = []
+
+    def __call__(self, what, action):
+        try:
+            return action()
+        except Exception as error:  # every failure is printed and fails the bench at the end
+            self.failures.append(f"{what}: {error}")
+            traceback.print_exc(file=sys.stderr)
+            return None
