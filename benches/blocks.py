@@ -290,7 +290,7 @@ def write_table(path, vctl, curves):
 # REGULATOR AND SUPPLY BENCHES
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=5, help="ngspice runs at once")
     args = parser.parse_args(argv)
     corner = spice.corner()
     folder = corner["folder"]

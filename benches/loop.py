@@ -22,7 +22,6 @@ SETTLE = 150e-9  # ring start to the oscillator runs' window; VREG is still a fe
 CLOSE = SETTLE  # loop closed (detector released) where the oscillator runs measured the ring
 SETTLE_RUN = 1.25e-6  # closed-loop time simulated after CLOSE
 LAST_CYCLES = 10
-STEP = 33e-12  # about 50 points a ring cycle at 600 MHz
 OPTIONS = "method=trap reltol=1e-3"
 PROBE = CLOSE + 50e-9
 
@@ -46,9 +45,10 @@ CHECK_CODES = (0, 31)  # whole-loop check of the charge-balance static phase err
 CHECK_CORNER = "tt"
 
 # CPU BUDGET
-# The form of the run is chosen by time points, never by seconds. The first transistor loop's lock runs
-# (schematic) cost about 15 ms a point at tt and ss_hot and 40 ms at ff_cold, so the budget takes the slowest
-# corner's 40 ms and puts 30 minutes on one thread at 45,000 points.
+# The form of the run is chosen by time points, never by seconds. A closed-loop point costs far more than an
+# open-loop one: at ff_cold with the 25 ps step the probe ran at about 20 ms a point, but the lock run was still
+# going after 30 minutes for a projected 56,000 points (loop bench, schematic). The budget therefore keeps 40 ms a
+# point and puts 30 minutes on one thread at 45,000 points, which sends ff_cold to the two-run form.
 SECONDS_PER_POINT = 0.040
 POINT_BUDGET = int(30 * 60 / SECONDS_PER_POINT)
 
@@ -57,8 +57,9 @@ BEHAVIOURAL_STEP = 50e-12
 BEHAVIOURAL_OPTIONS = "method=trap reltol=1e-4"
 
 
-def run(corner, name, body, vectors, stop, step=STEP):
+def run(corner, name, body, vectors, stop, step=None):
     folder = corner["folder"] / name
+    step = step or decks.lock_step(corner["process"])
     body += (f".control\nset wr_singlescale\ntran {step:.3e} {stop:.4e}\n"
              f"wrdata {name}.txt {' '.join(vectors)}\nrusage all\nquit\n.endc\n")
     log = spice.run(spice.deck(name, body, corner["header"], corner["netlist"]), folder, name)
@@ -359,7 +360,7 @@ def check_codes(corner, band, locked, errors, feedback_at, c1, c2, workers, figu
 # OTHER ENGINEERS' BENCHES
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOOP_WORKERS", 2)),
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOOP_WORKERS", 4)),
                         help="ngspice runs at once (LOOP_WORKERS)")
     args = parser.parse_args(argv)
     workers = max(1, args.workers)

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jorvel import decks, measure, spice  # noqa: E402
 
-STEP = 33e-12  # the lock run's step, since the ring's frequency depends on it
 OPTIONS = "method=trap reltol=1e-3"
 SETTLE = 100e-9  # ring start until the first level
 DWELL = 60e-9  # each level of the reference stimulus
@@ -70,7 +69,9 @@ def supply_run(corner, band, vctl):
     folder = corner["folder"] / name
     stop = SETTLE + len(OFFSETS) * DWELL
     body = decks.oscillator(band, vctl, OPTIONS, stimulus())
-    body += (f".control\nset wr_singlescale\ntran {STEP:.3e} {stop:.4e}\n"
+    # The lock run's step, since the ring's frequency depends on it
+    step = decks.lock_step(corner["process"])
+    body += (f".control\nset wr_singlescale\ntran {step:.3e} {stop:.4e}\n"
              f"wrdata {name}.txt v(vreg) v(ph0) v(ph8)\nrusage all\nquit\n.endc\n")
     log = spice.run(spice.deck(f"supply sensitivity at band {band}, vctl {vctl} V", body, corner["header"],
                                corner["netlist"]), folder, name)

@@ -12,6 +12,18 @@ REFERENCE_RESISTANCE = 200.0  # ohms, the reference's source impedance
 REFERENCE_EDGE = 200e-12  # reference rise and fall
 START_RELEASE = 1e-9  # the ring's start pull-down is released here
 
+# TIME STEP OF THE WHOLE-LOOP RUNS
+# At ff, -40 C and 1.89 V, 33 ps steps overran the divider's edges: a tenth of the points were rejected and Newton
+# took 16 iterations a point against 5 at tt. At 25 ps the same 150 ns took 97 s instead of about 200 s (oscillator
+# deck at ff_cold, schematic), so the fast process gets the shorter step.
+LOCK_STEP = 33e-12  # about 50 points a ring cycle at 600 MHz
+FAST_LOCK_STEP = 25e-12
+
+
+def lock_step(process):
+    """Largest time step of the lock run and of every run whose ring frequency it relies on."""
+    return FAST_LOCK_STEP if process == "ff" else LOCK_STEP
+
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]

@@ -3,7 +3,6 @@
 import importlib
 import os
 import re
-import resource
 import subprocess
 import sys
 import traceback
@@ -49,29 +48,30 @@ def deck(title, body, header, netlist):
     return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
 
 
-def run(text, folder, name, minutes=None):
+def run(text, folder, name):
     """Run one deck in batch mode in its own folder. Returns the log, after checking it.
 
-    With no minutes the run is bounded only by its bench's own limit in signoff."""
+    The run is bounded only by its bench's own limit in signoff. Its CPU time is its own process's, read when it
+    is reaped, so that runs at once on other threads do not add to it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes and minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    with open(folder / f"{name}.out", "w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    (folder / f"{name}.out").unlink()
     (folder / f"{name}.log").write_text(log)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (folder / f"{name}.cpu").write_text(f"{cpu:.3f}\n")
+    (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     check(log, path)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} on {path}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {path}")
     return log
 
 

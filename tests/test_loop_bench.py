@@ -186,3 +186,8 @@ def test_a_faster_ring_needs_a_higher_preset(speedup, shift):
 def test_a_preset_without_its_inputs_fails(vctl, speedup, kvco):
     with pytest.raises(Exception):
         bench.settled_preset(vctl, speedup, kvco)
+
+
+@pytest.mark.parametrize("process, step", [("ff", 25e-12), ("tt", 33e-12), ("ss", 33e-12)])
+def test_the_fast_process_takes_the_shorter_step(process, step):
+    assert decks.lock_step(process) == step

@@ -53,6 +53,7 @@ def test_ngspice_runs_a_small_deck(tmp_path):
     text = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nprint v(b)\nquit\n.endc\n.end\n"
     log = spice.run(text, tmp_path, "divider")
     assert np.isclose(float(log.split("v(b) =")[1].split()[0]), 1.2)
+    assert 0 <= spice.cpu_seconds(tmp_path, "divider") < 5
 
 
 def test_ngspice_error_in_a_deck_fails(tmp_path):

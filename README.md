@@ -89,7 +89,7 @@ We define `model_error_pct` as the largest difference between the model's and th
 
 The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock run) and the tuning curves in `doc/plots/tuning_curves.png` (blocks bench at tt). Both are drawn by `jorvel/plots.py`.
 
-The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 45,000 points, which is 30 minutes on one thread at 40 ms a point, the cost measured at ff_cold. At tt and ss_hot the projection is about 42,500 points and the whole transistor loop runs in one transient. At ff_cold the projection is about 56,000 points, so the two-run form serves there: settling with the behavioural oscillator and divider fitted at that corner, then ten reference cycles on transistors started in lock.
+The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 45,000 points, which is 30 minutes on one thread at 40 ms a point, the cost measured at ff_cold. At tt and ss_hot the projection is about 42,500 points and the whole transistor loop runs in one transient. At ff_cold the projection is about 56,000 points, so the two-run form serves there: settling with the behavioural oscillator and divider fitted at that corner, then ten reference cycles on transistors started in lock. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log).
 
 Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the regulator's recovery time, dropout and noise, the ring's temperature drift and its headroom for extraction, and the Kvco curvature. The phases and ripple benches, the phase-noise model, the layout and the OpenROAD flow are not built yet.
 
