@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -91,7 +92,8 @@ def tuning_run(corner, number, slots, vctl):
     folder = corner["folder"] / name
     rows = schedule(slots)
     body = tuning_deck(slots, vctl)
-    body += (f".control\nset wr_singlescale\ntran {STEP:.3e} {rows[-1][2]:.4e}\n"
+    body += (".control\nset wr_singlescale\nsave v(ph0) v(ph8) v(vreg)\n"
+             f"tran {STEP:.3e} {rows[-1][2]:.4e}\n"
              f"wrdata {name}.txt v(ph0) v(ph8) v(vreg)\nrusage all\nquit\n.endc\n")
     log = spice.run(spice.deck(f"tuning run {number}", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["ph0", "ph8", "vreg"])
@@ -222,7 +224,8 @@ def detector_timing(corner, vctl):
             + "* LOADS\nr_vreg vreg 0 680 $ ring and buffers, about 2 mA\n"
             + "cw_up up 0 5f\ncw_dn dn 0 5f\ncw_ok phase_ok 0 5f\n"
             + f".option {OPTIONS}\n"
-            + f".control\nset wr_singlescale\ntran {DETECTOR_STEP:.3e} {stop:.4e}\n"
+            + ".control\nset wr_singlescale\nsave v(up) v(dn) v(xpfd.ref_late) v(xpfd.fb_late) v(phase_ok)\n"
+            + f"tran {DETECTOR_STEP:.3e} {stop:.4e}\n"
             + f"wrdata {name}.txt v(up) v(dn) v(xpfd.ref_late) v(xpfd.fb_late) v(phase_ok)\nrusage all\nquit\n.endc\n")
     log = spice.run(spice.deck("detector timing in lock", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["up", "dn", "ref_late", "fb_late", "ok"])
@@ -292,6 +295,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=5, help="ngspice runs at once")
     args = parser.parse_args(argv)
+    # The loop bench's chain of dependent runs is the longest of a whole sign-off, so these runs give way to it
+    os.nice(10)
     corner = spice.corner()
     folder = corner["folder"]
     attempt = spice.Attempts()
