@@ -17,7 +17,6 @@ from jorvel import decks, loop, measure, model, netlist, spice  # noqa: E402
 
 # TUNING RUNS
 OPTIONS = "method=trap reltol=1e-3"
-STEP = 20e-12
 # Each run holds one vctl and sweeps the bands from 31 down to 0 after its lead, so that a band meets the same VREG
 # history at every vctl. Swept upward, VREG read up to 50 mV lower than swept downward (blocks bench at tt,
 # schematic), and a run cut mid-sweep put one band's slots 22 mV apart (blocks bench at ff_cold, schematic).
@@ -92,8 +91,11 @@ def tuning_run(corner, number, slots, vctl):
     folder = corner["folder"] / name
     rows = schedule(slots)
     body = tuning_deck(slots, vctl)
+    # The lock run's step, so that the model and the loop bench see one ring. At 20 ps the runs cost 40 % more
+    # and read the ring 0.8 % faster.
+    step = decks.lock_step(corner["process"])
     body += (".control\nset wr_singlescale\nsave v(ph0) v(ph8) v(vreg)\n"
-             f"tran {STEP:.3e} {rows[-1][2]:.4e}\n"
+             f"tran {step:.3e} {rows[-1][2]:.4e}\n"
              f"wrdata {name}.txt v(ph0) v(ph8) v(vreg)\nrusage all\nquit\n.endc\n")
     log = spice.run(spice.deck(f"tuning run {number}", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["ph0", "ph8", "vreg"])

@@ -62,7 +62,7 @@ Logic
 
 - **Detector released just after a reference edge.** In the behavioural loop, close rose on the rising reference edge, so the detector missed that edge and first saw the feedback edge. A small lag then read as a lead of nearly a whole period and kicked the loop the wrong way. Close is now driven from a flop on the falling reference edge, half a period before the detector's first reference edge.
 - **Stale phase_ok at close.** The first samples of phase_ok after close were taken before the detector was released (the feedback retime and the two synchroniser flops), so lock detect could count them as clean cycles. Found by reading the sequencer. Lock detect now starts three cycles after close.
-- **Jitter case losing lock with the measured window.** With the hand-made fits the behavioural phase window was 1.3 ns, and the case with 150 ps rms on each reference and feedback edge held lock. With the ss_hot fit of the blocks bench the window is the detector's measured 0.47 ns, and about 212 ps rms of phase difference gives dirty cycles that clear lock; the case passes with a window of 0.8 ns. The case stays in as a listed miss of the logic bench, since the jitter it applies is over ten times the 15 ps of the jitter row.
+- **Jitter case losing lock with the measured window.** With the hand-made fits the behavioural phase window was 1.3 ns, and the case with 150 ps rms on each reference and feedback edge held lock. With the ss_hot fit of the blocks bench the window is the detector's measured 0.47 ns, and about 212 ps rms of phase difference gives dirty cycles that clear lock; the case passes with a window of 0.8 ns. The case stays in as a listed miss of the logic bench, since the jitter it applies is over ten times the 15 ps of the jitter row. With the ss_hot fit of the present tuning plan (one run a control voltage, at the lock run's step) the case holds lock again, so it is no longer listed.
 
 Loop
 ----
@@ -90,7 +90,7 @@ Loop benches
 - **Lock run too long at ff_cold.** The first point budget assumed 12 ms a time point, so the ff_cold lock run (about 89,000 points) was let through, and it was still running after 60 minutes of wall time with other runs sharing the machine. At ff_cold the faster edges cost both more points and about 40 ms a point. The budget is now 75,000 points at 24 ms a point, which sends ff_cold to the two-run form. That form is not built, so row lock stays pending at ff_cold.
 - **Whole-loop runs three times dearer at ff_cold.** At ff, −40 °C and 1.89 V the 33 ps step overran the divider's edges. A tenth of the time points were rejected and Newton took 16 iterations a point against 5 at tt, so the loop bench at ff_cold took 76 minutes on four workers. Without the divider the same deck took 2 iterations a point, and neither looser tolerances, gmin nor the junctions of the divider changed it (150 ns and 60 ns of the oscillator deck at ff_cold, schematic). At 25 ps hardly a point is rejected and the open-loop runs cost half, so the fast process now runs its whole-loop runs at 25 ps. The closed loop stays dearer: the ff_cold lock run at 25 ps was still running after 30 minutes of CPU for a projected 56,000 points, so the point budget stays at 45,000 and ff_cold keeps the two-run form.
 - **Run CPU time counting other runs.** Each run's CPU time was read as the growth of the bench's total over its children, so a run was charged with every run that ended on another thread meanwhile (tuning runs at tt read 436, 869 and 1262 s for about 430 s each). It is now read from the run's own process when it is reaped.
-- **Continuous integration over two hours.** The clean-clone run of the previous commit stopped at 7200 s: the jorvel configuration took 5698 s, with the loop bench at ff_cold as its longest chain, and the planted pump fault then runs the blocks bench at every corner again. With the shorter step at ff, four loop workers and five blocks workers the longest chains are about half as long.
+- **Continuous integration over two hours.** The clean-clone run of the previous commit stopped at 7200 s: the jorvel configuration took 5698 s, with the loop bench at ff_cold as its longest chain, and the planted pump fault then runs the blocks bench at every corner again. With the shorter step at ff, four loop workers, five blocks workers that give way to the loop bench, and tuning runs at the lock run's step (30 % fewer points at tt and ss_hot), the clean-clone run's loop benches ended after 42 minutes.
 - **Runs killed for memory.** With five blocks workers at each corner beside the loop benches, fifteen tuning runs and three lock runs held about 1.45 GB each, the machine ran out of its 24 GB, and the kernel killed a tuning run at ss_hot (clean-clone run of this work). ngspice kept every node of the whole PLL at every time point. Each run now saves only the vectors it writes, which leaves about 630 MB a run, most of it the circuit itself.
 - **Enable bench stalling at ff_cold.** With the trapezoidal rule the enable transient rejected most of its steps while VREG ramped at ff_cold and was still running after 30 minutes. The same deck with Gear integration takes under 5 minutes. Gear suits a start-up run, which has no oscillation whose amplitude it could damp.
 - **Subcircuit not found.** The level restorer lives in the divider's file, and signoff looks a subcircuit up by cell name, so the first runs stopped. The restorer is now a cell of its own that points to the divider's file.

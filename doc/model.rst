@@ -87,5 +87,5 @@ Limits
 
 - The filter values are those of the filter block. In the whole PLL the pump's replica amplifier and the V-to-I also load vctl. An AC run of the whole PLL held at tt puts \|Z\| 1 to 4 % lower and its phase 1 to 5° later between 1 and 10 MHz, which costs about 1.2° of margin at crossover.
 - The model has no static phase error, dead zone or noise. Jitter is added later from the noise sources.
-- The tuning curves are measured at a 20 ps step. A coarser step reads the ring slower (Design failures, Loop benches).
+- The tuning curves are measured at the lock run's step (33 ps, and 25 ps at the ff process), so the model and the loop bench see one ring. A coarser step reads the ring slower, about 0.8 % from 20 to 33 ps (Design failures, Loop benches).
 - The bands are always swept downward because the regulator lags a changing load. Swept upward, VREG read up to 50 mV lower at the same slot and the frequency up to 9 % lower (tt, schematic). Swept downward, VREG reads up to 45 mV above its settled value (tt, schematic), and the correction moves a slot by up to 6 %. The ring's sensitivity was found between 1.25 and 1.58 /V over every band and control voltage at tt, so a single S leaves under 1 % in any slot. Each control voltage has its own run starting at band 31, so that every slot of a band lies at the same point of a sweep and the correction moves them alike. When the runs were instead cut mid-sweep, band 0 at ff_cold had two neighbouring slots 22 mV apart in VREG (blocks bench at ff_cold, schematic), and their correction by 5.9 and 2.1 % turned a monotone curve into a rising one.

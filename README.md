@@ -57,33 +57,37 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Each was made by `signoff sim signoff/jorvel.toml BENCH --corner CORNER`, one bench at one corner, on the netlists of this commit unless the row says otherwise. `.ci/run` has not yet been run on a clean clone of this commit, so no `signoff run` verdict is quoted here. Loop figures come from the loop bench's closed-loop transient ("lock" run) at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Every figure below is from the schematic (no layout is drawn yet). The loop, enable, release and window figures come from a `.ci/run` on a clean clone of commit 7e4f26d with an empty HOME. That run was stopped while its blocks benches were still running, after the loop benches had finished at every corner, because the tuning runs were then moved to the lock run's time step, so it gave no verdict. The blocks figures come from `signoff sim signoff/jorvel.toml blocks --corner CORNER` on this commit, the logic rows from `make logic` on this commit (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from those blocks runs' fits, kept in `tests/cases/fit_blocks_*.json`), and ring_top_band from `signoff run signoff/ring.toml` on the ring netlist of this commit. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 93.9 ps tt, 106.9 ps ss_hot, 62.8 ps ff_cold | all | schematic; ff_cold with behavioural ring and divider | loop bench, lock run (one transient of 43,300 points) at tt and ss_hot; two-run form at ff_cold (settling run, then ten cycles on transistors: 12 ring cycles a period, correction of the right sign) |
-| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 14.7 ps tt, 35.9 ps ss_hot, 12.7 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
-| static phase error at codes 0 and 31, whole loop | | −20.8 and −13.9 ps (charge balance −8.0 and −14.7 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
-| model_agreement: model against transistor loop | ≤ 20 % | 13.6 % tt, 13.6 % ss_hot, 6.0 % ff_cold (against the settling run) | all | model and schematic | loop bench, lock run |
-| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.4 mV tt, 4.2 mV ss_hot, 1.6 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
+| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 65.0 ps tt, 96.6 ps ss_hot, 71.4 ps ff_cold | all | schematic; ff_cold with behavioural ring and divider | loop bench: one closed-loop transient of about 43,300 points at tt and ss_hot; at ff_cold the two-run form (a settling run of 37,400 points, then ten cycles on transistors with 12 ring cycles a period and a correction of the right sign) |
+| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 11.3 ps tt, 36.4 ps ss_hot, 12.2 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
+| static phase error at codes 0 and 31, whole loop | | 0.3 and −3.6 ps (charge balance 11.3 and −2.1 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
+| model_agreement: model against transistor loop | ≤ 20 % | 11.5 % tt, 16.3 % ss_hot, 4.4 % ff_cold (against the settling run) | all | model and schematic | loop bench, lock run |
+| preset offset, preset against locked vctl (project) | ≤ 10 mV | 2.5 mV tt, 1.9 mV ss_hot, 2.7 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run (probe run at ff_cold) |
 | power, regulator and buffers included | ≤ 9 mW | 5.38 mW | tt | schematic | loop bench, lock run, last ten cycles |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.08 to 2.19 MHz tt, 1.95 to 2.19 MHz ss_hot, 1.85 to 2.22 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.4° tt, 59.4° ss_hot, 59.6° ff_cold | all | model | blocks bench |
-| lock_time from reset, both calibrations | ≤ 25 µs | 22.95 µs tt, 23.2 µs ss_hot, 25.21 µs ff_cold (N = 8, a miss) | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 893 MHz tt, 237 to 691 MHz ss_hot, 385 to 1182 MHz ff_cold | all | schematic | blocks bench, tuning runs |
-| band_overlap, least | ≥ 5 % | 54.6 % tt, 51.1 % ss_hot, 51.0 % ff_cold | all | schematic | blocks bench, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.56 tt, 2.34 ss_hot, 2.40 ff_cold | all | schematic | blocks bench, tuning runs |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.11 to 2.19 MHz tt, 1.95 to 2.14 MHz ss_hot, 1.84 to 2.21 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.4° tt, 59.6° ss_hot, 59.6° ff_cold | all | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 22.95 µs tt, 23.61 µs ss_hot, 25.07 µs ff_cold (N = 8, a miss) | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 886 MHz tt, 237 to 688 MHz ss_hot, 386 to 1177 MHz ff_cold | all | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 54.3 % tt, 51.5 % ss_hot, 50.8 % ff_cold | all | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.50 tt, 2.34 ss_hot, 2.37 ff_cold | all | schematic | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
-| ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.144 %/mV ff_cold | all | schematic | loop bench, supply run |
+| ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.161 %/mV ff_cold | all | schematic | loop bench, supply run |
 | regulator PSR at 10 MHz, 3 mA | | −34.7 dB tt, −34.1 dB ss_hot, −33.4 dB ff_cold | all | schematic | blocks bench, regulator run |
 | VREG recovery to 1 mV after a 0.3 to 3 mA step | | 244 ns tt, 341 ns ss_hot, 281 ns ff_cold | all | schematic | blocks bench, regulator run |
-| ldo_dropout at 3 mA (datasheet) | none | 375 mV tt, 349 mV ss_hot | tt, ss_hot | schematic | loop bench, DC sweep of bias and regulator |
-| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.30 µs | ss_hot | schematic | enable bench |
-| logic_bench: failed checks | 0 | 0, with one listed miss (the 150 ps rms jitter case at ss_hot) | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at ss_hot and ff_cold and the hand-made tt set |
+| ldo_dropout at 3 mA (datasheet) | none | 375 mV tt, 349 mV ss_hot, 370 mV ff_cold | all | schematic | loop bench, DC sweep of bias and regulator |
+| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.25 µs tt, 1.30 µs ss_hot, 1.09 µs ff_cold | all | schematic | enable bench |
+| ring_release: ring swing after start is released | ≥ 1.0 V | 1.20 V tt, 1.18 V ss_hot, 1.22 V ff_cold | all | schematic | release bench |
+| window_leading, window_lagging: phase_ok with feedback 3 ns off | ≤ 0.3 V | under 0.2 mV | all | schematic | window bench |
+| window_locked: phase_ok with feedback on the reference | ≥ 1.5 V | 1.80 V tt, 1.71 V ss_hot, 1.89 V ff_cold | all | schematic | window bench |
+| window_fast: phase_ok with the ring 4 % fast | ≤ 0.3 V | under 20 nV | all | schematic | window bench |
+| logic_bench: failed checks | 0 | 0, with no listed miss | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
-| ring_top_band (ring configuration) | ≥ 600 MHz | 872.5 MHz tt, 672.4 MHz ss_hot, 1167 MHz ff_cold | all | schematic, ring cell of the previous commit | core bench |
+| ring_top_band (ring configuration) | ≥ 600 MHz | 889.5 MHz tt, 685.4 MHz ss_hot, 1175.7 MHz ff_cold | all | schematic | core bench |
 
-The ss_hot blocks figures come from the bench's previous tuning plan (three packed runs); tt and ff_cold come from the present one (one run a control voltage). Row lock_time misses at ff_cold and N = 8 and is listed in `signoff/pending`. The rows ring_release and the window rows last passed at every corner in the clean-clone run of the previous design (before the regulator, pump and ring cell changed) and have not been run since.
+Row lock_time misses at ff_cold and N = 8 and is listed in `signoff/pending`. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
