@@ -94,9 +94,7 @@ def tuning_run(corner, number, slots, vctl):
     # The lock run's step, so that the model and the loop bench see one ring. At 20 ps the runs cost 40 % more
     # and read the ring 0.8 % faster.
     step = decks.lock_step(corner["process"])
-    body += (".control\nset wr_singlescale\nsave v(ph0) v(ph8) v(vreg)\n"
-             f"tran {step:.3e} {rows[-1][2]:.4e}\n"
-             f"wrdata {name}.txt v(ph0) v(ph8) v(vreg)\nrusage all\nquit\n.endc\n")
+    body += spice.transient(name, ["v(ph0)", "v(ph8)", "v(vreg)"], step, rows[-1][2])
     log = spice.run(spice.deck(f"tuning run {number}", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["ph0", "ph8", "vreg"])
     differential = waves["ph0"] - waves["ph8"]
@@ -226,9 +224,8 @@ def detector_timing(corner, vctl):
             + "* LOADS\nr_vreg vreg 0 680 $ ring and buffers, about 2 mA\n"
             + "cw_up up 0 5f\ncw_dn dn 0 5f\ncw_ok phase_ok 0 5f\n"
             + f".option {OPTIONS}\n"
-            + ".control\nset wr_singlescale\nsave v(up) v(dn) v(xpfd.ref_late) v(xpfd.fb_late) v(phase_ok)\n"
-            + f"tran {DETECTOR_STEP:.3e} {stop:.4e}\n"
-            + f"wrdata {name}.txt v(up) v(dn) v(xpfd.ref_late) v(xpfd.fb_late) v(phase_ok)\nrusage all\nquit\n.endc\n")
+            + spice.transient(name, ["v(up)", "v(dn)", "v(xpfd.ref_late)", "v(xpfd.fb_late)", "v(phase_ok)"],
+                              DETECTOR_STEP, stop))
     log = spice.run(spice.deck("detector timing in lock", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["up", "dn", "ref_late", "fb_late", "ok"])
     return detector_figures(time, waves, 0.5 * corner["vdd"], 3 * period), spice.timepoints(log)

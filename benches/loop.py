@@ -60,8 +60,7 @@ BEHAVIOURAL_OPTIONS = "method=trap reltol=1e-4"
 def run(corner, name, body, vectors, stop, step=None):
     folder = corner["folder"] / name
     step = step or decks.lock_step(corner["process"])
-    body += (f".control\nset wr_singlescale\nsave {' '.join(vectors)}\ntran {step:.3e} {stop:.4e}\n"
-             f"wrdata {name}.txt {' '.join(vectors)}\nrusage all\nquit\n.endc\n")
+    body += spice.transient(name, vectors, step, stop)
     log = spice.run(spice.deck(name, body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", list(vectors))
     return time, waves, log, folder

@@ -101,9 +101,7 @@ def step_run(corner):
     stop = LEAD + len(LEVELS) * DWELL
     body = ("* SOURCES\n" + decks.supplies() + load_lines(step_stimulus())
             + f".option {STEP_OPTIONS}\n"
-            + ".control\nset wr_singlescale\nsave v(vreg) i(v_load)\n"
-            + f"tran {MAX_STEP / 2:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\n"
-            + f"wrdata {name}.txt v(vreg) i(v_load)\nrusage all\nquit\n.endc\n")
+            + spice.transient(name, ["v(vreg)", "i(v_load)"], MAX_STEP / 2, stop, MAX_STEP))
     log = spice.run(spice.deck("regulator load steps", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["vreg", "load"])
     return time, waves["vreg"], waves["load"], spice.timepoints(log)

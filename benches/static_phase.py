@@ -116,9 +116,7 @@ def charge_run(corner, code, vctl, offset, index):
     folder = corner["folder"] / name
     stop = FIRST_EDGE + (CYCLES + 0.6) * PERIOD
     body = deck(code, vctl, offset)
-    body += (f".control\nset wr_singlescale\nsave {' '.join(VECTORS)}\n"
-             f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}\n"
-             f"wrdata {name}.txt {' '.join(VECTORS)}\nrusage all\nquit\n.endc\n")
+    body += spice.transient(name, VECTORS, STEP, stop, MAX_STEP)
     spice.run(spice.deck(name, body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", VECTORS)
     threshold = 0.5 * corner["vdd"]

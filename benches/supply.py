@@ -71,8 +71,7 @@ def supply_run(corner, band, vctl):
     body = decks.oscillator(band, vctl, OPTIONS, stimulus())
     # The lock run's step, since the ring's frequency depends on it
     step = decks.lock_step(corner["process"])
-    body += (f".control\nset wr_singlescale\nsave v(vreg) v(ph0) v(ph8)\ntran {step:.3e} {stop:.4e}\n"
-             f"wrdata {name}.txt v(vreg) v(ph0) v(ph8)\nrusage all\nquit\n.endc\n")
+    body += spice.transient(name, ["v(vreg)", "v(ph0)", "v(ph8)"], step, stop)
     log = spice.run(spice.deck(f"supply sensitivity at band {band}, vctl {vctl} V", body, corner["header"],
                                corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["vreg", "ph0", "ph8"])

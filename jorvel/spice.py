@@ -59,20 +59,28 @@ def run(text, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    with open(folder / f"{name}.out", "w+") as output:
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=output,
-                                   stderr=subprocess.STDOUT, text=True)
+                                   stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        output.seek(0)
-        log = output.read()
-    (folder / f"{name}.out").unlink()
-    (folder / f"{name}.log").write_text(log)
+    returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text()
     (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     check(log, path)
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited {process.returncode} on {path}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {path}")
     return log
+
+
+def transient(name, vectors, step, stop, max_step=None):
+    """A control block that runs one transient, keeps only vectors in memory and writes them to name.txt.
+
+    Whole-PLL runs that kept every node held about 1.45 GB each."""
+    limit = f" 0 {max_step:.3e}" if max_step else ""
+    listed = " ".join(vectors)
+    return (f".control\nset wr_singlescale\nsave {listed}\ntran {step:.3e} {stop:.4e}{limit}\n"
+            f"wrdata {name}.txt {listed}\nrusage all\nquit\n.endc\n")
 
 
 def check(log, path="the deck"):
