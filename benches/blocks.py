@@ -307,7 +307,7 @@ def main(argv=None):
 
     # RING CORE SIZE
     text = corner["netlist"].read_text()
-    report("ring_core_devices", netlist.instances(text, "ring", "ring_cell") * netlist.devices(text, "ring_cell"), "d")
+    report("ring_core_devices", netlist.devices(text, "ring"), "d")
 
     # FILTER AND VREF
     vref, r, c1, c2, filter_residual = filter_values(corner)

@@ -6,6 +6,7 @@ Jorvel ring core at its top band and the fast end of the control window, with it
 .include blocks/ldo.spice
 .include blocks/vtoi.spice
 .include blocks/phase_buffer.spice
+.include blocks/band_decode.spice
 .include blocks/divider.spice
 .include benches/switch_driver.spice
 
@@ -36,12 +37,13 @@ v_vctl vctl_drive 0 0.6
 r_vctl vctl_drive vctl 1k
 
 * REGULATOR AND LATCH BIAS
+xdecode vdd 0 band0 band1 band2 band3 band4 bn0 bn1 bn2 bn3 bn4 band_decode
 xbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias
 xldo vdd 0 en vref_ldo ib_ldo vreg ldo
 xvtoi vreg 0 vctl vlat vtoi
 
 * DEVICE UNDER TEST
-xring vdd vreg 0 band0 band1 band2 band3 band4 vlat start r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ring
+xring vreg 0 bn0 bn1 bn2 bn3 bn4 vlat start r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ring
 
 * LOADS
 * The bias outputs see the pump's input diode and the force ladder, as in the PLL.
@@ -95,6 +97,22 @@ xrestore12 ph12 idle12 vdd 0 level_restore
 xrestore13 ph13 idle13 vdd 0 level_restore
 xrestore14 ph14 idle14 vdd 0 level_restore
 xrestore15 ph15 idle15 vdd 0 level_restore
+cw_r0 r0 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r1 r1 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r2 r2 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r3 r3 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r4 r4 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r5 r5 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r6 r6 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r7 r7 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r8 r8 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r9 r9 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r10 r10 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r11 r11 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r12 r12 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r13 r13 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r14 r14 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r15 r15 0 3f $ estimated wire load, core output to its cells and buffer
 cw_clk idle0 0 8f $ estimated wire load, tap to divider
 cw_vlat vlat 0 30f $ estimated wire load, latch bias across eight cells
 cw_vctl vctl 0 15f $ estimated wire load to the V-to-I

@@ -126,7 +126,8 @@ def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),), n=12):
              "xldo vdd 0 en ldo_reference ib_ldo vreg ldo",
              "* OSCILLATOR",
              "xvtoi vreg 0 vctl vlat vtoi",
-             f"xring vdd vreg 0 band0 band1 band2 band3 band4 vlat start {phases} ring",
+             "xdecode vdd 0 band0 band1 band2 band3 band4 bn0 bn1 bn2 bn3 bn4 band_decode",
+             f"xring vreg 0 bn0 bn1 bn2 bn3 bn4 vlat start {phases} ring",
              "* PHASE BUFFERS AND DIVIDER TAP"]
     lines += [f"xbuffer{index} r{index} ph{index} vreg 0 phase_buffer" for index in range(16)]
     lines += ["xtap ph0 clk vdd 0 level_restore"]
@@ -139,6 +140,7 @@ def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),), n=12):
               "* WIRE LOADS",
               "cw_vctl vctl 0 15f", "cw_vlat vlat 0 30f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_dn dn 0 5f",
               "cw_clk clk 0 8f", "cw_vref vref 0 20f"]
+    lines += [f"cw_r{index} r{index} 0 3f" for index in range(16)]
     return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, 0, False)
             + control("vctl", vctl) + "v_ref ref 0 0\n"
             + "\n".join(lines) + "\n"

@@ -62,10 +62,3 @@ def devices(text, name):
 
     return count(name.lower(), ())
 
-
-def instances(text, parent, child):
-    """How many times child is placed directly in parent."""
-    bodies = subcircuits(text)
-    if parent.lower() not in bodies:
-        raise NetlistError(f"no subcircuit {parent} in the netlist")
-    return sum(1 for words in bodies[parent.lower()] if words[0][0].lower() == "x" and _model(words) == child.lower())

@@ -12,7 +12,6 @@ def test_devices_are_counted_through_the_hierarchy():
     text = (CASES / "ring_netlist.spice").read_text()
     assert netlist.devices(text, "cell") == 2
     assert netlist.devices(text, "core") == 7
-    assert netlist.instances(text, "core", "cell") == 3
 
 
 def test_an_unknown_subcircuit_fails():
