@@ -3,11 +3,12 @@
 PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/jorvel.toml
 FIT_CORNERS := tt ss_hot ff_cold
 DECKS := ldo startup osc ring_release divider pfd pump filter loop_behavioural
 
-.PHONY: help test lock tune fits logic core plots signoff lock-check $(DECKS)
+.PHONY: help test lock tune fits logic core plots signoff lock-check gds layout-plot $(DECKS)
 
 help:
 	@echo "make lock      transistor loop locking at N = 12, corner $(CORNER); plots doc/plots/lock_transient.png"
@@ -16,6 +17,8 @@ help:
 	@echo "make fits      blocks bench at tt, ss_hot and ff_cold; regenerates the logic bench's fit files"
 	@echo "make logic     logic bench: RTL sequencer around the behavioural loop, and the reset test"
 	@echo "make core      ring core with its buffer load, top band at corner $(CORNER)"
+	@echo "make gds       ring core layout, build/gds/ring.gds"
+	@echo "make layout-plot  picture of the ring core layout, doc/plots/ring_layout.png"
 	@echo "make signoff   every bench at every corner, both configurations, through signoff"
 	@echo "make <deck>    one block testbench at tt: $(DECKS)"
 
@@ -49,6 +52,13 @@ logic:
 core:
 	$(SIGNOFF) sim signoff/ring.toml core --corner $(CORNER) --out build/sim/core_$(CORNER)
 	@echo "core run in build/sim/core_$(CORNER)"
+
+gds:
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/ring.py build/gds/ring.gds
+
+layout-plot: gds
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/ring.gds doc/plots/ring_layout.png
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

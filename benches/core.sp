@@ -97,22 +97,22 @@ xrestore12 ph12 idle12 vdd 0 level_restore
 xrestore13 ph13 idle13 vdd 0 level_restore
 xrestore14 ph14 idle14 vdd 0 level_restore
 xrestore15 ph15 idle15 vdd 0 level_restore
-cw_r0 r0 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r1 r1 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r2 r2 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r3 r3 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r4 r4 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r5 r5 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r6 r6 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r7 r7 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r8 r8 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r9 r9 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r10 r10 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r11 r11 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r12 r12 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r13 r13 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r14 r14 0 3f $ estimated wire load, core output to its cells and buffer
-cw_r15 r15 0 3f $ estimated wire load, core output to its cells and buffer
+cw_r0 r0 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r1 r1 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r2 r2 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r3 r3 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r4 r4 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r5 r5 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r6 r6 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r7 r7 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r8 r8 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r9 r9 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r10 r10 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r11 r11 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r12 r12 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r13 r13 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r14 r14 0 1f $ estimated wire load, core pin to its buffer, about 10 um
+cw_r15 r15 0 1f $ estimated wire load, core pin to its buffer, about 10 um
 cw_clk idle0 0 8f $ estimated wire load, tap to divider
 cw_vlat vlat 0 30f $ estimated wire load, latch bias across eight cells
 cw_vctl vctl 0 15f $ estimated wire load to the V-to-I
@@ -120,8 +120,9 @@ cw_vctl vctl 0 15f $ estimated wire load to the V-to-I
 * MEASURES
 * The probe source only reads the two phases, so it loads nothing.
 b_probe probe 0 v=v(ph0)-v(ph8)
-* Twenty cycles from 30 ns, after VREG has taken the ring's start.
-.tran 20p 70n
-.meas tran core_period trig v(probe) val=0 td=30n rise=1 targ v(probe) val=0 td=30n rise=21
+* Twenty cycles from 30 ns, after VREG has taken the ring's start. The window holds them down to 300 MHz.
+* Crossings are taken at 0.1 V, not 0 V, so that a latched ring gives no period from numerical noise.
+.tran 20p 100n
+.meas tran core_period trig v(probe) val=0.1 td=30n rise=1 targ v(probe) val=0.1 td=30n rise=21
 .meas tran fmax_mhz param='20/core_period/1e6'
 .end

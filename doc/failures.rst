@@ -33,6 +33,11 @@ Bias and regulator
 - **Regulator bench stalling.** The tt load step stalled with the trapezoidal rule. The bench uses Gear.
 - **VREG recovery slower than 100 ns.** A small load step at ss_hot decays with a time constant of 35 to 40 ns, near the output capacitance (about 1 nF) over the pass device's transconductance (about 32 mS), so a step from 0.3 to 3 mA needs 341 ns to come within 1 mV. A smaller capacitance would break the PSR, and more amplifier current did not help. The sequencer waits 20 cycles (400 ns) for VREG before every count instead of 6.
 
+- **Temperature slope of VREG (first attempt, not kept).** The reference core's PTAT resistor was lengthened from 29.6 to 39.5 kOhm and the multiplier's top resistor shortened from 68.6 to 43.1 kOhm, which keeps vref at 1.166 V at 27 C. VREG then read 1.324, 1.348 and 1.426 V at -40, 27 and 125 C (tt, bias and regulator at 2 mA, schematic), and the temperature bench met its row at tt (139 mV) and ss_hot (176 mV), with +0.4 ppm/K end to end at tt. Both the VGS part and the PTAT part of vref bow upward, about 13 mV at 27 C against their chord, so from 27 C to either end the residual stayed near 300 ppm/K against 78 ppm/K, and widening the core's devices moved the bow by only about 1 mV. The hot vref lifted the hi tap to 1.126 V at 125 C, past the 1.1 V control window, and with VREG at 1.40 V the schematic ring at ss_hot latched in band 31 at vctl 0.6 V (core bench), where it ran at 685 MHz before. The change was taken back. The slope needs a curvature term (a bipolar VBE beside the VGS part, or a resistor of another temperature coefficient) and a ring that oscillates at the hot VREG.
+- **Whole PLL without an operating point at -40 C.** With bypass low the operating point of the whole PLL failed gmin and source stepping at -40 C, and the fallback left vref_ldo 96 mV low behind its 1 MOhm and 20 pF filter, so VREG started at 1.237 V and the temperature bench read a band choice that was wrong by 224 mV of control voltage. The temperature bench holds bypass high through the operating point and releases it at 10 ns. The deck writer shared by the blocks, loop and supply benches still holds bypass low, and the blocks bench at ff_cold gets through on gmin stepping.
+- **Ripple bench without an operating point at ff_cold.** With the supply's series resistance and inductance in the deck, gmin and source stepping failed at ff_cold and the transient operating point ran for more than 10 minutes, and a 0.05 mV change of vctl decided whether it converged. A nodeset on the die's VDD at the supply voltage mends it.
+- **Ripple read during VREG's settling.** At ff_cold the ripple started at 250 ns while VREG was still 0.4 mV high, so the first ripple period read 0.03 % fast and the two halves of the run gave 0.026 and 0.020 %. The ripple now starts at 350 ns.
+
 Divider
 -------
 
@@ -94,3 +99,20 @@ Loop benches
 - **Runs killed for memory.** With five blocks workers at each corner beside the loop benches, fifteen tuning runs and three lock runs held about 1.45 GB each, the machine ran out of its 24 GB, and the kernel killed a tuning run at ss_hot (clean-clone run of this work). ngspice kept every node of the whole PLL at every time point. Each run now saves only the vectors it writes, which leaves about 630 MB a run, most of it the circuit itself.
 - **Enable bench stalling at ff_cold.** With the trapezoidal rule the enable transient rejected most of its steps while VREG ramped at ff_cold and was still running after 30 minutes. The same deck with Gear integration takes under 5 minutes. Gear suits a start-up run, which has no oscillation whose amplitude it could damp.
 - **Subcircuit not found.** The level restorer lives in the divider's file, and signoff looks a subcircuit up by cell name, so the first runs stopped. The restorer is now a cell of its own that points to the divider's file.
+
+Ring layout
+-----------
+
+- **Poly contact pads shorting the outputs.** A poly contact pad widened to 0.27 um reached the next device's gate, and LVS showed outp shorted to outn and bn0 to bn4 shorted together. A pad is now widened only where its poly bar is narrower than 0.27 um.
+- **Rails of the turned cells left open.** On the cells of the right-hand column, which are turned by 180°, the metal that joins each rail to its outer supply strap started at the wrong edge of the 0.8 um strap. Their vreg and vss were open (four wells on nets of their own in LVS), with M1 notches beside them. The joining metal now runs across the whole strap.
+- **PMOS poly contacts too near p-diffusion.** They sat 0.19 um from p-diffusion, under Magic's 0.235 um rule, and were moved out to 0.235 um.
+- **M2 notches between close vias.** Via pads on M2 lines left notches under 0.14 um. The lines between vias that sit close are widened.
+- **First floorplan too slow.** The first floorplan carried 34 fF of wiring on every phase and ran the core at 460 MHz at tt against 889.5 MHz on the schematic (ratio 0.52). The 37 um drain buses ran 0.14 um from a vreg bus, and the stubs crossed the whole channel. With the band loads in four strips, shorter stubs, thinner M2 tracks and the wires ordered by phase, each phase carries 20.1 to 22.0 fF, and the core reads 626.9 MHz tt, 503.0 MHz ss_hot and 824.9 MHz ff_cold (core bench, extracted), a ratio of about 0.71 to the schematic. The top band then misses 600 MHz at ss_hot, which needs a larger ring.
+- **False core frequency from a latched ring.** The core bench took its crossings at 0 V of the differential phase pair. A ring latched at ss_hot left a few microvolts of noise there and read 25,638 MHz, which met the row. Crossings are now taken at 0.1 V, over a 100 ns window so that a ring down to 300 MHz still gives a figure.
+
+Phase spacing
+-------------
+
+- **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized.
+- **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
+- **Shared-lane floorplan, still short of 600 MHz at ss_hot (second attempt at the core's speed).** A phase joins only cells K, K+1 and K+2, at most two rows apart, so phases whose rows do not overlap now share a lane: twelve lanes at 0.7 um pitch instead of sixteen padded tracks. The straps and buses inside the cell are 0.14 um wide, the latch bus stops at its last column, and opposite phases no longer run side by side. Each phase now carries 17.0 to 17.8 fF, of which 8.7 to 9.8 fF is to other phases, and the core reads 660.8 MHz tt, 529.0 MHz ss_hot and 869.7 MHz ff_cold (ring configuration, extracted), about 0.74 of the schematic. The cell's own outp and outn nets hold about 12 to 13 fF of it (drain straps about 20 um long across the band-load array), so the next attempt is a larger ring with a shorter load array. On the way, a wider lane pitch (1.0 to 1.4 um) and wider pin columns each made the phases heavier, since stubs of different phases then ran side by side for longer, and padding a light phase by lane length loaded the phases whose stubs cross that lane. Light phases are now padded by a metal-1 strip under their own lane.
