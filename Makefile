@@ -8,7 +8,7 @@ CONFIG := signoff/jorvel.toml
 FIT_CORNERS := tt ss_hot ff_cold
 DECKS := ldo startup osc ring_release divider pfd pump filter loop_behavioural
 
-.PHONY: help test lock tune fits logic core plots signoff lock-check gds layout-plot $(DECKS)
+.PHONY: help test lock tune fits logic core plots signoff lock-check gds layout-plot temperature $(DECKS)
 
 help:
 	@echo "make lock      transistor loop locking at N = 12, corner $(CORNER); plots doc/plots/lock_transient.png"
@@ -18,6 +18,7 @@ help:
 	@echo "make logic     logic bench: RTL sequencer around the behavioural loop, and the reset test"
 	@echo "make core      ring core with its buffer load, top band at corner $(CORNER)"
 	@echo "make gds       ring core layout, build/gds/ring.gds"
+	@echo "make temperature  band held from -40 to 125 C at tt, ss_hot and ff_cold (about 40 minutes a corner)"
 	@echo "make layout-plot  picture of the ring core layout, doc/plots/ring_layout.png"
 	@echo "make signoff   every bench at every corner, both configurations, through signoff"
 	@echo "make <deck>    one block testbench at tt: $(DECKS)"
@@ -59,6 +60,12 @@ gds:
 
 layout-plot: gds
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/ring.gds doc/plots/ring_layout.png
+
+temperature:
+	@for corner in $(FIT_CORNERS); do \
+	  $(SIGNOFF) sim sweeps/temperature.toml temperature --corner $$corner --out build/sim/temperature_$$corner; \
+	done
+	@echo "temperature runs in build/sim/temperature_*"
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -113,6 +113,6 @@ Ring layout
 Phase spacing
 -------------
 
-- **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized.
-- **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
-- **Shared-lane floorplan, still short of 600 MHz at ss_hot (second attempt at the core's speed).** A phase joins only cells K, K+1 and K+2, at most two rows apart, so phases whose rows do not overlap now share a lane: twelve lanes at 0.7 um pitch instead of sixteen padded tracks. The straps and buses inside the cell are 0.14 um wide, the latch bus stops at its last column, and opposite phases no longer run side by side. Each phase now carries 17.0 to 17.8 fF, of which 8.7 to 9.8 fF is to other phases, and the core reads 660.8 MHz tt, 529.0 MHz ss_hot and 869.7 MHz ff_cold (ring configuration, extracted), about 0.74 of the schematic. The cell's own outp and outn nets hold about 12 to 13 fF of it (drain straps about 20 um long across the band-load array), so the next attempt is a larger ring with a shorter load array. On the way, a wider lane pitch (1.0 to 1.4 um) and wider pin columns each made the phases heavier, since stubs of different phases then ran side by side for longer, and padding a light phase by lane length loaded the phases whose stubs cross that lane. Light phases are now padded by a metal-1 strip under their own lane.
+- **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized.
+- **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In the clean-clone run the same happened to three of ten samples and to the second search run at ff_cold without mismatch, and the bench stopped each after 15 minutes. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
+- **Shared-lane floorplan, still short of 600 MHz at ss_hot (second attempt at the core's speed).** A phase joins only cells K, K+1 and K+2, at most two rows apart, so phases whose rows do not overlap now share a lane: twelve lanes at 0.7 um pitch instead of sixteen padded tracks. The straps and buses inside the cell are 0.14 um wide, the latch bus stops at its last column, and opposite phases no longer run side by side. Each phase now carries 17.0 to 17.8 fF, of which 8.7 to 9.8 fF is to other phases, and the core reads 660.8 MHz tt, 529.0 MHz ss_hot and 869.7 MHz ff_cold (ring configuration, extracted, with the VREG slope that was later taken back), about 0.74 of the schematic. With the flat VREG it reads 528.1 MHz at ss_hot. The cell's own outp and outn nets hold about 12 to 13 fF of it (drain straps about 20 um long across the band-load array), so the next attempt is a larger ring with a shorter load array. On the way, a wider lane pitch (1.0 to 1.4 um) and wider pin columns each made the phases heavier, since stubs of different phases then ran side by side for longer, and padding a light phase by lane length loaded the phases whose stubs cross that lane. Light phases are now padded by a metal-1 strip under their own lane.

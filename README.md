@@ -57,7 +57,7 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The loop, enable, release and window figures come from a `.ci/run` on a clean clone of commit 7e4f26d with an empty HOME. That run was stopped while its blocks benches were still running, after the loop benches had finished at every corner, because the tuning runs were then moved to the lock run's time step, so it gave no verdict. The blocks figures come from `signoff sim signoff/jorvel.toml blocks --corner CORNER` on this commit, the logic rows from `make logic` on this commit (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from those blocks runs' fits, kept in `tests/cases/fit_blocks_*.json`), and ring_top_band from `signoff run signoff/ring.toml` on the ring netlist of this commit. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty HOME (this machine, started 21:44), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from `make logic` (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`). Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -85,9 +85,15 @@ Every figure below is from the schematic (no layout is drawn yet). The loop, ena
 | window_fast: phase_ok with the ring 4 % fast | ≤ 0.3 V | under 20 nV | all | schematic | window bench |
 | logic_bench: failed checks | 0 | 0, with no listed miss | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
-| ring_top_band (ring configuration) | ≥ 600 MHz | 889.5 MHz tt, 685.4 MHz ss_hot, 1175.7 MHz ff_cold | all | schematic | core bench |
+| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0204 % tt, 0.0242 % ss_hot, 0.0218 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
+| VREG ripple in the same runs | | 0.26 mV tt, 0.38 mV ss_hot, 0.26 mV ff_cold peak-to-peak | all | schematic | ripple bench |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 38.9 to 94.9 ps over seven samples; three samples found no operating point | tt | schematic | phases bench, samples 1 to 10 |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 1.54 ps tt, 1.30 ps ss_hot; ff_cold gave no figure | all | schematic | phases bench |
+| temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
+| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 528.1 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot` on commit 36c0380 |
+| ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | `signoff run signoff/ring.toml` |
 
-Row lock_time misses at ff_cold and N = 8 and is listed in `signoff/pending`. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench.
+Rows lock_time, phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
@@ -95,7 +101,11 @@ The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock 
 
 The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 45,000 points, which is 30 minutes on one thread at 40 ms a point, the cost measured at ff_cold. At tt and ss_hot the projection is about 42,500 points and the whole transistor loop runs in one transient. At ff_cold the projection is about 56,000 points, so the two-run form serves there: settling with the behavioural oscillator and divider fitted at that corner, then ten reference cycles on transistors started in lock. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log).
 
-Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the regulator's recovery time, dropout and noise, the ring's temperature drift and its headroom for extraction, and the Kvco curvature. The phases and ripple benches, the phase-noise model, the layout and the OpenROAD flow are not built yet.
+The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/ring.gds`). Its eight cells stand in two columns of four around a routing channel, and a phase joins only the cells K, K + 1 and K + 2, so phases whose rows do not overlap share a lane. Light phases are padded with a metal-1 strip under their own lane, so that every phase carries the same wiring within 5 %. A picture is in `doc/plots/ring_layout.png` (`make layout-plot`). `signoff run signoff/ring.toml` checks DRC in the kit's KLayout deck and in Magic, LVS against `blocks/ring.spice` and the capacitance extraction, and runs the core bench on the extracted netlist. The extracted core runs at about 0.74 of the schematic, so the ring must be resized and redrawn before its layout key goes into `signoff/jorvel.toml`.
+
+The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. The temperature bench (`make temperature`, about 40 minutes a corner, so it is not part of every sign-off) applies the logic's band rule to a band sweep at −40 °C, runs the chosen band at 125 °C at the lo, mid and hi taps, does the reverse, and prints the least margin of the needed control voltage inside the window.
+
+Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the ring's speed after extraction, its temperature drift, the phase spacing under mismatch, the regulator's recovery time, dropout and noise, and the Kvco curvature. The phase-noise model and the OpenROAD flow are not built yet.
 
 ## Running it
 
@@ -108,17 +118,19 @@ make lock     # the transistor loop locking at N = 12 at tt; prints its figures,
 make test     # unit tests of the measurements, the model and the logic wrappers (what .ci/run calls)
 ```
 
-Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
+Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
-`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages through pip), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench).
+`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench), the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench) and the regulator's Miller capacitor returned to the pass gate (ripple row). The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | one SPICE subcircuit a block: bias, ldo, vtoi, ring_cell, ring, phase_buffer, divider (with level_restore), pfd, pump, filter, and the top level pll |
+| `blocks/` | one SPICE subcircuit a block: bias, ldo, vtoi, band_decode, ring_cell, ring, phase_buffer, divider (with level_restore), pfd, pump, filter, and the top level pll |
+| `layout/` | the ring core's drawing script and its picture script |
+| `sweeps/` | the temperature bench's configuration, run by `make temperature` |
 | `rtl/` | the control logic in SystemVerilog: sequencer, counter, trim, lock detect, synchroniser and the register block |
-| `benches/` | block testbenches (ngspice decks), the switch-driver load, the signoff command benches `blocks.py`, `loop.py` and `logic.py` with their run modules (`regulator.py`, `supply.py`, `static_phase.py`), and the logic bench's SystemVerilog in `benches/logic/` |
+| `benches/` | block testbenches (ngspice decks), the switch-driver load, the signoff command benches `blocks.py`, `loop.py`, `logic.py`, `ripple.py`, `phases.py` and `temperature.py` with their run modules (`regulator.py`, `supply.py`, `static_phase.py`), and the logic bench's SystemVerilog in `benches/logic/` |
 | `jorvel/` | loop equations, the fitted model, measurements, deck writers, the Icarus wrapper, the fit-to-SystemVerilog writer and plots |
 | `signoff/` | the configurations (`jorvel.toml`, `ring.toml`), the locked limits copies and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
