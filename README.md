@@ -120,7 +120,7 @@ make test     # unit tests of the measurements, the model and the logic wrappers
 
 Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
-`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench), the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench) and the regulator's Miller capacitor returned to the pass gate (ripple row). The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
+`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench). The regulator's Miller capacitor returned to the pass gate (`tests/faults/ldo_miller_node.patch`) is not yet an entry, because at ff_cold the faulted regulator leaves the ripple bench without an operating point and the run times out. The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
 
 ## Layout of the repository
 
