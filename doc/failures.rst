@@ -110,9 +110,22 @@ Ring layout
 - **First floorplan too slow.** The first floorplan carried 34 fF of wiring on every phase and ran the core at 460 MHz at tt against 889.5 MHz on the schematic (ratio 0.52). The 37 um drain buses ran 0.14 um from a vreg bus, and the stubs crossed the whole channel. With the band loads in four strips, shorter stubs, thinner M2 tracks and the wires ordered by phase, each phase carries 20.1 to 22.0 fF, and the core reads 626.9 MHz tt, 503.0 MHz ss_hot and 824.9 MHz ff_cold (core bench, extracted), a ratio of about 0.71 to the schematic. The top band then misses 600 MHz at ss_hot, which needs a larger ring.
 - **False core frequency from a latched ring.** The core bench took its crossings at 0 V of the differential phase pair. A ring latched at ss_hot left a few microvolts of noise there and read 25,638 MHz, which met the row. Crossings are now taken at 0.1 V, over a 100 ns window so that a ring down to 300 MHz still gives a figure.
 
+- **Shared-lane floorplan, still short of 600 MHz at ss_hot (second attempt at the core's speed).** A phase joins only cells K, K+1 and K+2, at most two rows apart, so phases whose rows do not overlap now share a lane: twelve lanes at 0.7 um pitch instead of sixteen padded tracks. The straps and buses inside the cell are 0.14 um wide, the latch bus stops at its last column, and opposite phases no longer run side by side. Each phase now carries 17.0 to 17.8 fF, of which 8.7 to 9.8 fF is to other phases, and the core reads 660.8 MHz tt, 529.0 MHz ss_hot and 869.7 MHz ff_cold (ring configuration, extracted, with the VREG slope that was later taken back), about 0.74 of the schematic. With the flat VREG it reads 528.1 MHz at ss_hot. The cell's own outp and outn nets hold about 12 to 13 fF of it (drain straps about 20 um long across the band-load array), so the next attempt is a larger ring with a shorter load array. On the way, a wider lane pitch (1.0 to 1.4 um) and wider pin columns each made the phases heavier, since stubs of different phases then ran side by side for longer, and padding a light phase by lane length loaded the phases whose stubs cross that lane. Light phases are now padded by a metal-1 strip under their own lane.
+- **Load gates too long for the top band (third attempt at the core's speed).** With the second floorplan's 17 to 18 fF a phase lumped on the schematic, the core read 528 MHz at ss_hot, the same as the extracted core. From 3 to 18 fF the top band at ss_hot fell from 658 to 506 MHz at vctl 0.85 V, which puts about 47 fF of device load on each output, most of it the channels of the 31 band loads that are on in band 31. A larger ring alone did not help (all devices 1.5 times wider gave 527 MHz). Shorter load gates did, but each step had its own failure (core bench, schematic with 17 or 18 fF a phase):
+
+  - 0.5 um loads left the ring stopped at every corner tried.
+  - 0.6 um loads without wider NMOS held the ring near its common-mode point at ff_cold (about 0.93 V, 30 mV of swing), since the cell's gain fell with the load resistance.
+  - A 1.3 to 1.5 times wider main pair with the 0.5 um start clamp left the ring in the alternating common-mode state, with cells at 0.33 and 1.36 V, already before start fell. The clamp could no longer hold outp low against 31 loads.
+  - 0.65 um loads with a 3.8 um main pair and a 1.2 um clamp reached 660 MHz at ss_hot (extracted). But the blocks bench at ss_hot then failed, since Kvco in the top bands fell to -76 to -91 MHz/V and the gain calibration wanted trim 30 of 31 at N = 12.
+
+  The cell now has 0.65 um loads, a 3.8 um main pair, a 1.2 um clamp and a 12 um latch tail (4.3 times the V-to-I diode). The drawn core, 3.2 um narrower, reads 656.1 MHz at vctl 0.6 V and 626.5 MHz at mid-window at ss_hot (core bench, extracted). Each phase still carries 17.1 to 18.4 fF, and the extracted core runs at 0.74 of the schematic at every corner.
+
+  With this ring the blocks bench (extracted) keeps the trim 6 to 10 codes from either end, a fine span of 1.94 to 2.07 band steps and 38.6 to 43.2 % band overlap. Band 0 now reaches down to 253.9 MHz at ff_cold, so the 400 MHz target no longer needs the recount of band 0 at the hi tap, and lock_time reads 23.27 us tt, 23.61 us ss_hot and 22.99 us ff_cold (model, fitted to those runs).
+
 Phase spacing
 -------------
 
 - **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized.
 - **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In the clean-clone run the same happened to three of ten samples and to the second search run at ff_cold without mismatch, and the bench stopped each after 15 minutes. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
-- **Shared-lane floorplan, still short of 600 MHz at ss_hot (second attempt at the core's speed).** A phase joins only cells K, K+1 and K+2, at most two rows apart, so phases whose rows do not overlap now share a lane: twelve lanes at 0.7 um pitch instead of sixteen padded tracks. The straps and buses inside the cell are 0.14 um wide, the latch bus stops at its last column, and opposite phases no longer run side by side. Each phase now carries 17.0 to 17.8 fF, of which 8.7 to 9.8 fF is to other phases, and the core reads 660.8 MHz tt, 529.0 MHz ss_hot and 869.7 MHz ff_cold (ring configuration, extracted, with the VREG slope that was later taken back), about 0.74 of the schematic. With the flat VREG it reads 528.1 MHz at ss_hot. The cell's own outp and outn nets hold about 12 to 13 fF of it (drain straps about 20 um long across the band-load array), so the next attempt is a larger ring with a shorter load array. On the way, a wider lane pitch (1.0 to 1.4 um) and wider pin columns each made the phases heavier, since stubs of different phases then ran side by side for longer, and padding a light phase by lane length loaded the phases whose stubs cross that lane. Light phases are now padded by a metal-1 strip under their own lane.
+- **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. Every whole-PLL deck now gets a nodeset of vref and vref_ldo from a solved operating point at its corner (tests/cases/op_guide.txt). The ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold now reads 0.510 % (schematic).
+- **Mismatch samples still without an operating point.** With the nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) finds its operating point. Each part of the deck solves alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples. Not mended.

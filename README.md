@@ -57,7 +57,7 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty HOME (this machine, started 21:44), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from `make logic` (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`). Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty HOME (this machine, started 21:44), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. Those figures were made on the previous ring cell (0.85 um band loads, schematic with an estimated 3 fF a phase). The ring has since been resized and every bench of `signoff/jorvel.toml` now simulates its extracted core; the rows that name the resized ring come from that view, and the rest still await its run. The logic rows come from `make logic` (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`). Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -90,8 +90,9 @@ Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty H
 | phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 38.9 to 94.9 ps over seven samples; three samples found no operating point | tt | schematic | phases bench, samples 1 to 10 |
 | phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 1.54 ps tt, 1.30 ps ss_hot; ff_cold gave no figure | all | schematic | phases bench |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
-| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 528.1 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot` on commit 36c0380 |
-| ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | `signoff run signoff/ring.toml` |
+| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 656.1 MHz ss_hot, 868 MHz tt, 1194 MHz ff_cold | all | extracted | `signoff run signoff/ring.toml` on the resized ring |
+| the same at mid-window, vctl 0.85 V | ≥ 600 MHz | 626.5 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot --at vctl=0.85` |
+| ring core area and wiring (ring configuration) | | 4136 µm², 17.1 to 18.4 fF of wiring a phase | | extracted | `signoff run signoff/ring.toml` |
 
 Rows lock_time, phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
@@ -101,7 +102,7 @@ The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock 
 
 The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 45,000 points, which is 30 minutes on one thread at 40 ms a point, the cost measured at ff_cold. At tt and ss_hot the projection is about 42,500 points and the whole transistor loop runs in one transient. At ff_cold the projection is about 56,000 points, so the two-run form serves there: settling with the behavioural oscillator and divider fitted at that corner, then ten reference cycles on transistors started in lock. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log).
 
-The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/ring.gds`). Its eight cells stand in two columns of four around a routing channel, and a phase joins only the cells K, K + 1 and K + 2, so phases whose rows do not overlap share a lane. Light phases are padded with a metal-1 strip under their own lane, so that every phase carries the same wiring within 5 %. A picture is in `doc/plots/ring_layout.png` (`make layout-plot`). `signoff run signoff/ring.toml` checks DRC in the kit's KLayout deck and in Magic, LVS against `blocks/ring.spice` and the capacitance extraction, and runs the core bench on the extracted netlist. The extracted core runs at about 0.74 of the schematic, so the ring must be resized and redrawn before its layout key goes into `signoff/jorvel.toml`.
+The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/ring.gds`). Its eight cells stand in two columns of four around a routing channel, and a phase joins only the cells K, K + 1 and K + 2, so phases whose rows do not overlap share a lane. Light phases are padded with a metal-1 strip under their own lane, so that every phase carries the same wiring within 5 %. A picture is in `doc/plots/ring_layout.png` (`make layout-plot`). `signoff run signoff/ring.toml` checks DRC in the kit's KLayout deck and in Magic, LVS against `blocks/ring.spice` and the capacitance extraction, and runs the core bench on the extracted netlist. The extracted core runs at 0.74 of the schematic at every corner. The ring cell's 0.65 um band loads, 3.8 um main pair and 12 um latch tail were chosen for that: the top band reaches 600 MHz at ss_hot with vctl at mid-window on the extracted core, and the ring's layout key is in `signoff/jorvel.toml`, so every bench there simulates the extracted core.
 
 The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. The temperature bench (`make temperature`, about 40 minutes a corner, so it is not part of every sign-off) applies the logic's band rule to a band sweep at −40 °C, runs the chosen band at 125 °C at the lo, mid and hi taps, does the reverse, and prints the least margin of the needed control voltage inside the window.
 
@@ -120,7 +121,7 @@ make test     # unit tests of the measurements, the model and the logic wrappers
 
 Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
-`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench). The regulator's Miller capacitor returned to the pass gate (`tests/faults/ldo_miller_node.patch`) is not yet an entry, because at ff_cold the faulted regulator leaves the ripple bench without an operating point and the run times out. The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
+`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench). The third is the regulator's Miller capacitor returned to the pass gate (`tests/faults/ldo_miller_node.patch`), which the ripple bench catches. Every whole-PLL deck carries a nodeset of vref and vref_ldo from `tests/cases/op_guide.txt`, without which the faulted regulator left the ripple bench at ff_cold with no operating point. The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
 
 ## Layout of the repository
 
