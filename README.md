@@ -57,7 +57,7 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty HOME (this machine, started 21:44), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. Those figures were made on the previous ring cell (0.85 um band loads, schematic with an estimated 3 fF a phase). The ring has since been resized and every bench of `signoff/jorvel.toml` now simulates its extracted core; the rows that name the resized ring come from that view, and the rest still await its run. The logic rows come from `make logic` (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`). Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty HOME (this machine, started 21:44), except where a row names another run. The View column names the schematic, the extracted ring core or the model for each figure. Those figures were made on the previous ring cell (0.85 um band loads, schematic with an estimated 3 fF a phase). The ring has since been resized and every bench of `signoff/jorvel.toml` now simulates its extracted core; the rows that name the resized ring come from that view, and the rest still await its run. The logic rows come from `make logic` (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`). Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -67,12 +67,13 @@ Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty H
 | model_agreement: model against transistor loop | ≤ 20 % | 11.5 % tt, 16.3 % ss_hot, 4.4 % ff_cold (against the settling run) | all | model and schematic | loop bench, lock run |
 | preset offset, preset against locked vctl (project) | ≤ 10 mV | 2.5 mV tt, 1.9 mV ss_hot, 2.7 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run (probe run at ff_cold) |
 | power, regulator and buffers included | ≤ 9 mW | 5.38 mW | tt | schematic | loop bench, lock run, last ten cycles |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.11 to 2.19 MHz tt, 1.95 to 2.14 MHz ss_hot, 1.84 to 2.21 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.4° tt, 59.6° ss_hot, 59.6° ff_cold | all | model | blocks bench |
-| lock_time from reset, both calibrations | ≤ 25 µs | 22.95 µs tt, 23.61 µs ss_hot, 25.07 µs ff_cold (N = 8, a miss) | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 886 MHz tt, 237 to 688 MHz ss_hot, 386 to 1177 MHz ff_cold | all | schematic | blocks bench, tuning runs |
-| band_overlap, least | ≥ 5 % | 54.3 % tt, 51.5 % ss_hot, 50.8 % ff_cold | all | schematic | blocks bench, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.50 tt, 2.34 ss_hot, 2.37 ff_cold | all | schematic | blocks bench, tuning runs |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 1.96 to 2.12 MHz tt, 2.01 to 2.22 MHz ss_hot, 2.00 to 2.22 MHz ff_cold | all | model, fitted to the extracted core | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.6° tt, 59.2° ss_hot, 59.8° ff_cold | all | model, fitted to the extracted core | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55 |
+| pump trim, least distance from either end (project) | ≥ 2 codes | 10 tt, 9 ss_hot, 6 ff_cold | all | model | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55 |
+| lock_time from reset, both calibrations | ≤ 25 µs | 23.27 µs tt, 23.61 µs ss_hot, 22.99 µs ff_cold | all | model, fitted to the extracted core | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 191 to 869 MHz tt, 162 to 661 MHz ss_hot, 254 to 1199 MHz ff_cold | all | extracted | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, tuning runs |
+| band_overlap, least | ≥ 5 % | 43.2 % tt, 41.5 % ss_hot, 38.6 % ff_cold | all | extracted | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.07 tt, 1.96 ss_hot, 1.94 ff_cold (a miss) | all | extracted | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
 | ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.161 %/mV ff_cold | all | schematic | loop bench, supply run |
 | regulator PSR at 10 MHz, 3 mA | | −34.7 dB tt, −34.1 dB ss_hot, −33.4 dB ff_cold | all | schematic | blocks bench, regulator run |
@@ -87,14 +88,14 @@ Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty H
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
 | supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0204 % tt, 0.0242 % ss_hot, 0.0218 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
 | VREG ripple in the same runs | | 0.26 mV tt, 0.38 mV ss_hot, 0.26 mV ff_cold peak-to-peak | all | schematic | ripple bench |
-| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 38.9 to 94.9 ps over seven samples; three samples found no operating point | tt | schematic | phases bench, samples 1 to 10 |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 1.54 ps tt, 1.30 ps ss_hot; ff_cold gave no figure | all | schematic | phases bench |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 28.5 to 84.9 ps over eight samples; samples 8 and 10 gave no figure when read | tt | extracted | phases bench, samples 1 to 10, clean-clone run of commit a24cc55 (read while it ran) |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 8.24 ps tt | tt | extracted | phases bench, `signoff sim` of the same netlists before commit a24cc55 |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
 | ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 656.1 MHz ss_hot, 868 MHz tt, 1194 MHz ff_cold | all | extracted | `signoff run signoff/ring.toml` on the resized ring |
 | the same at mid-window, vctl 0.85 V | ≥ 600 MHz | 626.5 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot --at vctl=0.85` |
 | ring core area and wiring (ring configuration) | | 4136 µm², 17.1 to 18.4 fF of wiring a phase | | extracted | `signoff run signoff/ring.toml` |
 
-Rows lock_time, phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
+Rows phase_spacing, phase_spacing_systematic and temperature_hold miss and are listed in `signoff/pending`, as is the project's fine span aim. On the resized, extracted ring the clean-clone run of commit a24cc55 showed the transistor loop at ss_hot slipping one cycle from its 2.49 ns preset error and ending 1466 ps off, while ff_cold locked to 69.2 ps in the two-run form, and the ripple bench read 0.0289 % tt and 0.0383 % ss_hot. The lock row, and the rows that share the loop bench's ss_hot run, are listed until the slip is understood. The lock, loop and ripple figures in the table above are still those of the previous ring. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
