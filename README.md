@@ -95,7 +95,7 @@ Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty H
 | the same at mid-window, vctl 0.85 V | ≥ 600 MHz | 626.5 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot --at vctl=0.85` |
 | ring core area and wiring (ring configuration) | | 4136 µm², 17.1 to 18.4 fF of wiring a phase | | extracted | `signoff run signoff/ring.toml` |
 
-Rows phase_spacing, phase_spacing_systematic and temperature_hold miss and are listed in `signoff/pending`, as is the project's fine span aim. On the resized, extracted ring the clean-clone run of commit a24cc55 showed the transistor loop at ss_hot slipping one cycle from its 2.49 ns preset error and ending 1466 ps off, while ff_cold locked to 69.2 ps in the two-run form, and the ripple bench read 0.0289 % tt and 0.0383 % ss_hot. The lock row, and the rows that share the loop bench's ss_hot run, are listed until the slip is understood. The lock, loop and ripple figures in the table above are still those of the previous ring. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
+Rows phase_spacing, phase_spacing_systematic and temperature_hold miss and are listed in `signoff/pending`, as is the project's fine span aim. On the resized, extracted ring the clean-clone run of commit a24cc55 showed the transistor loop at ss_hot slipping one cycle from its 2.49 ns preset error and ending 1466 ps off, while tt locked to 85.4 ps (7.73 mW, model error 8.29 %) and ff_cold to 69.2 ps in the two-run form, and the ripple bench read 0.0289 % tt and 0.0383 % ss_hot. The lock row, and the rows that share the loop bench's ss_hot run, are listed until the slip is understood. The lock, loop and ripple figures in the table above are still those of the previous ring. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
