@@ -89,13 +89,13 @@ Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty H
 | supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0204 % tt, 0.0242 % ss_hot, 0.0218 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
 | VREG ripple in the same runs | | 0.26 mV tt, 0.38 mV ss_hot, 0.26 mV ff_cold peak-to-peak | all | schematic | ripple bench |
 | phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 28.5 to 84.9 ps over eight samples; samples 8 and 10 gave no figure when read | tt | extracted | phases bench, samples 1 to 10, clean-clone run of commit a24cc55 (read while it ran) |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 8.24 ps tt | tt | extracted | phases bench, `signoff sim` of the same netlists before commit a24cc55 |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 8.24 ps tt, 6.48 ps ss_hot, 6.30 ps ff_cold | all | extracted | phases bench, clean-clone run of commit a24cc55 |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
 | ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 656.1 MHz ss_hot, 868 MHz tt, 1194 MHz ff_cold | all | extracted | `signoff run signoff/ring.toml` on the resized ring |
 | the same at mid-window, vctl 0.85 V | ≥ 600 MHz | 626.5 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot --at vctl=0.85` |
 | ring core area and wiring (ring configuration) | | 4136 µm², 17.1 to 18.4 fF of wiring a phase | | extracted | `signoff run signoff/ring.toml` |
 
-Rows phase_spacing, phase_spacing_systematic and temperature_hold miss and are listed in `signoff/pending`, as is the project's fine span aim. On the resized, extracted ring the clean-clone run of commit a24cc55 showed the transistor loop at ss_hot slipping one cycle from its 2.49 ns preset error and ending 1466 ps off, while tt locked to 85.4 ps (7.73 mW, model error 8.29 %) and ff_cold to 69.2 ps in the two-run form, and the ripple bench read 0.0289 % tt and 0.0383 % ss_hot. The lock row, and the rows that share the loop bench's ss_hot run, are listed until the slip is understood. The lock, loop and ripple figures in the table above are still those of the previous ring. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
+Rows phase_spacing, phase_spacing_systematic and temperature_hold miss and are listed in `signoff/pending`, as is the project's fine span aim. On the resized, extracted ring the clean-clone run of commit a24cc55 showed the transistor loop at ss_hot slipping one cycle from its 2.49 ns preset error and ending 1466 ps off, while tt locked to 85.4 ps (7.73 mW, model error 8.29 %) and ff_cold to 69.2 ps in the two-run form, and the ripple bench read 0.0289 % tt, 0.0383 % ss_hot and 0.0315 % ff_cold. The lock row, and the rows that share the loop bench's ss_hot run, are listed until the slip is understood. The lock, loop and ripple figures in the table above are still those of the previous ring. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
