@@ -13,7 +13,6 @@ Jorvel ring core at its top band and the fast end of the control window, with it
 * OPTIONS
 .option method=trap
 .param vdd=1.8
-.param vctl=0.6
 
 * SOURCES
 v_vdd vdd 0 {vdd}
@@ -23,7 +22,7 @@ v_bypass bypass_drive 0 0
 r_bypass bypass_drive bypass 1k
 v_start start_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 r_start start_drive start 1k
-* Band 31 and vctl at 0.6 V, the fast end of the window, since Kvco is negative. Mid-window is vctl=0.85.
+* Band 31 and vctl at 0.6 V, the fast end of the window, since Kvco is negative.
 v_band0 band0_drive 0 {vdd}
 r_band0 band0_drive band0 1k
 v_band1 band1_drive 0 {vdd}
@@ -34,7 +33,7 @@ v_band3 band3_drive 0 {vdd}
 r_band3 band3_drive band3 1k
 v_band4 band4_drive 0 {vdd}
 r_band4 band4_drive band4 1k
-v_vctl vctl_drive 0 {vctl}
+v_vctl vctl_drive 0 0.6
 r_vctl vctl_drive vctl 1k
 
 * REGULATOR AND LATCH BIAS

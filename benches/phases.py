@@ -12,6 +12,7 @@ TOLERANCE = 0.01
 DIVIDE_RATIO = 12
 OPTIONS = "method=trap reltol=1e-4"
 STEP = 10e-12  # 10 and 33 ps steps gave crossings within 0.1 ps of each other (tt, schematic)
+CONTROL_WINDOW = (0.6, 1.1)  # V, where a band is kept rather than changed
 RUNS = 4
 PHASE_NAMES = [f"ph{index}" for index in range(phases.PHASES)]
 
@@ -40,6 +41,24 @@ def oscillator_run(corner, number, band, vctl):
     return edges, seconds
 
 
+def next_setting(fit, band, vctl, measured):
+    """Band and vctl for the target, taking the run's ratio to the fit as a scale on every band. The band is kept
+    while its vctl stays in the control window, else the band nearest the middle tap is taken."""
+    wanted = TARGET_HZ * fit.frequency(band, vctl) / measured
+    choices = {}
+    for code in range(model.BANDS):
+        try:
+            choices[code] = fit.control_for(code, wanted)
+        except model.LockPointError:
+            continue
+    if not choices:
+        raise spice.SimulationError(f"no band of the fit reaches {wanted / 1e6:.1f} MHz")
+    if band in choices and CONTROL_WINDOW[0] <= choices[band] <= CONTROL_WINDOW[1]:
+        return band, choices[band]
+    code = min(choices, key=lambda code: abs(choices[code] - fit.taps["mid"]))
+    return code, choices[code]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.parse_args(argv)
@@ -60,7 +79,7 @@ def main(argv=None):
         print(f"run {number}: {frequency / 1e6:.2f} MHz", file=sys.stderr)
         if abs(frequency / TARGET_HZ - 1) <= TOLERANCE:
             break
-        band, vctl = model.setting_for_frequency(fit, band, vctl, frequency, TARGET_HZ)
+        band, vctl = next_setting(fit, band, vctl, frequency)
     else:
         raise spice.SimulationError(f"{RUNS} runs left the ring at {frequency / 1e6:.2f} MHz")
 

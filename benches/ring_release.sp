@@ -49,23 +49,22 @@ Xvtoi vreg_ring 0 vctl vlat vtoi
 Xdecode vdd 0 band0 band1 band2 band3 band4 bn0 bn1 bn2 bn3 bn4 band_decode
 Xring vreg_ring 0 bn0 bn1 bn2 bn3 bn4 vlat start
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 ring
-* The drawn core carries 17 to 18.4 fF of wiring a phase (ring configuration, extracted).
-Cw0 p0 0 18f
-Cw1 p1 0 18f
-Cw2 p2 0 18f
-Cw3 p3 0 18f
-Cw4 p4 0 18f
-Cw5 p5 0 18f
-Cw6 p6 0 18f
-Cw7 p7 0 18f
-Cw8 p8 0 18f
-Cw9 p9 0 18f
-Cw10 p10 0 18f
-Cw11 p11 0 18f
-Cw12 p12 0 18f
-Cw13 p13 0 18f
-Cw14 p14 0 18f
-Cw15 p15 0 18f
+Cw0 p0 0 3f
+Cw1 p1 0 3f
+Cw2 p2 0 3f
+Cw3 p3 0 3f
+Cw4 p4 0 3f
+Cw5 p5 0 3f
+Cw6 p6 0 3f
+Cw7 p7 0 3f
+Cw8 p8 0 3f
+Cw9 p9 0 3f
+Cw10 p10 0 3f
+Cw11 p11 0 3f
+Cw12 p12 0 3f
+Cw13 p13 0 3f
+Cw14 p14 0 3f
+Cw15 p15 0 3f
 
 Xbuf0 p0 ph0 vreg_buf 0 phase_buffer
 Xbuf1 p1 ph1 vreg_buf 0 phase_buffer

@@ -77,6 +77,17 @@ def settled_estimate(fit, frequency, vreg, settled):
     return frequency * math.exp(fit.supply_sensitivity_per_v * (settled - vreg))
 
 
+def next_point(fit, band, frequency, vctl):
+    """Band and vctl for the target, with the fitted curves scaled by what the last run measured."""
+    scale = frequency / fit.frequency(band, vctl)
+    for candidate in sorted(range(model.BANDS), key=lambda other: abs(other - band)):
+        try:
+            return candidate, fit.control_for(candidate, TARGET_HZ / scale)
+        except model.LockPointError:
+            continue
+    raise model.LockPointError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz at this corner")
+
+
 def search(corner, fit):
     """A counted number of short runs from the lock point that the model picks."""
     band = model.lock_point(fit, DIVIDE).calibration.band
@@ -93,7 +104,7 @@ def search(corner, fit):
               f"{estimate / 1e6:.2f} MHz settled, {points} points, {seconds:.0f} s", file=sys.stderr)
         if abs(estimate / TARGET_HZ - 1) < SEARCH_TOLERANCE:
             return band, vctl, number + 1, cpu
-        band, vctl = model.setting_for_frequency(fit, band, vctl, estimate, TARGET_HZ)
+        band, vctl = next_point(fit, band, estimate, vctl)
     raise measure.MeasurementError(f"{SEARCH_RUNS} search runs did not find {TARGET_HZ / 1e6:.0f} MHz")
 
 

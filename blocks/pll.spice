@@ -12,23 +12,23 @@ xdecode vdd vss band0 band1 band2 band3 band4 bn0 bn1 bn2 bn3 bn4 band_decode
 xring vreg vss bn0 bn1 bn2 bn3 bn4 vlat start r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ring
 
 * RING WIRING
-* The core's own wiring comes with its extracted netlist. What is left is about 10 um from each core pin to its buffer.
-Cw0 r0 vss 1f $ estimated wire load
-Cw1 r1 vss 1f $ estimated wire load
-Cw2 r2 vss 1f $ estimated wire load
-Cw3 r3 vss 1f $ estimated wire load
-Cw4 r4 vss 1f $ estimated wire load
-Cw5 r5 vss 1f $ estimated wire load
-Cw6 r6 vss 1f $ estimated wire load
-Cw7 r7 vss 1f $ estimated wire load
-Cw8 r8 vss 1f $ estimated wire load
-Cw9 r9 vss 1f $ estimated wire load
-Cw10 r10 vss 1f $ estimated wire load
-Cw11 r11 vss 1f $ estimated wire load
-Cw12 r12 vss 1f $ estimated wire load
-Cw13 r13 vss 1f $ estimated wire load
-Cw14 r14 vss 1f $ estimated wire load
-Cw15 r15 vss 1f $ estimated wire load
+* About 30 um of metal from each output to the two cells and the buffer it drives.
+Cw0 r0 vss 3f $ estimated wire load
+Cw1 r1 vss 3f $ estimated wire load
+Cw2 r2 vss 3f $ estimated wire load
+Cw3 r3 vss 3f $ estimated wire load
+Cw4 r4 vss 3f $ estimated wire load
+Cw5 r5 vss 3f $ estimated wire load
+Cw6 r6 vss 3f $ estimated wire load
+Cw7 r7 vss 3f $ estimated wire load
+Cw8 r8 vss 3f $ estimated wire load
+Cw9 r9 vss 3f $ estimated wire load
+Cw10 r10 vss 3f $ estimated wire load
+Cw11 r11 vss 3f $ estimated wire load
+Cw12 r12 vss 3f $ estimated wire load
+Cw13 r13 vss 3f $ estimated wire load
+Cw14 r14 vss 3f $ estimated wire load
+Cw15 r15 vss 3f $ estimated wire load
 
 * PHASE BUFFERS
 xbuffer0 r0 ph0 vreg vss phase_buffer

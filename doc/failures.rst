@@ -122,7 +122,8 @@ Ring layout
 
   With this ring the blocks bench (extracted) keeps the trim 6 to 10 codes from either end, a fine span of 1.94 to 2.07 band steps and 38.6 to 43.2 % band overlap. Band 0 now reaches down to 253.9 MHz at ff_cold, so the 400 MHz target no longer needs the recount of band 0 at the hi tap, and lock_time reads 23.27 us tt, 23.61 us ss_hot and 22.99 us ff_cold (model, fitted to those runs).
 
-- **Cycle slip at ss_hot on the extracted core.** In the clean-clone run of the resized ring the transistor lock run at ss_hot (band 28, trim 21, N = 12) slipped one cycle from its 2.49 ns preset error and ended 1466 ps off, while ff_cold locked to 69.2 ps. The cause is not analysed yet. Rows lock, static_phase_error and model_agreement are listed.
+- **Resized ring taken back.** The clean-clone run of the resized ring (commit a24cc55) also failed 6 checks of the logic bench with the fits of the extracted core, and its blocks bench at ff_cold ran past the 90 minutes that signoff allows. With the cycle slip below, that left rows outside the pending list, so the product files are back at the previous ring, which misses ring_top_band on its drawn core. The resized cell, layout and fits stay in commit a24cc55 for the next attempt.
+- **Cycle slip at ss_hot on the extracted core.** In the clean-clone run of the resized ring the transistor lock run at ss_hot (band 28, trim 21, N = 12) slipped one cycle from its 2.49 ns preset error and ended 1466 ps off, while ff_cold locked to 69.2 ps. The cause is not analysed yet. Rows lock, static_phase_error and model_agreement were listed while that ring was in place.
 
 Phase spacing
 -------------

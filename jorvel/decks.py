@@ -1,12 +1,10 @@
 """Testbench decks around the whole PLL, shared by the blocks and loop benches."""
 
 import math
-import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SWITCH_DRIVER = ROOT / "benches" / "switch_driver.spice"
-GUIDE = ROOT / "tests" / "cases" / "op_guide.txt"
 
 REFERENCE_HZ = 50e6
 CONTROL_RESISTANCE = 1e3  # ohms between a bench control source and its pin
@@ -20,53 +18,6 @@ START_RELEASE = 1e-9  # the ring's start pull-down is released here
 # deck at ff_cold, schematic), so the fast process gets the shorter step.
 LOCK_STEP = 33e-12  # about 50 points a ring cycle at 600 MHz
 FAST_LOCK_STEP = 25e-12
-
-
-# OPERATING POINT GUIDE
-# With bypass low the regulator's reference sits behind the 1 Mohm filter. From an all-zero start, gmin and source
-# stepping both failed on the whole PLL at ff_cold, and the transient operating point that followed, a 10 us power-up,
-# never ended with the regulator's Miller capacitor on the pass gate (ripple search deck, schematic). A nodeset of
-# vref and vref_ldo let true gmin stepping finish there, and the tt ripple figure did not move (ripple bench at tt,
-# schematic). The nodeset only guides the first iterations, so the settled answer is unchanged.
-class GuideError(ValueError):
-    """A guide file that is missing, garbled or lacks the corner."""
-
-
-def read_guide(path=GUIDE):
-    """Node voltages by corner from a guide file: a title comment, then 'corner node volts' rows."""
-    path = Path(path)
-    if not path.exists():
-        raise GuideError(f"{path} is not there")
-    guide = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("*"):
-            continue
-        fields = line.split()
-        try:
-            corner, node, volts = fields
-            volts = float(volts)
-        except ValueError:
-            raise GuideError(f"{path}:{number}: '{line}' is not 'corner node volts'") from None
-        if not (math.isfinite(volts) and 0.0 <= volts <= 2.0):
-            raise GuideError(f"{path}:{number}: {volts} V lies outside the supply")
-        guide.setdefault(corner, {})[node] = volts
-    if not guide:
-        raise GuideError(f"{path} holds no node voltages")
-    return guide
-
-
-def operating_point_guide(corner=None, prefix="xpll.", path=GUIDE):
-    """A .nodeset line for the PLL's nodes at a corner, the one that signoff set if none is given.
-
-    A deck written outside signoff, with no corner at all, gets no line. Every bench reads its corner through
-    spice.corner(), which fails there, so such a deck is never simulated."""
-    corner = corner or os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        return ""
-    guide = read_guide(path)
-    if corner not in guide:
-        raise GuideError(f"{path} has no operating point at {corner}")
-    return ".nodeset " + " ".join(f"v({prefix}{node})={volts:.4f}" for node, volts in guide[corner].items()) + "\n"
 
 
 def lock_step(process):
@@ -95,8 +46,7 @@ def stepped(name, levels, dwell, lead=0.0, edge=100e-12):
 def pll_instance():
     phases = " ".join(f"ph{index}" for index in range(16))
     return ("xpll vdd 0 ref en bypass start n0 n1 n2 n3 band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4\n"
-            f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n"
-            + operating_point_guide())
+            f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n")
 
 
 def loads():
@@ -190,10 +140,10 @@ def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),), n=12):
               "* WIRE LOADS",
               "cw_vctl vctl 0 15f", "cw_vlat vlat 0 30f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_dn dn 0 5f",
               "cw_clk clk 0 8f", "cw_vref vref 0 20f"]
-    lines += [f"cw_r{index} r{index} 0 1f" for index in range(16)]  # core pin to buffer; the core's wiring is extracted
+    lines += [f"cw_r{index} r{index} 0 3f" for index in range(16)]
     return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, 0, False)
             + control("vctl", vctl) + "v_ref ref 0 0\n"
-            + "\n".join(lines) + "\n" + operating_point_guide(prefix="")
+            + "\n".join(lines) + "\n"
             + "* LOADS\n" + loads()
             + f".option {options}\n")
 
@@ -257,6 +207,6 @@ def behavioural_settling(trim, vctl, first_edge, options, filter_node, close, vd
     pump = control("pump_en", "{vdd}") + (f"v_close close_drive 0 pwl(0 0 {close:.4e} 0 {close + 100e-12:.4e} {{vdd}})\n"
                                           f"r_close close_drive close {CONTROL_RESISTANCE:g}\n")
     return ("* SOURCES\n" + supplies() + static_controls(n, None, trim, None) + pump + reference(first_edge)
-            + "\n".join(lines) + "\n" + operating_point_guide(prefix="")
+            + "\n".join(lines) + "\n"
             + "* PRESET\n" + ic
             + f".option {options}\n")

@@ -304,37 +304,6 @@ def lock_point(fit, n):
     return LockPoint(calibration=calibration, vctl=vctl, kvco=kvco, loop=loop)
 
 
-def setting_for_frequency(fit, band, vctl, measured_hz, target_hz):
-    """Band and vctl for target_hz, with every fitted curve scaled by what a run at (band, vctl) measured.
-
-    The band is kept while its new vctl lies between the lo and hi taps, the window that the loop calibrates
-    over. Otherwise the band whose vctl lies nearest the middle tap is taken.
-    """
-    for value, name in ((measured_hz, "the measured frequency"), (target_hz, "the target")):
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) or not value > 0 \
-                or not math.isfinite(value):
-            raise ValueError(f"{name} must be a positive frequency, not {value!r}")
-    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
-        raise ValueError(f"band must be a code from 0 to {BANDS - 1}, not {band!r}")
-
-    band = int(band)
-    wanted = target_hz * fit.frequency(band, vctl) / measured_hz
-    choices = {}
-    for code in range(BANDS):
-        try:
-            choices[code] = fit.control_for(code, wanted)
-        except LockPointError:
-            continue
-    if not choices:
-        raise LockPointError(f"no band reaches {target_hz / 1e6:.1f} MHz, {wanted / 1e6:.1f} MHz on the fit")
-
-    taps = fit.taps
-    if band in choices and taps["lo"] <= choices[band] <= taps["hi"]:
-        return band, choices[band]
-    code = min(choices, key=lambda code: abs(choices[code] - taps["mid"]))
-    return code, choices[code]
-
-
 def loop_figures(fit, ratios=DIVIDE_RATIOS):
     """Bandwidth, margin and trim margin over the divide ratios, with each ratio's lock point."""
     points = {n: lock_point(fit, n) for n in ratios}

@@ -108,7 +108,7 @@ class Strip:
 
 # CELL GEOMETRY
 CELL_HEIGHT = 11.4
-CELL_WIDTH = 22.8
+CELL_WIDTH = 26.0
 VSS_RAIL = 0.405
 LATCH_BUS, OUTP_NBUS, OUTN_NBUS = 0.945, 1.45, 2.45
 # Pins, tracks and columns are ordered so that wires side by side carry phases
@@ -116,7 +116,7 @@ LATCH_BUS, OUTP_NBUS, OUTN_NBUS = 0.945, 1.45, 2.45
 # Every pin stays in the upper half of the cell, so the pins of a turned cell
 # never meet those of its neighbour across the channel.
 TRACK = {"outn": 3.32, "inn": 3.87, "sn": 4.42, "outp": 4.97, "inp": 5.52, "sp": 6.07}
-COLUMN = {"outp": 19.2, "inp": 19.8, "sp": 20.4, "outn": 21.0, "inn": 21.6, "sn": 22.2}
+COLUMN = {"outp": 22.4, "inp": 23.0, "sp": 23.6, "outn": 24.2, "inn": 24.8, "sn": 25.4}
 PIN = {"sp": 10.3, "inp": 9.45, "outp": 8.6, "sn": 7.75, "inn": 6.9, "outn": 6.05}
 GLOBAL = {"vlat": 1.0, "start": 1.65, "bn0": 7.0, "bn1": 7.65, "bn2": 8.3, "bn3": 8.95, "bn4": 9.6}
 N_TOP = 2.6
@@ -128,7 +128,7 @@ OUTN_STRAP, OUTP_STRAP = B1_BOTTOM + 0.67, A2_BOTTOM + 0.67
 NTAP = A1_BOTTOM + 1.07
 VREG_RAIL = NTAP + 0.235
 NWELL = (B1_BOTTOM - 0.18, NTAP + 0.59)
-PMOS_RIGHT = 18.7
+PMOS_RIGHT = 21.9
 
 
 def riser(cell, x, y_pad, net):
@@ -174,9 +174,9 @@ def draw_cell():
     hline(cell, "met1", -0.2, CELL_WIDTH, VREG_RAIL, 0.45)
 
     # NMOS BUSES
-    hline(cell, "met1", 5.2, 13.28, LATCH_BUS, 0.14)
-    hline(cell, "met1", 12.41, COLUMN["outp"] + 0.16, OUTP_NBUS, 0.14)
-    hline(cell, "met1", 11.25, COLUMN["outn"] + 0.16, OUTN_NBUS, 0.14)
+    hline(cell, "met1", 11.0, 17.91, LATCH_BUS, 0.14)
+    hline(cell, "met1", 17.04, COLUMN["outp"] + 0.16, OUTP_NBUS, 0.14)
+    hline(cell, "met1", 15.88, COLUMN["outn"] + 0.16, OUTN_NBUS, 0.14)
     via1(cell, COLUMN["outp"], OUTP_NBUS)
     via1(cell, COLUMN["outn"], OUTN_NBUS)
     buses = {"latch": LATCH_BUS, "outp": OUTP_NBUS, "outn": OUTN_NBUS}
@@ -192,19 +192,19 @@ def draw_cell():
         return strip
 
     # NMOS: TAIL, LATCH PAIR, MAIN PAIR, START CLAMP
-    tail = nmos(5.2, 1.5, [0.3] * 8, ["vss", "latch"] * 4 + ["vss"])
-    latch = nmos(10.67, 1.25, [0.3] * 4, ["latch", "outn", "latch", "outp", "latch"])
-    main = nmos(13.78, 0.95, [0.15] * 8, ["vss", "outn"] * 2 + ["vss", "outp"] * 2 + ["vss"])
-    clamp = nmos(18.0, 1.2, [0.15], ["outp", "vss"])
+    tail = nmos(11.0, 1.5, [0.3] * 6, ["vss", "latch"] * 3 + ["vss"])
+    latch = nmos(15.3, 1.25, [0.3] * 4, ["latch", "outn", "latch", "outp", "latch"])
+    main = nmos(18.4, 1.4, [0.15] * 4, ["vss", "outn", "vss", "outp", "vss"])
+    clamp = nmos(20.9, 0.5, [0.15], ["outp", "vss"])
 
-    x, y = tail.contact(0, 7, below=False)
+    x, y = tail.contact(0, 5, below=False)
     riser(cell, x, y, "vlat")
     x, y = clamp.contact(0, 0, below=False)
     riser(cell, x, y, "start")
-    for strip, first, last, net in ((latch, 0, 1, "outp"), (latch, 2, 3, "outn"), (main, 0, 3, "inp"), (main, 4, 7, "inn")):
-        x, y = strip.contact(first, last, below=False)
+    for strip, first, net in ((latch, 0, "outp"), (latch, 2, "outn"), (main, 0, "inp"), (main, 2, "inn")):
+        x, y = strip.contact(first, first + 1, below=False)
         track_drop(cell, x, y, net)
-    rect(cell, "npc", 5.1, N_TOP + 0.09, 19.1, N_TOP + 0.46)
+    rect(cell, "npc", 10.9, N_TOP + 0.09, 22.0, N_TOP + 0.46)
     rect(cell, "nsdm", tail.x0 - 0.125, tail.bottom - 0.125, clamp.x1 + 0.125, N_TOP + 0.125)
 
     # PMOS LOADS
@@ -212,7 +212,7 @@ def draw_cell():
     # the outer two, the fifteen bn3 to bn0 units on the inner two, which share
     # their gates. Drains of the two outn strips meet on one strap between them,
     # as do those of the two outp strips. Sources run as li up to the well tap.
-    outer, inner = [0.65] * 16, [0.65] * 15
+    outer, inner = [0.85] * 16, [0.85] * 15
     b1 = Strip(cell, 1.0, B1_BOTTOM, 0.42, outer)
     b2 = Strip(cell, 1.0, B2_BOTTOM, 0.42, inner)
     a2 = Strip(cell, 1.0, A2_BOTTOM, 0.42, inner)

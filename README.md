@@ -57,7 +57,7 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty HOME (this machine, started 21:44), except where a row names another run. The View column names the schematic, the extracted ring core or the model for each figure. Those figures were made on the previous ring cell (0.85 um band loads, schematic with an estimated 3 fF a phase). The ring has since been resized and every bench of `signoff/jorvel.toml` now simulates its extracted core; the rows that name the resized ring come from that view, and the rest still await its run. The logic rows come from `make logic` (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`). Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty HOME (this machine, started 21:44), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from `make logic` (its parameter files `benches/logic/fit_*.svh` written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`). Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -67,13 +67,12 @@ Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty H
 | model_agreement: model against transistor loop | ≤ 20 % | 11.5 % tt, 16.3 % ss_hot, 4.4 % ff_cold (against the settling run) | all | model and schematic | loop bench, lock run |
 | preset offset, preset against locked vctl (project) | ≤ 10 mV | 2.5 mV tt, 1.9 mV ss_hot, 2.7 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run (probe run at ff_cold) |
 | power, regulator and buffers included | ≤ 9 mW | 5.38 mW | tt | schematic | loop bench, lock run, last ten cycles |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 1.96 to 2.12 MHz tt, 2.01 to 2.22 MHz ss_hot, 2.00 to 2.22 MHz ff_cold | all | model, fitted to the extracted core | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.6° tt, 59.2° ss_hot, 59.8° ff_cold | all | model, fitted to the extracted core | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55 |
-| pump trim, least distance from either end (project) | ≥ 2 codes | 10 tt, 9 ss_hot, 6 ff_cold | all | model | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55 |
-| lock_time from reset, both calibrations | ≤ 25 µs | 23.27 µs tt, 23.61 µs ss_hot, 22.99 µs ff_cold | all | model, fitted to the extracted core | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 191 to 869 MHz tt, 162 to 661 MHz ss_hot, 254 to 1199 MHz ff_cold | all | extracted | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, tuning runs |
-| band_overlap, least | ≥ 5 % | 43.2 % tt, 41.5 % ss_hot, 38.6 % ff_cold | all | extracted | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.07 tt, 1.96 ss_hot, 1.94 ff_cold (a miss) | all | extracted | blocks bench on the extracted core, `signoff sim` of the same netlists before commit a24cc55, tuning runs |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.11 to 2.19 MHz tt, 1.95 to 2.14 MHz ss_hot, 1.84 to 2.21 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.4° tt, 59.6° ss_hot, 59.6° ff_cold | all | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 22.95 µs tt, 23.61 µs ss_hot, 25.07 µs ff_cold (N = 8, a miss) | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 886 MHz tt, 237 to 688 MHz ss_hot, 386 to 1177 MHz ff_cold | all | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 54.3 % tt, 51.5 % ss_hot, 50.8 % ff_cold | all | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.50 tt, 2.34 ss_hot, 2.37 ff_cold | all | schematic | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
 | ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.161 %/mV ff_cold | all | schematic | loop bench, supply run |
 | regulator PSR at 10 MHz, 3 mA | | −34.7 dB tt, −34.1 dB ss_hot, −33.4 dB ff_cold | all | schematic | blocks bench, regulator run |
@@ -88,14 +87,13 @@ Figures come from a `.ci/run` on a clean clone of commit 36c0380 with an empty H
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
 | supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0204 % tt, 0.0242 % ss_hot, 0.0218 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
 | VREG ripple in the same runs | | 0.26 mV tt, 0.38 mV ss_hot, 0.26 mV ff_cold peak-to-peak | all | schematic | ripple bench |
-| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 28.5 to 84.9 ps over eight samples; samples 8 and 10 gave no figure when read | tt | extracted | phases bench, samples 1 to 10, clean-clone run of commit a24cc55 (read while it ran) |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 8.24 ps tt, 6.48 ps ss_hot, 6.30 ps ff_cold | all | extracted | phases bench, clean-clone run of commit a24cc55 |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 38.9 to 94.9 ps over seven samples; three samples found no operating point | tt | schematic | phases bench, samples 1 to 10 |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 1.54 ps tt, 1.30 ps ss_hot; ff_cold gave no figure | all | schematic | phases bench |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
-| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 656.1 MHz ss_hot, 868 MHz tt, 1194 MHz ff_cold | all | extracted | `signoff run signoff/ring.toml` on the resized ring |
-| the same at mid-window, vctl 0.85 V | ≥ 600 MHz | 626.5 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot --at vctl=0.85` |
-| ring core area and wiring (ring configuration) | | 4136 µm², 17.1 to 18.4 fF of wiring a phase | | extracted | `signoff run signoff/ring.toml` |
+| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 528.1 MHz ss_hot | ss_hot | extracted | `signoff sim signoff/ring.toml core --corner ss_hot` on commit 36c0380 |
+| ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | `signoff run signoff/ring.toml` |
 
-Rows phase_spacing, phase_spacing_systematic and temperature_hold miss and are listed in `signoff/pending`, as is the project's fine span aim. On the resized, extracted ring the clean-clone run of commit a24cc55 showed the transistor loop at ss_hot slipping one cycle from its 2.49 ns preset error and ending 1466 ps off, while tt locked to 85.4 ps (7.73 mW, model error 8.29 %) and ff_cold to 69.2 ps in the two-run form, and the ripple bench read 0.0289 % tt, 0.0383 % ss_hot and 0.0315 % ff_cold. The lock row, and the rows that share the loop bench's ss_hot run, are listed until the slip is understood. The lock, loop and ripple figures in the table above are still those of the previous ring. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
+Rows lock_time, phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. Each planted fault was also run once on a patched copy outside signoff: the reversed pump trim bits give a bandwidth of 0.76 to 3.72 MHz and 50.8° of margin at ss_hot (`signoff sim` of the blocks bench), and the lock detector that counts one cycle short gives 17 failed checks in the logic bench. The regulator's Miller capacitor returned to the pass gate gives 5.9 mV of VREG ripple and a 0.455 % shift (ripple bench at tt, patched copy), and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
@@ -103,7 +101,7 @@ The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock 
 
 The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 45,000 points, which is 30 minutes on one thread at 40 ms a point, the cost measured at ff_cold. At tt and ss_hot the projection is about 42,500 points and the whole transistor loop runs in one transient. At ff_cold the projection is about 56,000 points, so the two-run form serves there: settling with the behavioural oscillator and divider fitted at that corner, then ten reference cycles on transistors started in lock. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log).
 
-The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/ring.gds`). Its eight cells stand in two columns of four around a routing channel, and a phase joins only the cells K, K + 1 and K + 2, so phases whose rows do not overlap share a lane. Light phases are padded with a metal-1 strip under their own lane, so that every phase carries the same wiring within 5 %. A picture is in `doc/plots/ring_layout.png` (`make layout-plot`). `signoff run signoff/ring.toml` checks DRC in the kit's KLayout deck and in Magic, LVS against `blocks/ring.spice` and the capacitance extraction, and runs the core bench on the extracted netlist. The extracted core runs at 0.74 of the schematic at every corner. The ring cell's 0.65 um band loads, 3.8 um main pair and 12 um latch tail were chosen for that: the top band reaches 600 MHz at ss_hot with vctl at mid-window on the extracted core, and the ring's layout key is in `signoff/jorvel.toml`, so every bench there simulates the extracted core.
+The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/ring.gds`). Its eight cells stand in two columns of four around a routing channel, and a phase joins only the cells K, K + 1 and K + 2, so phases whose rows do not overlap share a lane. Light phases are padded with a metal-1 strip under their own lane, so that every phase carries the same wiring within 5 %. A picture is in `doc/plots/ring_layout.png` (`make layout-plot`). `signoff run signoff/ring.toml` checks DRC in the kit's KLayout deck and in Magic, LVS against `blocks/ring.spice` and the capacitance extraction, and runs the core bench on the extracted netlist. The extracted core runs at about 0.74 of the schematic, so the ring must be resized and redrawn before its layout key goes into `signoff/jorvel.toml`.
 
 The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. The temperature bench (`make temperature`, about 40 minutes a corner, so it is not part of every sign-off) applies the logic's band rule to a band sweep at −40 °C, runs the chosen band at 125 °C at the lo, mid and hi taps, does the reverse, and prints the least margin of the needed control voltage inside the window.
 
@@ -122,7 +120,7 @@ make test     # unit tests of the measurements, the model and the logic wrappers
 
 Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
-`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench). The third is the regulator's Miller capacitor returned to the pass gate (`tests/faults/ldo_miller_node.patch`), which the ripple bench catches. Every whole-PLL deck carries a nodeset of vref and vref_ldo from `tests/cases/op_guide.txt`, without which the faulted regulator left the ripple bench at ff_cold with no operating point. The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
+`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench). The regulator's Miller capacitor returned to the pass gate (`tests/faults/ldo_miller_node.patch`) is not yet an entry, because at ff_cold the faulted regulator leaves the ripple bench without an operating point and the run times out. The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
 
 ## Layout of the repository
 
