@@ -122,7 +122,7 @@ Ring layout
 
   With that ring the blocks bench (extracted) kept the trim 6 to 10 codes from either end, a fine span of 1.94 to 2.07 band steps and 38.6 to 43.2 % band overlap. Band 0 reached down to 253.9 MHz at ff_cold, so the 400 MHz target no longer needed the recount of band 0 at the hi tap, and lock_time read 23.27 us tt, 23.61 us ss_hot and 22.99 us ff_cold (model, fitted to those runs).
 
-- **Resized ring taken back.** The clean-clone run of the resized ring (commit a24cc55) also failed 6 checks of the logic bench with the fits of the extracted core, and its blocks bench at ff_cold ran past the 90 minutes that signoff allows. With the cycle slip below, that left rows outside the pending list, so the product files are back at the previous ring, which misses ring_top_band on its drawn core. The resized cell, layout and fits stay in commit a24cc55 for the next attempt.
+- **Resized ring taken back.** The clean-clone run of the resized ring (commit a24cc55) also failed 6 checks of the logic bench with the fits of the extracted core (two cases: miss_low, whose band scale of 2 no longer lifts band 0 over 400 MHz with the slower band 0, and jitter at ss_hot, which lost lock; not analysed further), and its blocks bench at ff_cold ran past the 90 minutes that signoff allows. With the cycle slip below, that left rows outside the pending list, so the product files are back at the previous ring, which misses ring_top_band on its drawn core. The resized cell, layout and fits stay in commit a24cc55 for the next attempt.
 - **Cycle slip at ss_hot on the extracted core.** In the clean-clone run of the resized ring the transistor lock run at ss_hot (band 28, trim 21, N = 12) slipped one cycle from its 2.49 ns preset error and ended 1466 ps off, while ff_cold locked to 69.2 ps. The cause is not analysed yet. Rows lock, static_phase_error and model_agreement were listed while that ring was in place.
 
 Phase spacing
@@ -131,4 +131,4 @@ Phase spacing
 - **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized.
 - **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In the clean-clone run the same happened to three of ten samples and to the second search run at ff_cold without mismatch, and the bench stopped each after 15 minutes. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
 - **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. A nodeset of vref and vref_ldo from a solved operating point at each corner, written into every whole-PLL deck, let it finish: the ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold read 0.510 % (schematic). The nodeset was built in commit a24cc55 and went back with the resized ring, so the fault entry waits for it.
-- **Mismatch samples still without an operating point.** With the nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) finds its operating point. Each part of the deck solves alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples. Not mended.
+- **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples. Not mended.
