@@ -8,11 +8,12 @@ CONFIG := signoff/jorvel.toml
 FIT_CORNERS := tt ss_hot ff_cold
 DECKS := ldo startup osc ring_release divider pfd pump filter loop_behavioural
 
-.PHONY: help test lock tune fits logic core plots signoff lock-check gds layout-plot temperature $(DECKS)
+.PHONY: help setup test lock tune fits logic core plots signoff lock-check gds layout-plot temperature $(DECKS)
 
 help:
 	@echo "make lock      transistor loop locking at N = 12, corner $(CORNER); plots doc/plots/lock_transient.png"
 	@echo "make tune      tuning curves of all bands, corner $(CORNER); plots doc/plots/tuning_curves.png"
+	@echo "make setup     installs the Python packages and Icarus where they are missing"
 	@echo "make test      unit tests of the measurements and the loop equations"
 	@echo "make fits      blocks bench at tt, ss_hot and ff_cold; regenerates the logic bench's fit files"
 	@echo "make logic     logic bench: RTL sequencer around the behavioural loop, and the reset test"
@@ -23,12 +24,16 @@ help:
 	@echo "make signoff   every bench at every corner, both configurations, through signoff"
 	@echo "make <deck>    one block testbench at tt: $(DECKS)"
 
+# SET-UP
+setup:
+	tools/setup.sh
+
 # TESTS
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOBS
-lock:
+lock: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/sim/loop_$(CORNER)
 	$(PYTHON) -m jorvel.plots lock build/sim/loop_$(CORNER) doc/plots/lock_transient.png
 	@echo "lock run folders in build/sim/loop_$(CORNER), plot in doc/plots/lock_transient.png"

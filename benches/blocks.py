@@ -32,7 +32,6 @@ WINDOW = [9e-9] * 8 + [7e-9] * 8 + [6e-9] * 8 + [5e-9] * 8
 VCTL_RESISTANCE = 100.0  # ohms, low so that C1 charging through R leaves vctl within 0.3 mV after a step
 CONTROL_WINDOW = (0.6, 1.1)  # V, where the osc and span rows are read
 BEYOND = 0.03  # V, sweep ends past the window or the taps
-TUNING_DIVIDE = 12
 
 # FILTER, PUMP AND DETECTOR
 FILTER_FREQUENCIES = (1e4, 5e7)  # Hz, up to fref, where the loop model holds
@@ -78,10 +77,9 @@ def tuning_deck(slots, vctl):
     starts = [start for start, _, _ in schedule(slots)]
     text = "".join(held(f"band{bit}", [f"{{vdd*{band >> bit & 1}}}" for band, _ in slots], starts) for bit in range(5))
     text += held("vctl", [f"{vctl[index]:.5f}" for _, index in slots], starts, VCTL_RESISTANCE)
-    return ("* SOURCES\n" + decks.supplies() + decks.start_pulse()
-            + decks.static_controls(TUNING_DIVIDE, None, 0, False) + text + "v_ref ref 0 0\n"
-            + "* DEVICE UNDER TEST\n" + decks.pll_instance()
-            + "* LOADS\n" + decks.loads()
+    return ("* SOURCES\n" + decks.supplies() + decks.start_pulse() + decks.ring_controls(None) + text
+            + "* DEVICES UNDER TEST\n" + decks.ring_path()
+            + "* LOADS\n" + decks.ring_loads()
             + f".option {OPTIONS}\n")
 
 
@@ -439,6 +437,7 @@ def main(argv=None):
             print("lock_time_us: model figure, the RTL sequencer in Icarus around the behavioural loop of this fit",
                   file=sys.stderr)
 
+    report("cpu_s", spice.bench_cpu_seconds(), ".1f")
     for failure in failures:
         print(f"failed: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -24,6 +24,7 @@ SETTLE_RUN = 1.25e-6  # closed-loop time simulated after CLOSE
 LAST_CYCLES = 10
 OPTIONS = "method=trap reltol=1e-3"
 PROBE = CLOSE + 50e-9
+CLOSE_GUARD = 2e-9  # least time from the detector's release to the first edge it must see
 
 # OSCILLATOR RUNS
 MID = 0.85  # band search control voltage
@@ -31,7 +32,6 @@ ANCHORS = (8, 24)  # first bands of the search
 WINDOW = 12e-9  # each of the oscillator run's three VREG windows, the last two after SETTLE
 TOLERANCE = 5e-4  # fractional frequency error at which the control search stops
 REFINEMENTS = 3
-OSCILLATOR_REFERENCE = 20e-9  # reference running, so the solver sees the lock run's breakpoints
 RECOVERY_RATIO = 0.8  # largest ratio of successive VREG steps that the extrapolation trusts
 SETTLED_STEP = 20e-6  # VREG moving less than this between windows counts as settled
 
@@ -45,11 +45,10 @@ CHECK_CODES = (0, 31)  # whole-loop check of the charge-balance static phase err
 CHECK_CORNER = "tt"
 
 # CPU BUDGET
-# The form of the run is chosen by time points, never by seconds. A closed-loop point costs far more than an
-# open-loop one: at ff_cold with the 25 ps step the probe ran at about 20 ms a point, but the lock run was still
-# going after 30 minutes for a projected 56,000 points (loop bench, schematic). The budget therefore keeps 40 ms a
-# point and puts 30 minutes on one thread at 45,000 points, which sends ff_cold to the two-run form.
-SECONDS_PER_POINT = 0.040
+# The form of the run is chosen by time points, never by seconds. The budget puts 30 minutes on one thread at the
+# slowest corner's cost of a closed-loop point: the ff_cold lock run took 56,902 points in 27.0 CPU minutes, 28.5 ms
+# a point with other runs sharing the machine (loop bench with the 25 ps step, schematic).
+SECONDS_PER_POINT = 0.0285
 POINT_BUDGET = int(30 * 60 / SECONDS_PER_POINT)
 
 # BEHAVIOURAL SETTLING RUN
@@ -87,13 +86,16 @@ def settled_supply(means):
 
 
 def oscillator_frequency(corner, band, vctl):
-    """Ring frequency at one band and control voltage at close, on the lock run's netlist with its detector held."""
+    """Ring frequency and VREG at one band and control voltage, from the blocks that set the ring's frequency.
+
+    These runs cost about a third of the whole netlist's a point and read the ring within 0.4 % of it in five bands
+    at tt (tuning run pairs, schematic). The probe run then reads the whole PLL at the preset."""
     key = (band, round(vctl, 5))
     if key in _measured:
         return _measured[key]
     name = f"osc_b{band}_v{int(round(vctl * 1e4))}"
     stop = SETTLE + 2 * WINDOW
-    body = decks.closed_loop(DIVIDE, band, 0, vctl, OSCILLATOR_REFERENCE, OPTIONS, FILTER_NODE, close=None)
+    body = decks.oscillator(band, f"{vctl:.5f}", OPTIONS)
     time, waves, _, _ = run(corner, name, body, ["v(ph0)", "v(ph8)", "v(vreg)"], stop)
     means = [measure.mean(time, waves["v(vreg)"], SETTLE + index * WINDOW, SETTLE + (index + 1) * WINDOW)
              for index in (-1, 0, 1)]
@@ -147,8 +149,8 @@ def find_band(corner, vctl, workers):
 
 def find_control(corner, band, taps, workers):
     """Control voltage for the target at one band: the force taps first, then secants through the nearest points."""
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
-        f_lo, f_hi = pool.map(lambda vctl: oscillator_frequency(corner, band, vctl), (taps["lo"], taps["hi"]))
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, 3))) as pool:
+        f_lo, _, f_hi = pool.map(lambda vctl: oscillator_frequency(corner, band, vctl), (taps["lo"], MID, taps["hi"]))
     if f_hi >= f_lo:
         raise spice.SimulationError(f"band {band}: the frequency does not fall from the lo to the hi tap")
     if not f_hi <= TARGET_HZ <= f_lo:
@@ -270,16 +272,16 @@ def filter_charge(waves, c1, c2):
     return c1 * waves[f"v(xpll.xfilter.{FILTER_NODE})"] + c2 * waves["v(vctl)"]
 
 
-def hold_run(corner, name, band, trim, vctl, first_reference, c1, c2):
+def hold_run(corner, name, band, trim, vctl, first_reference, close, c1, c2):
     """Ten reference cycles of the whole PLL started in lock: phase errors, ring cycles a feedback period, and the
     net charge that the pump leaves on the filter each cycle (from C1 vc1 + C2 vctl half a period after each edge)."""
     vectors = ["v(ref)", "v(xpll.fb)", "v(vctl)", f"v(xpll.xfilter.{FILTER_NODE})", "v(ph0)", "v(ph8)", "i(v_vdd)"]
-    body = decks.closed_loop(DIVIDE, band, trim, vctl, first_reference, OPTIONS, FILTER_NODE, close=CLOSE)
-    stop = CLOSE + (HOLD_CYCLES + 1.6) * PERIOD
+    body = decks.closed_loop(DIVIDE, band, trim, vctl, first_reference, OPTIONS, close=close)
+    stop = close + (HOLD_CYCLES + 1.6) * PERIOD
     time, waves, log, folder = run(corner, name, body, vectors, stop)
     threshold = 0.5 * corner["vdd"]
     reference = measure.crossings(time, waves["v(ref)"], threshold, "rise")
-    reference = reference[reference > CLOSE][:HOLD_CYCLES + 1]
+    reference = reference[reference > close][:HOLD_CYCLES + 1]
     feedback = measure.crossings(time, waves["v(xpll.fb)"], threshold, "rise")
     if reference.size < HOLD_CYCLES + 1:
         raise spice.SimulationError(f"{name}: {reference.size} reference edges after close, {HOLD_CYCLES + 1} needed")
@@ -293,6 +295,23 @@ def hold_run(corner, name, band, trim, vctl, first_reference, c1, c2):
     power = measure.mean_power(time, -waves["i(v_vdd)"], corner["vdd"], reference[0], reference[-1])
     return {"errors": errors, "counts": counts, "charge": per_cycle, "power": power,
             "points": spice.timepoints(log), "minutes": spice.cpu_seconds(folder, name) / 60}
+
+
+def closing(feedback, lead):
+    """When to close the loop, and the feedback edge that the first reference edge after close is paired with,
+    leading it by lead.
+
+    The detector must see that pair first. A feedback edge between close and the pair would be unpaired, and the
+    detector would pump for most of a period: at ff_cold one 1.5 ns after close slipped the lock run by a cycle
+    (loop bench, schematic). Where the first feedback edge after CLOSE comes too soon, the loop closes a guard after
+    it and the next edge is paired."""
+    feedback = np.asarray(feedback, dtype=float)
+    after = feedback[feedback > CLOSE]
+    if after.size < 2:
+        raise spice.SimulationError("the probe run gives fewer than two feedback edges after close")
+    if after[0] - max(lead, 0.0) >= CLOSE + CLOSE_GUARD:
+        return CLOSE, float(after[0])
+    return float(after[0]) + CLOSE_GUARD, float(after[1])
 
 
 def cycles_between(ring, feedback):
@@ -339,13 +358,12 @@ def report_hold(figure, hold, current, failures, prefix="hold"):
         failures.append(f"{prefix}: {hold['counts'].tolist()} ring cycles a feedback period, not {DIVIDE}")
 
 
-def check_codes(corner, band, locked, errors, feedback_at, c1, c2, workers, figure, failures):
+def check_codes(corner, band, locked, errors, start_at, c1, c2, workers, figure, failures):
     """Whole-loop runs at the end codes, started at their charge-balance offsets and the locked vctl."""
 
     def check(code):
         up, dn = pump_current(corner, code, locked)
-        hold = hold_run(corner, f"check_code{code}", band, code, locked,
-                        reference_for(feedback_at(locked), errors[code]), c1, c2)
+        hold = hold_run(corner, f"check_code{code}", band, code, locked, *start_at(locked, errors[code]), c1, c2)
         return code, 0.5 * (up + dn), hold
 
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(CHECK_CODES)))) as pool:
@@ -359,7 +377,7 @@ def check_codes(corner, band, locked, errors, feedback_at, c1, c2, workers, figu
 # OTHER ENGINEERS' BENCHES
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOOP_WORKERS", 4)),
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOOP_WORKERS", 3)),
                         help="ngspice runs at once (LOOP_WORKERS)")
     args = parser.parse_args(argv)
     workers = max(1, args.workers)
@@ -400,7 +418,7 @@ def main(argv=None):
     figure("oscillator_vreg_settled_v", settled_vreg, ".4f")
     runs.append(("preset_band, preset_vctl_at_close_v, kvco_mhz_per_v, kvco_local_mhz_per_v, oscillator_vreg_v, "
                  "oscillator_vreg_settled_v (extrapolated from three windows)",
-                 f"oscillator runs on the lock run's netlist with the detector held, measured {SETTLE * 1e9:.0f} to "
+                 f"oscillator runs of the blocks that set the ring's frequency, measured {SETTLE * 1e9:.0f} to "
                  f"{(SETTLE + 2 * WINDOW) * 1e9:.0f} ns after start (osc_*)"))
 
     # RING SUPPLY SENSITIVITY AT THE PRESET
@@ -439,7 +457,7 @@ def main(argv=None):
                  "the logic's calibration rule on the tap counts, and operating points of bias and pump (pump_*)"))
 
     # STEP RATE AND FEEDBACK EDGES, PUMP ON, LOOP OPEN
-    probe_body = decks.closed_loop(DIVIDE, band, trim, preset, None, OPTIONS, FILTER_NODE, close=None)
+    probe_body = decks.closed_loop(DIVIDE, band, trim, preset, None, OPTIONS, close=None)
     time, waves, log, folder = run(corner, "probe", probe_body, ["v(xpll.fb)", "v(ph0)", "v(ph8)", "v(vreg)"], PROBE)
     waves["v(fb)"] = waves.pop("v(xpll.fb)")
     points_per_ns = spice.timepoints(log) / (PROBE * 1e9)
@@ -464,17 +482,15 @@ def main(argv=None):
     feedback = measure.crossings(time, waves["v(fb)"], 0.5 * corner["vdd"], "rise")
     feedback_rise = measure.rise_time(time, waves["v(fb)"], 0.1 * corner["vdd"], 0.9 * corner["vdd"])
     figure("feedback_rise_ps", feedback_rise * 1e12, ".1f")
-    if not np.any(feedback > CLOSE + PHASE_ERROR + 2e-9) or not np.any(feedback > CLOSE + 2e-9):
-        raise spice.SimulationError("the divider gives no feedback edge after close in the probe run")
-    start_feedback = feedback[feedback > CLOSE + PHASE_ERROR + 2e-9][0]
-    hold_feedback = feedback[feedback > CLOSE + 2e-9][0]
 
-    def feedback_at(vctl):
-        """The probe's feedback edge moved for a ring that has run at f(vctl) instead of f(preset) since start."""
+    def start_at(vctl, lead):
+        """Close and the first reference edge of a run at vctl whose reference leads the feedback by lead, from the
+        probe's feedback edges moved for a ring that has run at f(vctl) instead of f(preset) since start."""
         centre, coefficients = tuning
         ratio = (np.polynomial.polynomial.polyval(vctl - centre, coefficients)
                  / np.polynomial.polynomial.polyval(preset - centre, coefficients))
-        return decks.START_RELEASE + (hold_feedback - decks.START_RELEASE) / ratio
+        close, edge = closing(decks.START_RELEASE + (feedback - decks.START_RELEASE) / ratio, lead)
+        return close, reference_for(edge, lead)
 
     coefficients, residual = tuning_polynomial(
         {vctl: frequency * (1 + speedup) for vctl, frequency in control["points"].items()}, preset)
@@ -484,12 +500,13 @@ def main(argv=None):
     one_run = projected <= POINT_BUDGET
     if one_run:
         # CLOSED LOOP, ONE RUN
-        body = decks.closed_loop(DIVIDE, band, trim, preset, reference_for(start_feedback, PHASE_ERROR), OPTIONS,
-                                 FILTER_NODE, close=CLOSE)
-        time, waves, log, folder = run(corner, "lock", body, vectors, stop)
+        close, first_reference = start_at(preset, PHASE_ERROR)
+        figure("close_ns", close * 1e9, ".3f")
+        body = decks.closed_loop(DIVIDE, band, trim, preset, first_reference, OPTIONS, close=close)
+        time, waves, log, folder = run(corner, "lock", body, vectors, close + SETTLE_RUN)
         figure("lock_run_points", spice.timepoints(log), "d")
         figure("lock_run_cpu_minutes", spice.cpu_seconds(folder, "lock") / 60, ".1f")
-        lock = phase_figures(time, waves["v(ref)"], waves["v(xpll.fb)"], CLOSE, threshold)
+        lock = phase_figures(time, waves["v(ref)"], waves["v(xpll.fb)"], close, threshold)
         lock["power"] = measure.mean_power(time, -waves["i(v_vdd)"], corner["vdd"], *lock["window"])
         lock["vctl"] = measure.mean(time, waves["v(vctl)"], *lock["window"])
         lock["folder"] = folder
@@ -549,8 +566,7 @@ def main(argv=None):
     locked = lock["vctl"]
     if not one_run:
         lag = lock["static"] + HOLD_OFFSET
-        hold = attempt("hold run", lambda: hold_run(corner, "hold", band, trim, locked,
-                                                    reference_for(feedback_at(locked), lag), c1, c2))
+        hold = attempt("hold run", lambda: hold_run(corner, "hold", band, trim, locked, *start_at(locked, lag), c1, c2))
         if hold is not None:
             report_hold(figure, hold, current, failures)
             if not hold["charge"] < 0:
@@ -563,8 +579,10 @@ def main(argv=None):
         figure("power_mw", lock["power"] * 1e3)
 
     # STATIC PHASE ERROR AT EVERY TRIM CODE
+    # These 64 short runs come last in the longest chain of a sign-off, when most other benches have ended, so they
+    # take twice the bench's pool.
     errors = attempt("static phase error", lambda: spice.bench_module("static_phase").static_phase_errors(
-        corner, locked, codes=range(32), workers=workers))
+        corner, locked, codes=range(32), workers=2 * workers))
     if errors is not None:
         worst, value = measure.worst({code: abs(error) for code, error in errors.items()})
         figure("static_phase_error_ps", value * 1e12, ".2f")
@@ -574,7 +592,7 @@ def main(argv=None):
         runs.append(("static_phase_error_ps, static_phase_error_worst_code",
                      "charge-balance runs of detector, pump, filter and V-to-I at the locked vctl (static_phase)"))
         if corner["name"] == CHECK_CORNER:
-            attempt("whole-loop check", lambda: check_codes(corner, band, locked, errors, feedback_at, c1, c2, workers,
+            attempt("whole-loop check", lambda: check_codes(corner, band, locked, errors, start_at, c1, c2, workers,
                                                             figure, failures))
             runs.append(("static_phase_error_code*_ps",
                          f"charge balance, and {HOLD_CYCLES} cycles of the whole PLL started at that offset (check_*)"))
@@ -583,6 +601,8 @@ def main(argv=None):
     figure("ldo_dropout_mv", dropout(corner) * 1e3, ".1f")
     runs.append(("ldo_dropout_mv", "a DC sweep of bias and regulator at 3 mA (dropout)"))
 
+    figure("cpu_s", spice.bench_cpu_seconds(), ".1f")
+    runs.append(("cpu_s", "this bench and every run it made"))
     for figures, where in runs:
         print(f"{figures}: {where}", file=sys.stderr)
     for failure in failures:

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ STEP = 10e-12  # 10 and 33 ps steps gave crossings within 0.1 ps of each other (
 CONTROL_WINDOW = (0.6, 1.1)  # V, where a band is kept rather than changed
 RUNS = 4
 PHASE_NAMES = [f"ph{index}" for index in range(phases.PHASES)]
+RING_NAMES = [f"r{index}" for index in range(phases.PHASES)]  # buffer k takes ring node r{k} to ph{k}
 
 # RUN LENGTH
 # The spacing reads steady from about fifteen cycles after the start's release, but VREG dips and recovers over
@@ -25,20 +27,21 @@ MEASURED_CYCLES = 10
 
 
 def oscillator_run(corner, number, band, vctl):
-    """Rising edges of the sixteen phases over the window, and the run's CPU seconds."""
+    """Rising edges of the sixteen phases and of the sixteen ring nodes over the window."""
     name = f"run_{number}"
     folder = corner["folder"] / name
     start = decks.START_RELEASE + SETTLE_CYCLES / TARGET_HZ
     stop = start + (MEASURED_CYCLES + 1) / TARGET_HZ
-    vectors = [f"v({phase})" for phase in PHASE_NAMES]
-    body = decks.oscillator(band, vctl, OPTIONS, n=DIVIDE_RATIO) + spice.transient(name, vectors, STEP, stop, STEP)
+    vectors = [f"v({phase})" for phase in PHASE_NAMES + RING_NAMES]
+    body = decks.oscillator(band, vctl, OPTIONS) + spice.transient(name, vectors, STEP, stop, STEP)
     log = spice.run(spice.deck(f"phases run {number}", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", vectors)
     edges = phases.rising_edges(time, {phase: waves[f"v({phase})"] for phase in PHASE_NAMES}, start, MEASURED_CYCLES - 4)
+    ring = phases.rising_edges(time, {node: waves[f"v({node})"] for node in RING_NAMES}, start, MEASURED_CYCLES - 4)
     seconds = spice.cpu_seconds(folder, name)
     print(f"{name}: band {band}, vctl {vctl:.5f} V, {spice.timepoints(log)} points, {seconds:.1f} CPU s",
           file=sys.stderr)
-    return edges, seconds
+    return edges, ring
 
 
 def next_setting(fit, band, vctl, measured):
@@ -62,6 +65,8 @@ def next_setting(fit, band, vctl, measured):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.parse_args(argv)
+    # The loop bench's chain of runs is the longest of a sign-off, so these runs give way to it
+    os.nice(10)
     corner = spice.corner()
     fit = model.read_fit(ROOT / "tests" / "cases" / f"fit_blocks_{corner['name']}.json")
 
@@ -71,10 +76,9 @@ def main(argv=None):
 
     # SEARCH
     # A run within the tolerance is itself the spacing run.
-    cpu, frequency, edges = 0.0, None, None
+    frequency, edges = None, None
     for number in range(RUNS):
-        edges, seconds = oscillator_run(corner, number, band, vctl)
-        cpu += seconds
+        edges, ring = oscillator_run(corner, number, band, vctl)
         frequency = 1 / phases.period(edges)
         print(f"run {number}: {frequency / 1e6:.2f} MHz", file=sys.stderr)
         if abs(frequency / TARGET_HZ - 1) <= TOLERANCE:
@@ -92,12 +96,24 @@ def main(argv=None):
               file=sys.stderr)
     print(f"worst pair {' to '.join(result.worst_pair)}, {result.cycles} cycles", file=sys.stderr)
 
+    # WHERE THE SPACING GOES
+    # The ring nodes' own spacing, and each buffer's delay from its ring node's mid-swing to its phase's
+    nodes = phases.spacing(ring, first=RING_NAMES[0])
+    print(f"ring nodes: worst pair {' to '.join(nodes.worst_pair)}, {1e12 * nodes.worst:.2f} ps", file=sys.stderr)
+    delay = phases.delays(ring, edges, zip(RING_NAMES, PHASE_NAMES))
+    for name in PHASE_NAMES:
+        print(f"buffer to {name}: {1e12 * delay[name]:.2f} ps", file=sys.stderr)
+
     print(f"band = {band}")
     print(f"vctl_v = {vctl:.5f}")
     print(f"runs = {number + 1}")
     print(f"frequency_mhz = {1e-6 / result.period:.3f}")
     print(f"spacing_error_max_ps = {1e12 * result.worst:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"ring_spacing_error_max_ps = {1e12 * nodes.worst:.4f}")
+    print(f"buffer_delay_spread_ps = {1e12 * (max(delay.values()) - min(delay.values())):.4f}")
+    print(f"buffer_delay_min_ps = {1e12 * min(delay.values()):.3f}")
+    print(f"buffer_delay_max_ps = {1e12 * max(delay.values()):.3f}")
+    print(f"cpu_s = {spice.bench_cpu_seconds():.1f}")
     return 0
 
 

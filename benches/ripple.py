@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -51,11 +52,12 @@ def supply():
 
 
 def deck_body(band, vctl):
-    """The PLL with its pump off and vctl held from a bench source, fed through the package."""
-    return ("* SOURCES\n" + supply() + decks.start_pulse() + decks.static_controls(DIVIDE, band, 0, False)
-            + decks.control("vctl", f"{vctl:.5f}") + "v_ref ref 0 0\n"
-            + "* DEVICE UNDER TEST\n" + decks.pll_instance()
-            + "* LOADS\n" + decks.loads()
+    """Regulator, V-to-I, ring and buffers with their loads, vctl held from a bench source, fed through the
+    package."""
+    return ("* SOURCES\n" + supply() + decks.start_pulse() + decks.ring_controls(band)
+            + decks.control("vctl", f"{vctl:.5f}")
+            + "* DEVICES UNDER TEST\n" + decks.ring_path()
+            + "* LOADS\n" + decks.ring_loads()
             + f".option {OPTIONS}\n")
 
 
@@ -92,10 +94,8 @@ def search(corner, fit):
     """A counted number of short runs from the lock point that the model picks."""
     band = model.lock_point(fit, DIVIDE).calibration.band
     vctl = fit.control_for(band, TARGET_HZ)
-    cpu = 0.0
     for number in range(SEARCH_RUNS):
         time, waves, points, seconds = simulate(corner, f"search_{number}", band, vctl, SEARCH_STOP)
-        cpu += seconds
         begin, end = time[-1] - SEARCH_WINDOW, time[-1]
         frequency = measure.frequency(time, waves["ph0"] - waves["ph8"], 0.0, begin, end, edge="both")
         vreg = measure.mean(time, waves["vreg"], begin, end)
@@ -103,20 +103,21 @@ def search(corner, fit):
         print(f"search run {number}: band {band}, vctl {vctl:.4f} V, {frequency / 1e6:.2f} MHz at VREG {vreg:.4f} V, "
               f"{estimate / 1e6:.2f} MHz settled, {points} points, {seconds:.0f} s", file=sys.stderr)
         if abs(estimate / TARGET_HZ - 1) < SEARCH_TOLERANCE:
-            return band, vctl, number + 1, cpu
+            return band, vctl, number + 1
         band, vctl = next_point(fit, band, estimate, vctl)
     raise measure.MeasurementError(f"{SEARCH_RUNS} search runs did not find {TARGET_HZ / 1e6:.0f} MHz")
 
 
 def main():
+    # The loop bench's chain of runs is the longest of a sign-off, so these runs give way to it
+    os.nice(10)
     corner = spice.corner()
     fit = model.read_fit(ROOT / "tests" / "cases" / f"fit_blocks_{corner['name']}.json")
 
-    band, vctl, runs, cpu = search(corner, fit)
+    band, vctl, runs = search(corner, fit)
 
     stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_HZ + TAIL
     time, waves, points, seconds = simulate(corner, "ripple", band, vctl, stop)
-    cpu += seconds
     crossings = ripple.edges(time, waves["ph0"] - waves["ph8"])
     middles, frequencies = ripple.cycle_frequencies(crossings)
     ring = ripple.fit_ripple(middles, frequencies, RIPPLE_HZ, RIPPLE_START)
@@ -144,7 +145,7 @@ def main():
     print(f"vctl_v = {vctl:.5f}")
     print(f"search_runs = {runs}")
     print(f"ripple_run_points = {points}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

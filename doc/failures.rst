@@ -98,6 +98,9 @@ Loop benches
 - **Continuous integration over two hours.** The clean-clone run of the previous commit stopped at 7200 s: the jorvel configuration took 5698 s, with the loop bench at ff_cold as its longest chain, and the planted pump fault then runs the blocks bench at every corner again. With the shorter step at ff, four loop workers, five blocks workers that give way to the loop bench, and tuning runs at the lock run's step (30 % fewer points at tt and ss_hot), the clean-clone run's loop benches ended after 42 minutes.
 - **Runs killed for memory.** With five blocks workers at each corner beside the loop benches, fifteen tuning runs and three lock runs held about 1.45 GB each, the machine ran out of its 24 GB, and the kernel killed a tuning run at ss_hot (clean-clone run of this work). ngspice kept every node of the whole PLL at every time point. Each run now saves only the vectors it writes, which leaves about 630 MB a run, most of it the circuit itself.
 - **Enable bench stalling at ff_cold.** With the trapezoidal rule the enable transient rejected most of its steps while VREG ramped at ff_cold and was still running after 30 minutes. The same deck with Gear integration takes under 5 minutes. Gear suits a start-up run, which has no oscillation whose amplitude it could damp.
+- **Probe run without an operating point at ff_cold.** The whole-PLL decks preset the filter with an .ic on xpll.vctl and on the node between R and C1. ngspice ignored the first, since vctl is a pin of the pll subcircuit and not a node inside it, and with the detector holding the pump off vctl had no DC path of its own. At ff_cold (band 4, trim 7, preset 0.8987 V) gmin and source stepping both failed and the transient operating point was still running when signoff stopped the bench after 110 minutes. Of the same deck, the .ic on vctl corrected converged, but held bypass high through the operating point it failed again. A 1 Gohm bench source at the preset now gives vctl its DC path in place of the .ic. The probe's operating point then converged at six presets from 0.70 to 0.95 V (loop bench probe deck, ff_cold, schematic). Its leak, 0.1 nA at 100 mV from the preset, is about 1e-5 of the pump's current.
+- **Cycle slip at ff_cold from an unpaired feedback edge.** The first whole-loop lock run at ff_cold (band 4, trim 7) started 2944 ps off instead of 2.1 ns, slipped one cycle and ended 474 ps off after 1.25 us. The bench placed the reference 2.1 ns before the first feedback edge at least 4.1 ns after close, so the feedback edge 1.5 ns after close, whose reference edge had come before close, reached the released detector unpaired. The detector held dn for about 18 ns and pumped vctl from 0.899 to 1.19 V within two cycles. The model was not needed to tell the loop from the preset: the preset was 2.7 mV from the probe's frequency. The loop now closes 2 ns after such an edge and pairs the reference with the next one, for the lock run and the hold runs alike. The resized ring's slip at ss_hot (below) started from 2.49 ns, more than the 2.1 ns asked, which fits the same cause, but it was not rerun.
+- **Sign-off over an hour.** In the review's clean-clone run the blocks bench took about 168 CPU minutes over the three corners, most of it tuning runs of the whole PLL, and the planted pump fault ran it again at every corner. The tuning runs, the phases and ripple runs, the supply run and the loop bench's oscillator runs now simulate only the blocks that set the ring's frequency: bias, regulator, V-to-I, band decode, ring, buffers with their switch drivers, the tap stage with its dummies, and the left-out blocks' loads (the divider's clock input, the pump's bias input and the filter's tap ladder). On the same seven slots at tt this cut a tuning run from 13.9 to 4.2 ms a point, with every frequency within 0.1 % except band 0 at 0.4 % and VREG within 0.3 mV (tuning run pair, schematic). The fits regenerated from the new runs moved osc_low by 0.2 MHz and lock_time by at most 0.04 us, and the logic bench still passed all 25 cases. The blocks bench at ff_cold then took 22 CPU minutes against 46 (signoff sim, schematic).
 - **Subcircuit not found.** The level restorer lives in the divider's file, and signoff looks a subcircuit up by cell name, so the first runs stopped. The restorer is now a cell of its own that points to the divider's file.
 
 Ring layout
@@ -131,4 +134,5 @@ Phase spacing
 - **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized.
 - **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In the clean-clone run the same happened to three of ten samples and to the second search run at ff_cold without mismatch, and the bench stopped each after 15 minutes. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
 - **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. A nodeset of vref and vref_ldo from a solved operating point at each corner, written into every whole-PLL deck, let it finish: the ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold read 0.510 % (schematic). The nodeset was built in commit a24cc55 and went back with the resized ring, so the fault entry waits for it.
-- **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples. Not mended.
+- **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples.
+- **Operating points of the mismatch samples mended.** The oscillator deck carried the divider, detector, pump and filter idle. With only the blocks that set the ring's frequency, samples 2, 5 and 8 at tt and the ff_cold search runs found their operating points by dynamic gmin stepping, in about 15 CPU seconds a run. Where the old deck had found an operating point, the worst spacing moved little: 94.89 to 95.07 ps in sample 1 and 58.57 to 58.92 ps in sample 3 (phases bench, tt, schematic). The filter's tap ladder, put back on vref as a load, must follow the loads in the deck, since mismatch is drawn in netlist order: placed before them it moved sample 1 to 95.99 ps.

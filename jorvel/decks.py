@@ -1,4 +1,4 @@
-"""Testbench decks around the whole PLL, shared by the blocks and loop benches."""
+"""Testbench decks around the whole PLL and around the blocks that set the ring's frequency, shared by the benches."""
 
 import math
 from pathlib import Path
@@ -34,26 +34,18 @@ def control(name, level):
     return f"v_{name} {name}_drive 0 {level}\nr_{name} {name}_drive {name} {CONTROL_RESISTANCE:g}\n"
 
 
-def stepped(name, levels, dwell, lead=0.0, edge=100e-12):
-    """A control pin that holds levels[k] from lead + k*dwell, through a source resistance."""
-    points = [f"0 {levels[0]}"]
-    for index in range(1, len(levels)):
-        when = lead + index * dwell
-        points += [f"{when:.6e} {levels[index - 1]}", f"{when + edge:.6e} {levels[index]}"]
-    return f"v_{name} {name}_drive 0 pwl({' '.join(points)})\nr_{name} {name}_drive {name} {CONTROL_RESISTANCE:g}\n"
-
-
 def pll_instance():
     phases = " ".join(f"ph{index}" for index in range(16))
     return ("xpll vdd 0 ref en bypass start n0 n1 n2 n3 band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4\n"
             f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n")
 
 
-def loads():
-    """Each phase drives one ADC sampling-switch driver input."""
+def loads(counter=True):
+    """Each phase drives one ADC sampling-switch driver input, and cnt_clk the logic's counter."""
     lines = [f'.include "{SWITCH_DRIVER}"']
     lines += [f"xload{index} ph{index} vreg 0 switch_driver" for index in range(16)]
-    lines += ["xcount cnt_clk 0 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1"]
+    if counter:
+        lines += ["xcount cnt_clk 0 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1"]
     return "\n".join(lines) + "\n"
 
 
@@ -80,15 +72,6 @@ def static_controls(n, band, trim, pump_enabled, force=None):
     return text
 
 
-def band_sweep(dwell, lead):
-    """All 32 band codes in turn, each held for dwell, code 0 from the start."""
-    text = ""
-    for index in range(5):
-        levels = [f"{{vdd*{(code >> index) & 1}}}" for code in range(32)]
-        text += stepped(f"band{index}", levels, dwell, lead)
-    return text
-
-
 def reference(first_edge, period=1 / REFERENCE_HZ):
     """The reference clock: real edges through a source impedance."""
     high = period / 2 - REFERENCE_EDGE
@@ -96,27 +79,17 @@ def reference(first_edge, period=1 / REFERENCE_HZ):
             f"{high:.6e} {period:.6e})\nr_ref ref_drive ref {REFERENCE_RESISTANCE:g}\n")
 
 
-def tuning(vctl, dwell, options, lead):
-    """The PLL with its pump off and vctl held from a bench source, stepping through every band."""
-    return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(12, None, 0, False) + band_sweep(dwell, lead)
-            + control("vctl", vctl) + "v_ref ref 0 0\n"
-            + "* DEVICE UNDER TEST\n" + pll_instance()
-            + "* LOADS\n" + loads()
-            + f".option {options}\n")
+# DIVIDER INPUT
+# Benches of the ring alone leave the divider out and load the tap stage with its input: the first 2/3 cell's two
+# flip-flops and the prescaler's buffer, 8.3 um of gate at L = 0.15 um, about 12 fF beside the wire.
+DIVIDER_INPUT = "12f"
 
 
-def tuning_at(band, vctl, options):
-    """The PLL with its pump off and vctl held from a bench source, at one band."""
-    return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(12, band, 0, False)
-            + control("vctl", vctl) + "v_ref ref 0 0\n"
-            + "* DEVICE UNDER TEST\n" + pll_instance()
-            + "* LOADS\n" + loads()
-            + f".option {options}\n")
+def ring_path(reference_offset=((0.0, 0.0),)):
+    """What sets the ring's frequency, as netlist lines: bias, regulator, V-to-I, band decode, ring, the phase
+    buffers and the divider's tap stage with its dummies. The divider, detector, pump and filter are left out.
 
-
-def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),), n=12):
-    """The PLL's blocks placed one by one with the pump off and vctl held from a bench source. A source in
-    series between the bias's vref_ldo and the regulator's reference input moves VREG through the real
+    A source in series between the bias's vref_ldo and the regulator's reference input moves VREG through the real
     regulator: reference_offset is a list of (time, volts) corners of its waveform."""
     points = " ".join(f"{when:.6e} {volts:.6e}" for when, volts in reference_offset)
     phases = " ".join(f"r{index}" for index in range(16))
@@ -132,26 +105,47 @@ def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),), n=12):
     lines += [f"xbuffer{index} r{index} ph{index} vreg 0 phase_buffer" for index in range(16)]
     lines += ["xtap ph0 clk vdd 0 level_restore"]
     lines += [f"xdummy{index} ph{index} idle{index} vdd 0 level_restore" for index in range(1, 16)]
-    lines += ["* DIVIDER, DETECTOR, PUMP AND FILTER, IDLE",
-              "xdivider vdd 0 clk n0 n1 n2 n3 fb cnt_clk divider",
-              "xpfd vdd 0 close ref fb up dn phase_ok pfd",
-              "xpump vdd 0 pump_en dn up trim0 trim1 trim2 trim3 trim4 vref ib_pump vctl pump",
-              "xfilter vdd 0 vref vctl force_lo force_mid force_hi filter",
+    lines += ["* LOADS OF THE LEFT-OUT BLOCKS",
+              "r_pump_bias ib_pump 0 100k $ the pump's bias input",
+              f"c_divider clk 0 {DIVIDER_INPUT}",
               "* WIRE LOADS",
-              "cw_vctl vctl 0 15f", "cw_vlat vlat 0 30f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_dn dn 0 5f",
-              "cw_clk clk 0 8f", "cw_vref vref 0 20f"]
+              "cw_vctl vctl 0 15f", "cw_vlat vlat 0 30f", "cw_clk clk 0 8f", "cw_vref vref 0 20f"]
     lines += [f"cw_r{index} r{index} 0 3f" for index in range(16)]
-    return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, 0, False)
-            + control("vctl", vctl) + "v_ref ref 0 0\n"
-            + "\n".join(lines) + "\n"
-            + "* LOADS\n" + loads()
+    return "\n".join(lines) + "\n"
+
+
+def ring_loads():
+    """Loads of the phases and the filter's tap ladder on vref, for decks of ring_path. Mismatch is drawn in netlist
+    order, so the ladder comes last: placed before the loads, it moved one sample's worst spacing by 1 ps (phases
+    bench, tt, schematic)."""
+    return (loads(counter=False)
+            + "x_ladder vref 0 0 sky130_fd_pr__res_high_po w=0.69 l=1008 $ the filter's tap ladder, 24 units in series\n")
+
+
+def ring_controls(band):
+    """Enable, reference filter bypass and band pins of the blocks in ring_path; band None leaves the band out."""
+    text = control("en", "{vdd}") + control("bypass", 0)
+    if band is not None:
+        text += "".join(control(f"band{index}", f"{{vdd*{bit}}}") for index, bit in enumerate(bits(band, 5)))
+    return text
+
+
+def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),)):
+    """The blocks that set the ring's frequency with vctl held from a bench source, at one band."""
+    return ("* SOURCES\n" + supplies() + start_pulse() + ring_controls(band)
+            + control("vctl", vctl)
+            + "* DEVICES UNDER TEST\n" + ring_path(reference_offset)
+            + "* LOADS\n" + ring_loads()
             + f".option {options}\n")
 
 
-def closed_loop(n, band, trim, vctl, first_edge, options, filter_node, close):
+def closed_loop(n, band, trim, vctl, first_edge, options, close):
     """The whole PLL from preset band and control voltage. The pump is enabled from the start and the loop
     is closed at close (never if None); the reference starts at first_edge (idle if None)."""
-    ic = f".ic v(xpll.vctl)={vctl:.5f} v(xpll.xfilter.{filter_node})={vctl:.5f}\n"
+    # vctl has no DC path while the detector holds the pump off, and an .ic on it left gmin and source stepping to
+    # fail at ff_cold for some presets within 1 mV of each other (loop bench probe run, schematic). A bench source
+    # through 1 Gohm gives it one. Its leak is 0.1 nA at 100 mV from the preset, 1e-5 of the pump's current.
+    preset = f"v_preset preset 0 {vctl:.5f}\nr_preset preset vctl 1g\n"
     reference_text = reference(first_edge) if first_edge is not None else "v_ref ref 0 0\n"
     pump = control("pump_en", "{vdd}")
     if close is None:
@@ -162,7 +156,7 @@ def closed_loop(n, band, trim, vctl, first_edge, options, filter_node, close):
     return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, trim, None) + pump + reference_text
             + "* DEVICE UNDER TEST\n" + pll_instance()
             + "* LOADS\n" + loads()
-            + "* PRESET\n" + ic
+            + "* PRESET\n" + preset
             + f".option {options}\n")
 
 

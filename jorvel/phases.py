@@ -113,3 +113,28 @@ def spacing(edges, first="ph0", phases=PHASES):
         gaps.append(float(np.mean(gap)))
         cycles = int(np.count_nonzero(kept)) if cycles is None else min(cycles, int(np.count_nonzero(kept)))
     return Spacing(period=cycle, order=order, gaps=np.array(gaps), cycles=cycles)
+
+
+def delays(inputs, outputs, pairs):
+    """Mean time from each rising edge of an input to the first rising edge of its output after it, for each
+    (input, output) pair, keyed by the output's name.
+
+    A delay that moves by more than a quarter of the period between cycles means that the output lost or gained an
+    edge, and it raises."""
+    result = {}
+    for source, target in pairs:
+        if source not in inputs or target not in outputs:
+            raise measure.MeasurementError(f"there are no edges of {source if source not in inputs else target}")
+        leading, following = np.asarray(inputs[source], dtype=float), np.asarray(outputs[target], dtype=float)
+        if leading.size < 2 or following.size < 2:
+            raise measure.MeasurementError(f"{source} to {target} needs two edges of each")
+        position = np.searchsorted(following, leading, side="right")
+        kept = position < following.size
+        if np.count_nonzero(kept) < 2:
+            raise measure.MeasurementError(f"{source} has fewer than two edges with a later edge of {target}")
+        delay = following[position[kept]] - leading[kept]
+        if np.ptp(delay) > 0.25 * float(np.median(np.diff(leading))):
+            raise measure.MeasurementError(f"{source} to {target}: the delay moves from {1e12 * delay.min():.1f} to "
+                                           f"{1e12 * delay.max():.1f} ps between cycles")
+        result[target] = float(np.mean(delay))
+    return result

@@ -3,6 +3,7 @@
 import importlib
 import os
 import re
+import resource
 import subprocess
 import sys
 import traceback
@@ -108,6 +109,12 @@ def cpu_seconds(folder, name):
     return float((Path(folder) / f"{name}.cpu").read_text())
 
 
+def bench_cpu_seconds():
+    """CPU seconds of this process and of every child it has reaped, ngspice and Icarus runs among them."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def timepoints(log):
     """Accepted transient time points that ngspice reported with 'rusage'."""
     found = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
@@ -128,6 +135,12 @@ def read_wrdata(path, names):
     if table.shape[1] != 1 + len(names) or table.shape[0] < 2:
         raise SimulationError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows; "
                               f"{1 + len(names)} columns and two rows at least were expected")
+    # wrdata prints nine digits, so a last step shorter than that at the stop time repeats its stamp. Of equal
+    # stamps the later row is kept. A stamp that goes back is garbled.
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise SimulationError(f"{path}: time goes back at row {int(np.argmax(steps < 0)) + 2}")
+    table = table[np.append(steps > 0, True)]
     return table[:, 0], {name: table[:, 1 + index] for index, name in enumerate(names)}
 
 

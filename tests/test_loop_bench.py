@@ -25,6 +25,43 @@ def clock(edges, stop, high=1.8, edge=100e-12, width=5e-9, step=10e-12):
     return time, value
 
 
+# CLOSING THE LOOP
+
+def paired(feedback, lead):
+    close, edge = bench.closing(np.array(feedback), lead)
+    first_reference = edge - lead
+    return close, edge, first_reference
+
+
+def test_close_stays_where_the_pair_falls_after_it():
+    feedback = [bench.CLOSE - 15e-9, bench.CLOSE + 6e-9, bench.CLOSE + 26e-9]
+    close, edge, first_reference = paired(feedback, 2.1e-9)
+    assert close == bench.CLOSE
+    assert edge == pytest.approx(bench.CLOSE + 6e-9)
+    assert first_reference >= close + bench.CLOSE_GUARD
+
+
+def test_close_moves_past_a_feedback_edge_too_soon_after_it():
+    # The ff_cold case: a feedback edge 1.5 ns after close, whose reference edge would have come before it
+    feedback = [bench.CLOSE - 18.5e-9, bench.CLOSE + 1.5e-9, bench.CLOSE + 21.5e-9]
+    close, edge, first_reference = paired(feedback, 2.1e-9)
+    assert close == pytest.approx(bench.CLOSE + 1.5e-9 + bench.CLOSE_GUARD)
+    assert edge == pytest.approx(bench.CLOSE + 21.5e-9)
+    assert first_reference >= close + bench.CLOSE_GUARD
+    assert not any(close < when < edge for when in feedback)
+
+
+def test_a_small_late_lead_keeps_both_edges_after_the_guard():
+    feedback = [bench.CLOSE + 1.0e-9, bench.CLOSE + 21.0e-9]
+    close, edge, first_reference = paired(feedback, -150e-12)
+    assert min(edge, first_reference) >= close + bench.CLOSE_GUARD
+
+
+def test_too_few_feedback_edges_fail():
+    with pytest.raises(spice.SimulationError, match="fewer than two"):
+        bench.closing(np.array([bench.CLOSE - 5e-9, bench.CLOSE + 6e-9]), 2.1e-9)
+
+
 # REFERENCE PLACEMENT
 
 @pytest.mark.parametrize("lag", [2.1e-9, -150e-12])

@@ -156,3 +156,57 @@ def test_an_unknown_first_phase_raises():
     time, waves = ring()
     with pytest.raises(MeasurementError, match="no phase"):
         phases.spacing(phases.rising_edges(time, waves, 0.3 * PERIOD, 6), first="ph16")
+
+
+# BUFFER DELAYS
+
+def buffered(delays):
+    """Ring node edges at each slot, and output edges delays[k] after them, from waves."""
+    time, nodes = ring()
+    outputs = {}
+    for position, name in enumerate(NAMES):
+        rises = PERIOD * (0.5 + np.arange(CYCLES + 1)) + position * SLOT + delays[position]
+        outputs[name] = wave(time, rises)
+    node_edges = phases.rising_edges(time, nodes, 0.3 * PERIOD, 6)
+    output_edges = phases.rising_edges(time, outputs, 0.3 * PERIOD, 6)
+    return node_edges, {f"out_{name}": found for name, found in output_edges.items()}
+
+
+def test_buffer_delay_is_the_known_delay():
+    delays = [250e-12 + 3e-12 * position for position in range(16)]
+    nodes, outputs = buffered(delays)
+    found = phases.delays(nodes, outputs, [(name, f"out_{name}") for name in NAMES])
+    for position, name in enumerate(NAMES):
+        assert found[f"out_{name}"] == pytest.approx(delays[position], abs=0.05e-12)
+
+
+def test_buffer_delay_runs_from_input_to_output():
+    # The output edge is read after its input's, never before, so a buffer that lags 0.9 of a period is not
+    # taken for one that leads by 0.1
+    nodes, outputs = buffered([0.9 * PERIOD] * 16)
+    found = phases.delays(nodes, outputs, [(NAMES[3], f"out_{NAMES[3]}")])
+    assert found[f"out_{NAMES[3]}"] == pytest.approx(0.9 * PERIOD, rel=1e-3)
+
+
+@pytest.mark.parametrize("short, long", [(2, 11), (11, 2)])
+def test_buffer_delay_spread_takes_the_extremes(short, long):
+    delays = [250e-12] * 16
+    delays[short], delays[long] = 220e-12, 360e-12
+    nodes, outputs = buffered(delays)
+    found = phases.delays(nodes, outputs, [(name, f"out_{name}") for name in NAMES])
+    assert max(found.values()) - min(found.values()) == pytest.approx(140e-12, abs=0.1e-12)
+    assert found[f"out_{NAMES[long]}"] > found[f"out_{NAMES[short]}"]
+
+
+def test_buffer_delay_of_a_missing_output_raises():
+    nodes, outputs = buffered([250e-12] * 16)
+    with pytest.raises(MeasurementError, match="no edges"):
+        phases.delays(nodes, outputs, [(NAMES[0], "out_ph99")])
+
+
+def test_buffer_delay_with_a_lost_output_edge_raises():
+    nodes, outputs = buffered([250e-12] * 16)
+    name = f"out_{NAMES[6]}"
+    outputs[name] = np.delete(outputs[name], 4)
+    with pytest.raises(MeasurementError, match="between cycles"):
+        phases.delays(nodes, outputs, [(NAMES[6], name)])

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +26,21 @@ def test_wrdata_with_too_few_columns_fails():
 def test_garbled_wrdata_fails():
     with pytest.raises(SimulationError):
         spice.read_wrdata(CASES / "wrdata_garbled.txt", ["ref", "fb"])
+
+
+def test_a_repeated_last_stamp_keeps_the_later_row(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" 0.0 1.0\n 1.0e-9 2.0\n 8.53e-07 3.0\n 8.53e-07 4.0\n")
+    time, columns = spice.read_wrdata(path, ["v"])
+    assert list(time) == [0.0, 1.0e-9, 8.53e-07]
+    assert list(columns["v"]) == [1.0, 2.0, 4.0]
+
+
+def test_time_that_goes_back_fails(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" 0.0 1.0\n 2.0e-9 2.0\n 1.0e-9 3.0\n")
+    with pytest.raises(spice.SimulationError, match="goes back"):
+        spice.read_wrdata(path, ["v"])
 
 
 def test_missing_wrdata_fails(tmp_path):
@@ -69,3 +86,10 @@ def test_a_transient_keeps_only_what_it_writes(tmp_path):
     time, waves = spice.read_wrdata(tmp_path / "rc.txt", ["b", "i"])
     assert np.interp(2.1e-9, time, waves["b"]) == pytest.approx(1 - np.exp(-1.0), abs=0.02)
     assert np.all(waves["i"] <= 1e-12)
+
+
+def test_bench_cpu_counts_a_reaped_child():
+    before = spice.bench_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    assert 0.25 < spice.bench_cpu_seconds() - before < 2.0

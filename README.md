@@ -111,7 +111,7 @@ Open items, each with its reason, are in `signoff/pending`. The main ones in the
 
 The project needs ngspice 45, Icarus Verilog (iverilog and vvp), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine:
+On a fresh machine the two main targets first run `make setup` (`tools/setup.sh`), which installs Icarus through apt and numpy, scipy, control, matplotlib, pytest and KLayout's Python module through pip where they are missing, and stops if ngspice, signoff or the PDK is not there:
 
 ```
 make lock     # the transistor loop locking at N = 12 at tt; prints its figures, draws doc/plots/lock_transient.png
@@ -120,7 +120,7 @@ make test     # unit tests of the measurements, the model and the logic wrappers
 
 Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
-`.ci/run` installs what it uses (make and Icarus through apt where missing, the Python packages and KLayout's Python module through pip), runs `make test`, builds the ring core's GDS with `make gds`, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench) and the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench). The regulator's Miller capacitor returned to the pass gate (`tests/faults/ldo_miller_node.patch`) is not yet an entry, because at ff_cold the faulted regulator leaves the ripple bench without an operating point and the run times out. The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
+`.ci/run` runs the same set-up step, then `make test`, builds the ring core's GDS with `make gds`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench), the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench) and the regulator's Miller capacitor returned to the pass gate (enable_settling, enable bench). The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
 
 ## Layout of the repository
 
@@ -134,4 +134,5 @@ Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_
 | `jorvel/` | loop equations, the fitted model, measurements, deck writers, the Icarus wrapper, the fit-to-SystemVerilog writer and plots |
 | `signoff/` | the configurations (`jorvel.toml`, `ring.toml`), the locked limits copies and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tools/` | the set-up script behind `make setup` and `.ci/run` |
 | `doc/` | loop note, model note, design review table, failure log and plots |
