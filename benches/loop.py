@@ -272,7 +272,7 @@ def filter_charge(waves, c1, c2):
     return c1 * waves[f"v(xpll.xfilter.{FILTER_NODE})"] + c2 * waves["v(vctl)"]
 
 
-def hold_run(corner, name, band, trim, vctl, first_reference, close, c1, c2):
+def hold_run(corner, name, band, trim, vctl, close, first_reference, c1, c2):
     """Ten reference cycles of the whole PLL started in lock: phase errors, ring cycles a feedback period, and the
     net charge that the pump leaves on the filter each cycle (from C1 vc1 + C2 vctl half a period after each edge)."""
     vectors = ["v(ref)", "v(xpll.fb)", "v(vctl)", f"v(xpll.xfilter.{FILTER_NODE})", "v(ph0)", "v(ph8)", "i(v_vdd)"]

@@ -135,4 +135,4 @@ Phase spacing
 - **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In the clean-clone run the same happened to three of ten samples and to the second search run at ff_cold without mismatch, and the bench stopped each after 15 minutes. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
 - **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. A nodeset of vref and vref_ldo from a solved operating point at each corner, written into every whole-PLL deck, let it finish: the ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold read 0.510 % (schematic). The nodeset was built in commit a24cc55 and went back with the resized ring, so the fault entry waits for it.
 - **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples.
-- **Operating points of the mismatch samples mended.** The oscillator deck carried the divider, detector, pump and filter idle. With only the blocks that set the ring's frequency, samples 2, 5 and 8 at tt and the ff_cold search runs found their operating points by dynamic gmin stepping, in about 15 CPU seconds a run. Where the old deck had found an operating point, the worst spacing moved little: 94.89 to 95.07 ps in sample 1 and 58.57 to 58.92 ps in sample 3 (phases bench, tt, schematic). The filter's tap ladder, put back on vref as a load, must follow the loads in the deck, since mismatch is drawn in netlist order: placed before them it moved sample 1 to 95.99 ps.
+- **Operating points of the mismatch samples mended.** The oscillator deck carried the divider, detector, pump and filter idle. With only the blocks that set the ring's frequency, samples 2, 5 and 8 at tt and the ff_cold search runs found their operating points by dynamic gmin stepping, in about 15 CPU seconds a run. Where the old deck had found an operating point, the worst spacing moved by at most 0.73 ps: samples 1, 3, 4, 7, 9 and 10 read 94.89, 58.57, 84.90, 51.30, 38.92 and 74.06 ps with the old deck and 95.07, 58.92, 85.19, 52.03, 39.39 and 73.91 ps with the new one (phases bench at tt, schematic; old deck run by hand on commit 311355e, new one in the clean-clone run of commit 6fe8baa). Sample 6 of the old deck lost its operating point in its third search run. The filter's tap ladder, put back on vref as a load, must follow the loads in the deck, since mismatch is drawn in netlist order: placed before them it moved sample 1 to 95.99 ps.
