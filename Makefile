@@ -8,7 +8,7 @@ CONFIG := signoff/jorvel.toml
 FIT_CORNERS := tt ss_hot ff_cold
 DECKS := ldo startup osc ring_release divider pfd pump filter loop_behavioural
 
-.PHONY: help setup test lock tune fits logic core plots signoff lock-check gds layout-plot temperature $(DECKS)
+.PHONY: help setup test lock tune fits logic core plots signoff lock-check gds layout-plot temperature ring-mismatch $(DECKS)
 
 help:
 	@echo "make lock      transistor loop locking at N = 12, corner $(CORNER); plots doc/plots/lock_transient.png"
@@ -20,6 +20,7 @@ help:
 	@echo "make core      ring core with its buffer load, top band at corner $(CORNER)"
 	@echo "make gds       ring core layout, build/gds/ring.gds"
 	@echo "make temperature  band held from -40 to 125 C at tt, ss_hot and ff_cold (about 40 minutes a corner)"
+	@echo "make ring-mismatch  spacing change from each group of ring devices moved by its sigma(VTH), tt (about 10 minutes)"
 	@echo "make layout-plot  picture of the ring core layout, doc/plots/ring_layout.png"
 	@echo "make signoff   every bench at every corner, both configurations, through signoff"
 	@echo "make <deck>    one block testbench at tt: $(DECKS)"
@@ -71,6 +72,15 @@ temperature:
 	  $(SIGNOFF) sim sweeps/temperature.toml temperature --corner $$corner --out build/sim/temperature_$$corner; \
 	done
 	@echo "temperature runs in build/sim/temperature_*"
+
+# The phases bench runs at least two samples; the ring's groups are compared with sample 1. Its exit status is
+# ignored because signoff sim exits 1 on the missed phase_spacing rows; a phases run that did not finish leaves
+# no sample run, and the ring_mismatch bench then fails.
+ring-mismatch:
+	rm -rf build/sim/phases_tt_mismatch build/sim/ring_mismatch
+	-$(SIGNOFF) sim $(CONFIG) phases --corner tt --samples 2 --out build/sim/phases_tt_mismatch
+	$(SIGNOFF) sim sweeps/ring_mismatch.toml ring_mismatch --corner tt --out build/sim/ring_mismatch
+	@echo "table in build/sim/ring_mismatch/spec/ring_mismatch/tt/ring_mismatch.json, run log beside it in command.log"
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

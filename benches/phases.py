@@ -62,6 +62,24 @@ def next_setting(fit, band, vctl, measured):
     return code, choices[code]
 
 
+def search(corner, fit):
+    """Band, vctl, run count and the last run's edges of phases and ring nodes, with the ring at the target within
+    the tolerance. The first guess is the band that calibration picks, at the fit's vctl for the target."""
+    band = model.calibrate(fit, DIVIDE_RATIO).band
+    vctl = fit.control_for(band, TARGET_HZ)
+
+    # A run within the tolerance is itself the spacing run.
+    frequency = None
+    for number in range(RUNS):
+        edges, ring = oscillator_run(corner, number, band, vctl)
+        frequency = 1 / phases.period(edges)
+        print(f"run {number}: {frequency / 1e6:.2f} MHz", file=sys.stderr)
+        if abs(frequency / TARGET_HZ - 1) <= TOLERANCE:
+            return band, vctl, number + 1, edges, ring
+        band, vctl = next_setting(fit, band, vctl, frequency)
+    raise spice.SimulationError(f"{RUNS} runs left the ring at {frequency / 1e6:.2f} MHz")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.parse_args(argv)
@@ -70,22 +88,7 @@ def main(argv=None):
     corner = spice.corner()
     fit = model.read_fit(ROOT / "tests" / "cases" / f"fit_blocks_{corner['name']}.json")
 
-    # FIRST GUESS
-    band = model.calibrate(fit, DIVIDE_RATIO).band
-    vctl = fit.control_for(band, TARGET_HZ)
-
-    # SEARCH
-    # A run within the tolerance is itself the spacing run.
-    frequency, edges = None, None
-    for number in range(RUNS):
-        edges, ring = oscillator_run(corner, number, band, vctl)
-        frequency = 1 / phases.period(edges)
-        print(f"run {number}: {frequency / 1e6:.2f} MHz", file=sys.stderr)
-        if abs(frequency / TARGET_HZ - 1) <= TOLERANCE:
-            break
-        band, vctl = next_setting(fit, band, vctl, frequency)
-    else:
-        raise spice.SimulationError(f"{RUNS} runs left the ring at {frequency / 1e6:.2f} MHz")
+    band, vctl, runs, edges, ring = search(corner, fit)
 
     # SPACING
     result = phases.spacing(edges)
@@ -106,7 +109,7 @@ def main(argv=None):
 
     print(f"band = {band}")
     print(f"vctl_v = {vctl:.5f}")
-    print(f"runs = {number + 1}")
+    print(f"runs = {runs}")
     print(f"frequency_mhz = {1e-6 / result.period:.3f}")
     print(f"spacing_error_max_ps = {1e12 * result.worst:.4f}")
     print(f"ring_spacing_error_max_ps = {1e12 * nodes.worst:.4f}")

@@ -74,14 +74,15 @@ def run(text, folder, name):
     return log
 
 
-def transient(name, vectors, step, stop, max_step=None):
+def transient(name, vectors, step, stop, max_step=None, before="", after=""):
     """A control block that runs one transient, keeps only vectors in memory and writes them to name.txt.
+    before and after are control lines run ahead of the transient and after it.
 
     Whole-PLL runs that kept every node held about 1.45 GB each."""
     limit = f" 0 {max_step:.3e}" if max_step else ""
     listed = " ".join(vectors)
-    return (f".control\nset wr_singlescale\nsave {listed}\ntran {step:.3e} {stop:.4e}{limit}\n"
-            f"wrdata {name}.txt {listed}\nrusage all\nquit\n.endc\n")
+    return (f".control\nset wr_singlescale\nsave {listed}\n{before}tran {step:.3e} {stop:.4e}{limit}\n"
+            f"wrdata {name}.txt {listed}\n{after}rusage all\nquit\n.endc\n")
 
 
 def check(log, path="the deck"):
