@@ -104,4 +104,4 @@ The ring's budget of 0.8 ps a phase, or the frequency plan that puts 600 MHz int
 Running it
 ----------
 
-``make ring-mismatch`` first runs the phases bench at tt with two mismatch samples (``build/sim/phases_tt_mismatch``), then the ``ring_mismatch`` bench of ``sweeps/ring_mismatch.toml`` (``benches/ring_mismatch.py``), which writes its table to ``build/sim/ring_mismatch/spec/ring_mismatch/tt/ring_mismatch.json`` and prints it in ``command.log`` beside it. The bench makes 63 transient runs of 14 to 24 CPU seconds each, two at a time, and took 1125 CPU seconds and about 9 minutes. The whole target took 10.5 minutes. It is a design sweep, not a CI bench, and holds no row. Its checks are that every offset reads back from the simulator, that the ring nodes keep their order, and that the sample's deck, run again, repeats the phases bench's spacings.
+``make ring-mismatch`` first runs the phases bench at tt with two mismatch samples (``build/sim/phases_tt_mismatch``), then the ``ring_mismatch`` bench of ``sweeps/ring_mismatch.toml`` (``benches/ring_mismatch.py``), which writes its table to ``build/sim/ring_mismatch/spec/ring_mismatch/tt/ring_mismatch.json`` and prints it in ``command.log`` beside it. The bench makes 63 transient runs of 14 to 24 CPU seconds each, two at a time, and took 1125 to 1219 CPU seconds in two runs on a shared 8-core machine. The whole target took 10.5 to 11.2 minutes. It is a design sweep, not a CI bench, and holds no row. Its checks are that every offset reads back from the simulator, that the ring nodes keep their order, and that the sample's deck, run again, repeats the phases bench's spacings.
