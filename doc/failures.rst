@@ -136,3 +136,11 @@ Phase spacing
 - **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. A nodeset of vref and vref_ldo from a solved operating point at each corner, written into every whole-PLL deck, let it finish: the ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold read 0.510 % (schematic). The nodeset was built in commit a24cc55 and went back with the resized ring, so the fault entry waits for it.
 - **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples.
 - **Operating points of the mismatch samples mended.** The oscillator deck carried the divider, detector, pump and filter idle. With only the blocks that set the ring's frequency, samples 2, 5 and 8 at tt and the ff_cold search runs found their operating points by dynamic gmin stepping, in about 15 CPU seconds a run. Where the old deck had found an operating point, the worst spacing moved by at most 0.73 ps: samples 1, 3, 4, 7, 9 and 10 read 94.89, 58.57, 84.90, 51.30, 38.92 and 74.06 ps with the old deck and 95.07, 58.92, 85.19, 52.03, 39.39 and 73.91 ps with the new one (phases bench at tt, schematic; old deck run by hand on commit 311355e, new one in the clean-clone run of commit 6fe8baa). Sample 6 of the old deck lost its operating point in its third search run. The filter's tap ladder, put back on vref as a load, must follow the loads in the deck, since mismatch is drawn in netlist order: placed before them it moved sample 1 to 95.99 ps.
+
+Ring mismatch sweep
+-------------------
+
+- **One random draw a group.** Each group's run gave its devices one fixed-seed draw, and the root-sum-square of the groups came to 2.0 ps in band 10 against 3.2 ps from mismatch sample 1's own ring draws. The main and secondary pairs' sixteen draws had an rms of only 0.61 and 0.59 sigma. Each device of cell 0 is now also moved by +1 sigma alone, and the ring's symmetry gives the group's expected sigma (3.20 ps in band 10), which predicts the draws within 3 % for the pairs, latch and tail (ring_mismatch bench, tt, schematic).
+- **An offset on a missing device is silent.** ngspice skips ``alter`` of an instance that does not exist, and a ``print`` of it, without an error when the new value is a constant. Every offset is printed before and after the run and read back, and a run whose offsets do not read back fails.
+- **Printed values split in the log.** In the run with all 144 ring offsets, ngspice's notes on dynamic gmin stepping (stderr) landed inside a printed delvto line of the log (stdout), and the read-back failed. The values are now appended to a file of their own with ``print ... >> file``.
+- **make ring-mismatch stopped after the phases bench.** ``signoff sim`` exits 1 on the missed phase_spacing rows, which stopped make before the ring bench. The phases step's status is ignored, its folder is removed first, and the ring bench fails when the sample has no run.
