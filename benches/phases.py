@@ -111,6 +111,7 @@ def main(argv=None):
     print(f"spacing_error_max_ps = {1e12 * result.worst:.4f}")
     print(f"ring_spacing_error_max_ps = {1e12 * nodes.worst:.4f}")
     print(f"buffer_delay_spread_ps = {1e12 * (max(delay.values()) - min(delay.values())):.4f}")
+    print(f"buffer_delay_sigma_ps = {1e12 * phases.delay_sigma(delay):.4f}")
     print(f"buffer_delay_min_ps = {1e12 * min(delay.values()):.3f}")
     print(f"buffer_delay_max_ps = {1e12 * max(delay.values()):.3f}")
     print(f"cpu_s = {spice.bench_cpu_seconds():.1f}")

@@ -138,3 +138,15 @@ def delays(inputs, outputs, pairs):
                                            f"{1e12 * delay.max():.1f} ps between cycles")
         result[target] = float(np.mean(delay))
     return result
+
+
+def delay_sigma(delays, count=PHASES):
+    """Standard deviation of the buffer delays of one run, each buffer counted once.
+
+    A delay that is missing, not a number or not positive means that an output was not measured, and it raises."""
+    values = np.asarray(list(delays.values()) if isinstance(delays, dict) else delays, dtype=float)
+    if values.ndim != 1 or values.size != count:
+        raise measure.MeasurementError(f"{values.size} buffer delays, {count} expected")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasurementError("a buffer delay is not a positive number")
+    return float(np.std(values, ddof=1))

@@ -210,3 +210,35 @@ def test_buffer_delay_with_a_lost_output_edge_raises():
     outputs[name] = np.delete(outputs[name], 4)
     with pytest.raises(MeasurementError, match="between cycles"):
         phases.delays(nodes, outputs, [(NAMES[6], name)])
+
+
+# BUFFER DELAY SIGMA
+
+def test_buffer_delay_sigma_is_the_known_sigma():
+    # Delays alternate 2 ps either side of 250 ps, so the sample deviation is 2 ps times sqrt(16/15)
+    delays = [250e-12 + (2e-12 if position % 2 else -2e-12) for position in range(16)]
+    nodes, outputs = buffered(delays)
+    found = phases.delays(nodes, outputs, [(name, f"out_{name}") for name in NAMES])
+    assert phases.delay_sigma(found) == pytest.approx(2e-12 * np.sqrt(16 / 15), rel=0.02)
+
+
+@pytest.mark.parametrize("position", [0, 13])
+def test_buffer_delay_sigma_of_one_slow_buffer(position):
+    delays = [250e-12] * 16
+    delays[position] = 266e-12
+    assert phases.delay_sigma(delays) == pytest.approx(4e-12, rel=1e-6)
+
+
+def test_buffer_delay_sigma_of_equal_delays_is_zero():
+    assert phases.delay_sigma([250e-12] * 16) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("delays, message", [
+    ([250e-12] * 15, "15 buffer delays"),
+    ([], "0 buffer delays"),
+    ([250e-12] * 15 + [float("nan")], "not a positive"),
+    ([250e-12] * 15 + [-10e-12], "not a positive"),
+])
+def test_buffer_delay_sigma_of_a_garbled_run_raises(delays, message):
+    with pytest.raises(MeasurementError, match=message):
+        phases.delay_sigma(delays)
