@@ -68,6 +68,7 @@ Logic
 - **Detector released just after a reference edge.** In the behavioural loop, close rose on the rising reference edge, so the detector missed that edge and first saw the feedback edge. A small lag then read as a lead of nearly a whole period and kicked the loop the wrong way. Close is now driven from a flop on the falling reference edge, half a period before the detector's first reference edge.
 - **Stale phase_ok at close.** The first samples of phase_ok after close were taken before the detector was released (the feedback retime and the two synchroniser flops), so lock detect could count them as clean cycles. Found by reading the sequencer. Lock detect now starts three cycles after close.
 - **Jitter case losing lock with the measured window.** With the hand-made fits the behavioural phase window was 1.3 ns, and the case with 150 ps rms on each reference and feedback edge held lock. With the ss_hot fit of the blocks bench the window is the detector's measured 0.47 ns, and about 212 ps rms of phase difference gives dirty cycles that clear lock; the case passes with a window of 0.8 ns. The case stays in as a listed miss of the logic bench, since the jitter it applies is over ten times the 15 ps of the jitter row. With the ss_hot fit of the present tuning plan (one run a control voltage, at the lock run's step) the case holds lock again, so it is no longer listed.
+- **Lock lost under edge jitter at ss_hot.** With the fits of the new phase buffer, the logic bench's case of 150 ps rms jitter on the reference and feedback edges at ss_hot and N = 12 lost lock once and ended in a new band search. The detector's window at ss_hot is its delay of 0.47 ns, so two dirty samples in a row come often at that jitter. The same case run at seeds 1 to 8 lost lock at 5 of 8 seeds with the new fits and at 7 of 8 with the earlier ones, so its pass at seed 1 before was chance. The case stays in as a listed miss of the logic bench until the lock detector's window is widened or its loss rule made tolerant of single excursions.
 
 Loop
 ----
@@ -136,6 +137,9 @@ Phase spacing
 - **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. A nodeset of vref and vref_ldo from a solved operating point at each corner, written into every whole-PLL deck, let it finish: the ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold read 0.510 % (schematic). The nodeset was built in commit a24cc55 and went back with the resized ring, so the fault entry waits for it.
 - **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples.
 - **Operating points of the mismatch samples mended.** The oscillator deck carried the divider, detector, pump and filter idle. With only the blocks that set the ring's frequency, samples 2, 5 and 8 at tt and the ff_cold search runs found their operating points by dynamic gmin stepping, in about 15 CPU seconds a run. Where the old deck had found an operating point, the worst spacing moved by at most 0.73 ps: samples 1, 3, 4, 7, 9 and 10 read 94.89, 58.57, 84.90, 51.30, 38.92 and 74.06 ps with the old deck and 95.07, 58.92, 85.19, 52.03, 39.39 and 73.91 ps with the new one (phases bench at tt, schematic; old deck run by hand on commit 311355e, new one in the clean-clone run of commit 6fe8baa). Sample 6 of the old deck lost its operating point in its third search run. The filter's tap ladder, put back on vref as a load, must follow the loads in the deck, since mismatch is drawn in netlist order: placed before them it moved sample 1 to 95.99 ps.
+- **Phase buffer's input too large for the top band.** A matched input of an lvt nfet of 3.5/0.3 with an lvt pfet of 1.8/0.35 (about 1.7 µm² of gate on each ring node) brought the buffer delay's standard deviation within a sample to 0.8 to 1.7 ps and its delay to 131 to 167 ps at tt (ten samples at band 10, vctl 0.744 V, a design sweep outside the benches). It slowed the ring so far that at ss_hot band 21 ran at 481 MHz against 532 MHz with the smaller input, and the phases bench's search found no band that reaches 600 MHz. The input is now an lvt nfet of 2/0.25 with an lvt pfet of 1.4/0.35, which reaches 600 MHz in band 31 at vctl 0.767 V at ss_hot.
+- **Phase buffer's delay and spread budget missed.** With the input the ring can carry, the buffer takes 170 ps at tt and 193 ps at ss_hot into its switch driver, tap dummy and 5 fF of wire, against 80 ps, and its delays spread with a standard deviation of 1.3 to 2.6 ps within a sample at tt, against 0.7 ps (phases bench, schematic, before the fits were regenerated). A faster first stage needs more gate on the ring node than the top band allows at ss_hot, so the budget waits for the ring's resize. One recorded attempt.
+- **Cross-coupled phase buffers.** A weak cross-coupled pair between each outp buffer and its outn buffer (an nfet of 0.42/0.15 and an lvt pfet of 0.42/0.35) gave a worst spacing of 6.1 to 9.6 ps over ten samples, against 5.2 to 8.5 ps without it, and added about 20 ps of delay (tt, band 10, vctl 0.744 V, design sweep). The ring nodes themselves were off by 3.6 to 8.1 ps in those samples, so the coupling had little to pull back. It was not built.
 
 Ring mismatch sweep
 -------------------
