@@ -31,10 +31,7 @@ TAPS = ("lo", "mid", "hi")
 # LISTED MISSES
 # A case here still runs and prints its problems, but counts in listed_misses rather than failures. A listed case
 # that passes counts as a failure, so that the list never outlives its miss.
-LISTED_MISSES = {
-    "jitter": "the lock detector drops lock under 150 ps rms of edge jitter at ss_hot; its window there is a "
-              "detector delay of 0.47 ns, and the same case lost lock at 7 of 8 seeds with the earlier fits too",
-}
+LISTED_MISSES = {}
 
 REQUIRED_FIELDS = ("case", "n", "locked", "lock_time_ns", "relock_time_ns", "band", "trim", "state", "lock_flag",
                    "loss_flag", "band_miss", "cal_error", "timeout", "count", "count_lo", "count_hi",

@@ -143,8 +143,8 @@ Phase spacing
 - **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples.
 - **Operating points of the mismatch samples mended.** The oscillator deck carried the divider, detector, pump and filter idle. With only the blocks that set the ring's frequency, samples 2, 5 and 8 at tt and the ff_cold search runs found their operating points by dynamic gmin stepping, in about 15 CPU seconds a run. Where the old deck had found an operating point, the worst spacing moved by at most 0.73 ps: samples 1, 3, 4, 7, 9 and 10 read 94.89, 58.57, 84.90, 51.30, 38.92 and 74.06 ps with the old deck and 95.07, 58.92, 85.19, 52.03, 39.39 and 73.91 ps with the new one (phases bench at tt, schematic; old deck run by hand on commit 311355e, new one in the clean-clone run of commit 6fe8baa). Sample 6 of the old deck lost its operating point in its third search run. The filter's tap ladder, put back on vref as a load, must follow the loads in the deck, since mismatch is drawn in netlist order: placed before them it moved sample 1 to 95.99 ps.
 - **Phase buffer's input too large for the top band.** A matched input of an lvt nfet of 3.5/0.3 with an lvt pfet of 1.8/0.35 (about 1.7 µm² of gate on each ring node) brought the buffer delay's standard deviation within a sample to 0.8 to 1.7 ps and its delay to 131 to 167 ps at tt (ten samples at band 10, vctl 0.744 V, a design sweep outside the benches). It slowed the ring so far that at ss_hot band 21 ran at 481 MHz against 532 MHz with the smaller input, and the phases bench's search found no band that reaches 600 MHz. The input is now an lvt nfet of 2/0.25 with an lvt pfet of 1.4/0.35, which reaches 600 MHz in band 31 at vctl 0.767 V at ss_hot.
-- **Phase buffer's delay and spread budget missed.** With the input the ring can carry, the buffer takes 170 ps at tt and 193 ps at ss_hot into its switch driver, tap dummy and 5 fF of wire, against 80 ps, and its delays spread with a standard deviation of 1.3 to 2.6 ps within a sample at tt, against 0.7 ps (phases bench, schematic, before the fits were regenerated). A faster first stage needs more gate on the ring node than the top band allows at ss_hot, so the budget waits for the ring's resize. One recorded attempt.
-- **Phase buffer's edges stiffen the ff_cold runs.** With the new phase buffer, a tuning run of the blocks bench at ff_cold took 41,007 time points with 7,194 rejected and 2,381 s of analysis, against 28,528 points with 877 rejected and 666 s with the earlier buffer (clean-clone runs of commits b2d7b54 and 11bf8b0). The blocks bench at ff_cold then used 2,961 CPU seconds against 1,179, the whole-loop lock run at ff_cold about twice its earlier time, and the clean-clone sign-off ran past an hour. The cause of the rejected points is not yet found; the faster, larger output stage is the first suspect.
+- **Phase buffer's delay and spread budget missed.** With the input the ring can carry, the redesigned buffer took 170 ps at tt and 193 ps at ss_hot into its switch driver, tap dummy and 5 fF of wire, against 80 ps, and its delays spread with a standard deviation of 1.3 to 2.6 ps within a sample at tt, against 0.7 ps (phases bench, schematic, before the fits were regenerated). A faster first stage needs more gate on the ring node than the top band allows at ss_hot, so the budget waits for the ring's resize. One recorded attempt.
+- **Phase buffer's edges stiffen the ff_cold runs.** With the new phase buffer, a tuning run of the blocks bench at ff_cold took 41,007 time points with 7,194 rejected and 2,381 s of analysis, against 28,528 points with 877 rejected and 666 s with the earlier buffer (clean-clone runs of commits b2d7b54 and 11bf8b0). The blocks bench at ff_cold then used 2,961 CPU seconds against 1,179, the whole-loop lock run at ff_cold about twice its earlier time, and the clean-clone sign-off ran past an hour. In the same run the enable bench at ff_cold, which simulates the whole PLL, did not finish within 30 minutes, the planted regulator fault could then catch nothing, and the sign-off took 4571 s and failed. The redesigned buffer was taken back. The cause of the rejected points is not yet found; the faster, larger output stage is the first suspect.
 - **Cross-coupled phase buffers.** A weak cross-coupled pair between each outp buffer and its outn buffer (an nfet of 0.42/0.15 and an lvt pfet of 0.42/0.35) gave a worst spacing of 6.1 to 9.6 ps over ten samples, against 5.2 to 8.5 ps without it, and added about 20 ps of delay (tt, band 10, vctl 0.744 V, design sweep). The ring nodes themselves were off by 3.6 to 8.1 ps in those samples, so the coupling had little to pull back. It was not built.
 
 Ring mismatch sweep

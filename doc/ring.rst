@@ -35,7 +35,7 @@ Two figures are given for each group:
 
 The expected figures are the ones to size from. The sensitivity is the expected rms over the group's sigma(VTH).
 
-Band 10, vctl 0.744 V, 600.6 MHz (the band and vctl that the phases bench found at tt with the earlier phase buffer, loads of bits 1 and 3 on, schematic, ``make ring-mismatch``):
+Band 10, vctl 0.744 V, 600.6 MHz (the band and vctl that the phases bench finds at tt, loads of bits 1 and 3 on, schematic, ``make ring-mismatch``):
 
 ================  =========  ===========  =========  =======  =============
 Group             σ(VTH) mV  Expected ps  ps per mV  Draw ps  Draw worst ps
@@ -104,11 +104,11 @@ The ring's budget of 0.8 ps a phase, or the frequency plan that puts 600 MHz int
 Phase buffers
 -------------
 
-Each ring node drives one phase buffer (``blocks/phase_buffer.spice``), two inverters on VREG into a switch driver, a tap dummy and about 5 fF of wire. The rising edge of the ring node sets the sampling phase, so the input nfet carries the matching. It is an lvt device of 2/0.25, whose low threshold switches it where the rising node is steeper, with an lvt pfet of 1.4/0.35 that restores the inner node. The output stage is an lvt pfet of 4/0.35 and an nfet of 2.5/0.15. About 1 µm² of input gate is what the ring node can carry while the top band still reaches 600 MHz at ss_hot (619.9 MHz in band 31, blocks bench).
+Each ring node drives one phase buffer (``blocks/phase_buffer.spice``), two inverters on VREG into a switch driver and a tap dummy. The buffer in the tree has minimum-size inputs and takes about 265 ps. A redesign for spacing was simulated and taken back, because it made the ff_cold runs reject many more time steps and took the clean-clone sign-off past an hour (failure log). It is described here because its figures set the next one. In it the rising edge of the ring node sets the sampling phase, so the input nfet carries the matching. It is an lvt device of 2/0.25, whose low threshold switches it where the rising node is steeper, with an lvt pfet of 1.4/0.35 that restores the inner node. The output stage is an lvt pfet of 4/0.35 and an nfet of 2.5/0.15. About 1 µm² of input gate was what the ring node can carry while the top band still reaches 600 MHz at ss_hot (619.9 MHz in band 31, blocks bench).
 
-Without mismatch the rising delay is 172 ps at tt and 194 ps at ss_hot (phases bench). Over ten samples at tt the buffer delays within a sample have a standard deviation of 1.4 to 2.6 ps. Both miss the budget of 80 ps and 0.7 ps, which needs more input gate than the ring can drive until it is resized.
+Without mismatch its rising delay was 172 ps at tt and 194 ps at ss_hot (phases bench). Over ten samples at tt its delays within a sample had a standard deviation of 1.4 to 2.6 ps. Both missed the budget of 80 ps and 0.7 ps, which needs more input gate than the ring can drive until it is resized. Phase spacing over the same samples was 5.2 to 9.7 ps (clean-clone run of commit b2d7b54).
 
-We ran the phases bench's deck of mismatch sample 1 at tt (band 15, vctl 0.705 V, 597 MHz) on to 60 ns and read every phase against its ring node:
+With the redesign we ran the phases bench's deck of mismatch sample 1 at tt (band 15, vctl 0.705 V, 597 MHz) on to 60 ns and read every phase against its ring node:
 
 - The ring nodes swing from 0.07 to 1.33 V with their mid-swing at 0.70 V and a duty of 0.52 to 0.53. The phases swing from rail to rail of VREG.
 - The rising delay is 173 to 179 ps. The falling delay is 294 to 312 ps, because the small input pfet that raises the inner node on the falling ring edge is sized to keep the ring node light, so every phase is high for 0.59 to 0.61 of the cycle. Only the rising edge samples, but the falling edges spread three times as much and shorten the ADC's hold time.

@@ -57,25 +57,25 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Figures come from a `.ci/run` on a clean clone of commit b2d7b54 with an empty HOME (this machine, 8 cores, started 22:26; see Sign-off time below), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit 11bf8b0 with an empty HOME (this machine, 8 cores, started 19:12, 2527 s), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 93.0 ps tt, 123.8 ps ss_hot, 52.5 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,997, 43,351 and 64,377 points), no cycle slip |
-| initial phase step at close | ≥ 2 ns (bench) | 2084 ps tt, 2090 ps ss_hot, 2087 ps ff_cold | all | schematic | loop bench, lock run |
-| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 17.8 ps tt, 32.9 ps ss_hot, 11.8 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
-| static phase error at codes 0 and 31, whole loop | | 15.6 and 7.8 ps (charge balance 17.8 and −0.4 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
-| model_agreement: model against transistor loop | ≤ 20 % | 8.8 % tt, 13.0 % ss_hot, 3.4 % ff_cold | all | model and schematic | loop bench, lock run |
-| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.8 mV tt, 3.9 mV ss_hot, 3.8 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
-| power, regulator and buffers included | ≤ 9 mW | 6.95 mW | tt | schematic | loop bench, lock run, last ten cycles |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.07 to 2.27 MHz tt, 2.01 to 2.12 MHz ss_hot, 2.07 to 2.17 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.2° tt, 59.7° ss_hot, 59.9° ff_cold | all | model | blocks bench |
-| lock_time from reset, both calibrations | ≤ 25 µs | 23.09 µs tt, 23.19 µs ss_hot, 23.05 µs ff_cold | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 246 to 796 MHz tt, 205 to 620 MHz ss_hot, 330 to 1058 MHz ff_cold | all | schematic | blocks bench, tuning runs |
-| band_overlap, least | ≥ 5 % | 56.9 % tt, 54.7 % ss_hot, 53.0 % ff_cold | all | schematic | blocks bench, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.75 tt, 2.54 ss_hot, 2.56 ff_cold | all | schematic | blocks bench, tuning runs |
+| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 66.4 ps tt, 101.4 ps ss_hot, 42.8 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,491, 43,281 and 57,051 points), no cycle slip |
+| initial phase step at close | ≥ 2 ns (bench) | 2090 ps tt, 2090 ps ss_hot, 2088 ps ff_cold | all | schematic | loop bench, lock run |
+| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 11.3 ps tt, 36.4 ps ss_hot, 12.2 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
+| static phase error at codes 0 and 31, whole loop | | 1.1 and −3.3 ps (charge balance 11.3 and −2.1 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
+| model_agreement: model against transistor loop | ≤ 20 % | 7.7 % tt, 9.6 % ss_hot, 2.6 % ff_cold | all | model and schematic | loop bench, lock run |
+| preset offset, preset against locked vctl (project) | ≤ 10 mV | 3.0 mV tt, 1.7 mV ss_hot, 5.7 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
+| power, regulator and buffers included | ≤ 9 mW | 5.38 mW | tt | schematic | loop bench, lock run, last ten cycles |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.06 to 2.26 MHz tt, 1.95 to 2.13 MHz ss_hot, 1.84 to 2.20 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.2° tt, 59.6° ss_hot, 59.6° ff_cold | all | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 22.99 µs tt, 23.59 µs ss_hot, 25.15 µs ff_cold (N = 8, a miss) | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 887 MHz tt, 237 to 688 MHz ss_hot, 386 to 1177 MHz ff_cold | all | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 54.2 % tt, 51.6 % ss_hot, 51.0 % ff_cold | all | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.47 tt, 2.35 ss_hot, 2.39 ff_cold | all | schematic | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
-| ring supply sensitivity at the N = 12 lock point | | 0.148 %/mV tt, 0.115 %/mV ss_hot, 0.156 %/mV ff_cold | all | schematic | blocks bench, supply run |
+| ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.162 %/mV ff_cold | all | schematic | blocks bench, supply run |
 | regulator PSR at 10 MHz, 3 mA | | −34.7 dB tt, −34.1 dB ss_hot, −33.4 dB ff_cold | all | schematic | blocks bench, regulator run |
 | VREG recovery to 1 mV after a 0.3 to 3 mA step | | 244 ns tt, 341 ns ss_hot, 281 ns ff_cold | all | schematic | blocks bench, regulator run |
 | ldo_dropout at 3 mA (datasheet) | none | 375 mV tt, 349 mV ss_hot, 370 mV ff_cold | all | schematic | loop bench, DC sweep of bias and regulator |
@@ -84,27 +84,26 @@ Figures come from a `.ci/run` on a clean clone of commit b2d7b54 with an empty H
 | window_leading, window_lagging: phase_ok with feedback 3 ns off | ≤ 0.3 V | under 0.2 mV | all | schematic | window bench |
 | window_locked: phase_ok with feedback on the reference | ≥ 1.5 V | 1.80 V tt, 1.71 V ss_hot, 1.89 V ff_cold | all | schematic | window bench |
 | window_fast: phase_ok with the ring 4 % fast | ≤ 0.3 V | under 20 nV | all | schematic | window bench |
-| logic_bench: failed checks | 0 | 0, with one listed miss (150 ps rms edge jitter at ss_hot loses lock once, see `signoff/pending`) | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
+| logic_bench: failed checks | 0 | 0, with no listed miss | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
-| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0266 % tt, 0.0321 % ss_hot, 0.0346 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
-| VREG ripple in the same runs | | 0.33 mV tt, 0.56 mV ss_hot, 0.31 mV ff_cold peak-to-peak | all | schematic | ripple bench |
-| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 5.2 to 9.7 ps, every sample with its operating point | tt | schematic | phases bench, samples 1 to 10 |
-| ring nodes' worst adjacent spacing error, same samples | | 3.6 to 6.5 ps | tt | schematic | phases bench |
-| standard deviation of the sixteen buffer delays within a sample, same samples | | 1.4 to 2.6 ps (delays 161 to 191 ps) | tt | schematic | phases bench |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.99 ps tt, 0.69 ps ss_hot, 1.15 ps ff_cold (ring nodes 0.72, 0.56 and 0.87 ps) | all | schematic | phases bench |
-| phase buffer delay without mismatch (U1 budget 80 ps at ss_hot) | | 172 ps tt, 194 ps ss_hot, 147 ps ff_cold | all | schematic | phases bench |
-| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 42.2 mV (1.251 to 1.398 V) | tt | schematic | vreg bench, samples 1 to 10 |
+| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0203 % tt, 0.0243 % ss_hot, 0.0215 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
+| VREG ripple in the same runs | | 0.26 mV tt, 0.38 mV ss_hot, 0.26 mV ff_cold peak-to-peak | all | schematic | ripple bench |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 36.4 to 95.1 ps, every sample with its operating point | tt | schematic | phases bench, samples 1 to 10 |
+| ring nodes' worst adjacent spacing error, same samples | | 3.1 to 7.6 ps | tt | schematic | phases bench |
+| spread of the sixteen buffer delays, same samples | | 42 to 146 ps (delays 214 to 379 ps) | tt | schematic | phases bench |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 1.54 ps tt, 1.30 ps ss_hot, 1.34 ps ff_cold (ring nodes 0.92, 0.80 and 1.04 ps) | all | schematic | phases bench |
+| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 42.2 mV (1.251 to 1.398 V) | tt | schematic | vreg bench, samples 1 to 10, clean-clone run of commit b2d7b54 |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run of commit 36c0380, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
 | ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 528.1 MHz ss_hot | ss_hot | extracted | ring configuration, core bench |
 | ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | ring configuration; the wiring from `signoff run signoff/ring.toml` on commit 36c0380 |
 
-Rows phase_spacing, phase_spacing_systematic, vreg_spread, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The ring's design note, `doc/ring.rst`, gives the phase buffer, what one mismatch sample's phases look like against their ring nodes, and the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`). Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.61 µs at tt, 3.32 µs at ss_hot and 3.36 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
+Rows lock_time, phase_spacing, phase_spacing_systematic, vreg_spread, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer redesign that was tried and taken back. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.61 µs at tt, 3.32 µs at ss_hot and 3.36 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
 The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock run) and the tuning curves in `doc/plots/tuning_curves.png` (blocks bench at tt), both from the clean-clone run above and drawn by `jorvel/plots.py`.
 
-The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 63,157 points, which is 30 minutes on one thread at 28.5 ms a point, the cost of a closed-loop point measured at ff_cold with other runs on the machine. The projections were about 42,900 points at tt, 42,500 at ss_hot and 60,800 at ff_cold (clean-clone run of commit b2d7b54), so every corner ran the whole transistor loop in one transient, and the two-run form served nowhere. The lock run at ff_cold took 64,377 points, 6 % over its projection, and 36.3 CPU minutes, so its cost a point has doubled with the present phase buffer and the budget must be measured again (open item ci_time). Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log). The loop closes when the probe's feedback edges leave the detector a pair to see first: where a feedback edge would fall within 4.1 ns after 150 ns, the loop closes 2 ns after it instead (153.4 ns at ff_cold, 154.9 ns at tt).
+The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 63,157 points, which is 30 minutes on one thread at 28.5 ms a point, the cost of a closed-loop point measured at ff_cold with other runs on the machine. The projections were about 42,500 points at tt and ss_hot and 56,200 at ff_cold, so every corner ran the whole transistor loop in one transient, and the two-run form served nowhere. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log). The loop closes when the probe's feedback edges leave the detector a pair to see first: where a feedback edge would fall within 4.1 ns after 150 ns, the loop closes 2 ns after it instead (153.4 ns at ff_cold, 154.9 ns at tt).
 
 The benches that need only the ring's frequency (the blocks bench's tuning and supply runs, the loop bench's oscillator runs, and the ripple and phases benches) simulate the blocks that set it: bias, regulator, V-to-I, band decode, ring, the buffers with their switch drivers, and the divider's tap stage with its dummies. The divider's clock input, the pump's bias input and the filter's tap ladder stand in as loads for the blocks left out. The lock, probe and hold runs keep the whole PLL.
 
@@ -116,29 +115,31 @@ Open items, each with its reason, are in `signoff/pending`. The main ones in the
 
 ## Sign-off time
 
-The clean-clone run of commit 11bf8b0, with the earlier phase buffer, took 2527 s on 8 cores: 24 s of set-up, unit tests and GDS, 1920 s for the benches of `signoff/jorvel.toml` and 584 s for its planted faults, with `signoff/ring.toml` beside them in about 2 minutes. Every corner's lock run was one transient of the whole PLL on transistors (43,491, 43,281 and 57,051 points, 11.6, 11.3 and 16.7 CPU minutes, against a budget of 63,157 points).
+A phase buffer redesigned for spacing was merged after this run and taken back, since it made the ff_cold runs reject many more time steps: its clean-clone run (commit b2d7b54) took 4571 s, and the enable bench at ff_cold did not finish within 30 minutes (see the failure log). The figures below are from the run of commit 11bf8b0, whose circuits are the ones in the tree.
 
-With the present phase buffer the same run of commit b2d7b54 takes over an hour, which is over the project's limit and is listed in `signoff/pending` (ci_time). Its spec stage took 3684 s, the whole-loop lock run at ff_cold taking 64,377 points and 36.3 CPU minutes, and the blocks bench at ff_cold 2961 CPU seconds, because the ff_cold runs now reject many more time steps (see the failure log). Three other ngspice jobs ran on the machine at nice 19 during its first half. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line.
+The clean-clone run above took 2527 s on 8 cores: 24 s of set-up, unit tests and GDS, then 1920 s for the benches of `signoff/jorvel.toml` and 584 s for its planted faults, with `signoff/ring.toml` running beside them in about 2 minutes. Three other ngspice jobs ran on the machine at nice 19 during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,491 points and 11.6 CPU minutes at tt, 43,281 and 11.3 at ss_hot, 57,051 and 16.7 at ff_cold, against a budget of 63,157 points).
 
-| Bench | 11bf8b0 tt CPU / wall (s) | ss_hot | ff_cold | b2d7b54 tt CPU / wall (s) | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| loop | 2678 / 1723 | 1932 / 1342 | 2544 / 1919 | 2921 / 1999 | 2205 / 1677 | 4307 / 3573 |
-| blocks | 667 / 637 | 643 / 620 | 1179 / 827 | 867 / 1678 | 796 / 1432 | 2961 / 2507 |
-| ripple | 155 / 236 | 150 / 230 | 195 / 283 | 194 / 512 | 190 / 511 | 422 / 723 |
-| phases, no mismatch | 35 / 35 | 18 / 18 | 40 / 40 | 22 / 48 | 24 / 47 | 66 / 103 |
-| phases, samples 1 to 10 at tt | 403 in all / 41 to 255 a sample | | | 642 in all / 68 to 838 a sample | | |
-| window (deck) | 478 / 480 | 461 / 463 | 571 / 572 | 240 / 242 | 253 / 255 | 274 / 276 |
-| release (deck) | 49 / 51 | 64 / 66 | 52 / 54 | 46 / 48 | 34 / 36 | not printed / 15 |
-| enable (deck) | not printed / 32 | not printed / 25 | not printed / 134 | not printed / 32 | not printed / 46 | not printed / 6 |
-| vreg (deck, ten samples) | | | | about 1 a sample | | |
-| logic (no corner) | 16 wall | | | 22 wall | | |
-
-| Planted fault | Bench it reruns | 11bf8b0 wall (s) | b2d7b54 wall (s) |
+| Bench | tt CPU / wall (s) | ss_hot CPU / wall (s) | ff_cold CPU / wall (s) |
 |---|---|---|---|
-| pump_trim_order | blocks at every corner | 584 | tt 287 and ss_hot 275; ff_cold not read when this table was written |
-| ldo_miller_node | enable at every corner | 187 | 213 |
-| logic_lock_threshold | logic | 20 | 22 |
-| ring_layout_contact | LVS of the ring core | 2 | 2 |
+| loop | 2678 / 1723 | 1932 / 1342 | 2544 / 1919 |
+| blocks | 667 / 637 | 643 / 620 | 1179 / 827 |
+| ripple | 155 / 236 | 150 / 230 | 195 / 283 |
+| phases, no mismatch | 35 / 35 | 18 / 18 | 40 / 40 |
+| phases, samples 1 to 10 | 403 in all, 20 to 67 a sample / 41 to 255 a sample | | |
+| window (deck) | 478 / 480 | 461 / 463 | 571 / 572 |
+| release (deck) | 49 / 51 | 64 / 66 | 52 / 54 |
+| enable (deck) | not printed / 32 | not printed / 25 | not printed / 134 |
+| logic (no corner) | 16 wall | | |
+| core, ring configuration (deck, extracted) | 84 / 88 | 82 / 84 | 98 / 101 |
+
+| Planted fault | Bench it reruns | Wall (s) |
+|---|---|---|
+| pump_trim_order | blocks at every corner (CPU 671, 640 and 1200 s) | 584 |
+| ldo_miller_node | enable at every corner | 187 |
+| logic_lock_threshold | logic | 20 |
+| ring_layout_contact | LVS of the ring core | 2 |
+
+The loop bench at ff_cold sets the length of a sign-off. Its lock run takes about 17 CPU minutes, and the oscillator, probe, static-phase and hold runs before and after it take the rest.
 
 ## Running it
 
