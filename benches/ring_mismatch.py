@@ -86,7 +86,7 @@ def device_thresholds(corner, name, paths):
     """delvto of each device path under the corner's header, read without an analysis."""
     record = corner["folder"] / name / "thresholds.txt"
     record.unlink(missing_ok=True)
-    shown = "".join(f"print {path} >> {record.name}\n" for path in paths)
+    shown = mismatch.print_lines(paths, record.name)
     body = decks.oscillator(0, 0.8, bench.OPTIONS) + f".control\n{shown}quit\n.endc\n"
     spice.run(spice.deck("ring mismatch draws", body, corner["header"], corner["netlist"]), record.parent, name)
     values = {path.lower(): float(value) for path, value in mismatch.PRINTED.findall(record.read_text())}

@@ -106,6 +106,11 @@ def draw(sigmas, seed):
 PRINTED = re.compile(r"^(@m\.\S+\[delvto\])\s*=\s*(\S+)\s*$", re.M)
 
 
+def print_lines(paths, record):
+    """Control lines that append each instance parameter path's value to the file record."""
+    return "".join(f"print {path} >> {record}\n" for path in paths)
+
+
 def offset_control(offsets, record):
     """Control lines that add each (instance parameter path, volts) to a device's delvto ahead of the analysis, and
     append every delvto to the file record before and after it.
@@ -113,7 +118,7 @@ def offset_control(offsets, record):
     ngspice skips an alter or a print of a device that does not exist without a word, so check_offsets reads the
     record back. The record is a file of its own because ngspice's notes on stderr can split a printed line in
     the log."""
-    shown = "".join(f"print {path} >> {record}\n" for path, _ in offsets)
+    shown = print_lines([path for path, _ in offsets], record)
     moves = "".join(f"alter {path} = {path} + {volts:.6e}\n" for path, volts in offsets)
     return shown + moves, shown
 
