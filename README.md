@@ -92,12 +92,12 @@ Figures come from a `.ci/run` on a clean clone of commit 11bf8b0 with an empty H
 | ring nodes' worst adjacent spacing error, same samples | | 3.1 to 7.6 ps | tt | schematic | phases bench |
 | spread of the sixteen buffer delays, same samples | | 42 to 146 ps (delays 214 to 379 ps) | tt | schematic | phases bench |
 | phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 1.54 ps tt, 1.30 ps ss_hot, 1.34 ps ff_cold (ring nodes 0.92, 0.80 and 1.04 ps) | all | schematic | phases bench |
-| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 42.2 mV (1.251 to 1.398 V) | tt | schematic | vreg bench, samples 1 to 10, clean-clone run of commit b2d7b54 |
+| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 6.17 mV (1.339 to 1.360 V) | tt | schematic | vreg bench, samples 1 to 10 (`signoff sim` of the matched bias, commit f80ff34) |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run of commit 36c0380, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
 | ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 528.1 MHz ss_hot | ss_hot | extracted | ring configuration, core bench |
 | ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | ring configuration; the wiring from `signoff run signoff/ring.toml` on commit 36c0380 |
 
-Rows lock_time, phase_spacing, phase_spacing_systematic, vreg_spread, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer redesign that was tried and taken back. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.61 µs at tt, 3.32 µs at ss_hot and 3.36 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
+Rows lock_time, phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer redesign that was tried and taken back. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.61 µs at tt, 3.32 µs at ss_hot and 3.36 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
