@@ -122,6 +122,23 @@ Xtap13 ph13 vdd 0 tap_dummy
 Xtap14 ph14 vdd 0 tap_dummy
 Xtap15 ph15 vdd 0 tap_dummy
 
+cw_ph0 ph0 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph1 ph1 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph2 ph2 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph3 ph3 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph4 ph4 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph5 ph5 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph6 ph6 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph7 ph7 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph8 ph8 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph9 ph9 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph10 ph10 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph11 ph11 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph12 ph12 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph13 ph13 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph14 ph14 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+cw_ph15 ph15 0 5f $ estimated wire load, buffer to its switch driver, about 50 um
+
 * MEASURES
 * Each code gets 4 ns to settle, and frequency is taken over two periods of p0 after that.
 * The ring node is used because the buffers stop toggling above about 1.15 GHz at ff.

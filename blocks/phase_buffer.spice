@@ -1,11 +1,14 @@
 .subckt phase_buffer in out vreg vss
 
 * INPUT STAGE
-XP1 mid in vreg vreg sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, keeps the ring node light
-XN1 mid in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, keeps the ring node light
+* The rising edge of the ring node sets the phase, through XN1 alone, so XN1 carries the matching. A low
+* threshold switches it lower on that edge, where the node is steeper. The gate area of XN1 and XP1 is what
+* the ring node can carry while the top band still reaches 600 MHz at ss_hot.
+XN1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um2 of gate, about 6 mV of threshold spread
+XP1 mid in vreg vreg sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ restores mid for the falling edge, the rest of the ring node's share
 
 * OUTPUT STAGE
-XP2 out mid vreg vreg sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives the switch driver and the tap dummy
-XN2 out mid vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the switch driver and the tap dummy
+XP2 out mid vreg vreg sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rising phase edge into the switch driver, tap dummy and wire
+XN2 out mid vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ falling edge about as fast as the rising one
 
 .ends phase_buffer

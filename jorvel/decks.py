@@ -40,10 +40,14 @@ def pll_instance():
             f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n")
 
 
+PHASE_WIRE = "5f"  # estimated wire load, about 50 um from a phase buffer to its switch driver
+
+
 def loads(counter=True):
-    """Each phase drives one ADC sampling-switch driver input, and cnt_clk the logic's counter."""
+    """Each phase drives one ADC sampling-switch driver input through its wire, and cnt_clk the logic's counter."""
     lines = [f'.include "{SWITCH_DRIVER}"']
     lines += [f"xload{index} ph{index} vreg 0 switch_driver" for index in range(16)]
+    lines += [f"cw_ph{index} ph{index} 0 {PHASE_WIRE}" for index in range(16)]
     if counter:
         lines += ["xcount cnt_clk 0 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1"]
     return "\n".join(lines) + "\n"
