@@ -104,16 +104,21 @@ The ring's budget of 0.8 ps a phase, or the frequency plan that puts 600 MHz int
 Phase buffers
 -------------
 
-Each ring node drives one phase buffer (``blocks/phase_buffer.spice``), two inverters on VREG into a switch driver and a tap dummy. The buffer in the tree has minimum-size inputs and takes about 265 ps. A redesign for spacing was simulated and taken back, because it made the ff_cold runs reject many more time steps and took the clean-clone sign-off past an hour (failure log). It is described here because its figures set the next one. In it the rising edge of the ring node sets the sampling phase, so the input nfet carries the matching. It is an lvt device of 2/0.25, whose low threshold switches it where the rising node is steeper, with an lvt pfet of 1.4/0.35 that restores the inner node. The output stage is an lvt pfet of 4/0.35 and an nfet of 2.5/0.15. About 1 µm² of input gate was what the ring node can carry while the top band still reaches 600 MHz at ss_hot (619.9 MHz in band 31, blocks bench).
+Each ring node drives one phase buffer (``blocks/phase_buffer.spice``), two inverters on VREG into a switch driver, a tap dummy and 5 fF of wire. The rising edge of the ring node sets the sampling phase, so the input nfet carries the matching. It is an lvt device of 2/0.25, whose low threshold switches it where the rising node is steeper, with an lvt pfet of 1.4/0.35 that restores the inner node. The two take about 1 µm² of gate, which is what the ring node can carry while the top band still reaches 600 MHz at ss_hot. The output stage is an lvt pfet of 2.5/0.35 and an nfet of 1/0.15.
 
-Without mismatch its rising delay was 172 ps at tt and 194 ps at ss_hot (phases bench). Over ten samples at tt its delays within a sample had a standard deviation of 1.4 to 2.6 ps. Both missed the budget of 80 ps and 0.7 ps, which needs more input gate than the ring can drive until it is resized. Phase spacing over the same samples was 5.2 to 9.7 ps (clean-clone run of commit b2d7b54).
+The output stage is sized for the ff_cold runs rather than for speed. An earlier version had an lvt pfet of 4/0.35 and an nfet of 2.5/0.15 at the output. It raised each phase in about 103 ps (20 to 80 %) at ff_cold, and each rising edge drove its switch driver through its switching point fast enough that trap needed 7 to 8 ps steps against the benches' 10 ps limit. The ff_cold runs of the ring then rejected about a fifth of their time steps, and the clean-clone sign-off ran past an hour (failure log). The rejections follow the output pfet's width, not the phase wire, the tap dummy or the switch driver's output load.
 
-With the redesign we ran the phases bench's deck of mismatch sample 1 at tt (band 15, vctl 0.705 V, 597 MHz) on to 60 ns and read every phase against its ring node:
+Without mismatch the buffer's rising delay is 182.9 ps at tt, 211.9 ps at ss_hot and 153.8 ps at ff_cold (phases bench, schematic). Over ten samples at tt its delays within a sample have a standard deviation of 1.0 to 2.9 ps, and phase spacing is 6.1 to 12.0 ps with the ring nodes alone at 3.5 to 9.3 ps. The earlier output stage gave 6.0 to 11.9 ps and 1.1 to 2.6 ps on the same samples, with the same fits, and 169.2 ps at tt. The budget of 80 ps and 0.7 ps needs more input gate than the ring can drive until it is resized, and a faster output stage would bring the ff_cold stiffness back.
+
+The falling edge is slower, because the small input pfet that raises the inner node is sized to keep the ring node light. At ff_cold in band 4 it takes 207 ps from the ring node's falling mid-swing, against about 160 ps for the rising edge, and every phase is high for 0.52 of the cycle. At tt the earlier output stage gave 294 to 312 ps and a duty of 0.59 to 0.61. Only the rising edge samples, but the falling edges shorten the ADC's hold time.
+
+With the earlier output stage we ran the phases bench's deck of mismatch sample 1 at tt (band 15, vctl 0.705 V, 597 MHz) on to 60 ns and read every phase against its ring node:
 
 - The ring nodes swing from 0.07 to 1.33 V with their mid-swing at 0.70 V and a duty of 0.52 to 0.53. The phases swing from rail to rail of VREG.
-- The rising delay is 173 to 179 ps. The falling delay is 294 to 312 ps, because the small input pfet that raises the inner node on the falling ring edge is sized to keep the ring node light, so every phase is high for 0.59 to 0.61 of the cycle. Only the rising edge samples, but the falling edges spread three times as much and shorten the ADC's hold time.
 - Each phase bumps about 40 mV above VREG as its inner node rises, through the output devices' gate-drain capacitance, just before it falls.
 - Complementary phases (ph0 and ph8) show no sign of pulling apart beyond the spread of the other pairs, so a cross-coupling between them would have nothing to correct.
+
+While start holds the ring, ph0 is static and the tap's level restorer parks clk at its trip point (about 0.86 V at ff_cold), so the divider runs from a mid-rail clock. With the earlier output stage VREG came up later in the enable bench at ff_cold and the divider chattered from 1.22 µs to the end of the run. With the output stage in the tree it settles quiet, as it does with the buffer before the redesign, but the mid-rail clock remains.
 
 Running it
 ----------
