@@ -108,6 +108,8 @@ Loop benches
 - **Cycle slip at ff_cold from an unpaired feedback edge.** The first whole-loop lock run at ff_cold (band 4, trim 7) started 2944 ps off instead of 2.1 ns, slipped one cycle and ended 474 ps off after 1.25 us. The bench placed the reference 2.1 ns before the first feedback edge at least 4.1 ns after close, so the feedback edge 1.5 ns after close, whose reference edge had come before close, reached the released detector unpaired. The detector held dn for about 18 ns and pumped vctl from 0.899 to 1.19 V within two cycles. The model was not needed to tell the loop from the preset: the preset was 2.7 mV from the probe's frequency. The loop now closes 2 ns after such an edge and pairs the reference with the next one, for the lock run and the hold runs alike. The resized ring's slip at ss_hot (below) started from 2.49 ns, more than the 2.1 ns asked, which fits the same cause, but it was not rerun.
 - **Sign-off over an hour.** In the review's clean-clone run the blocks bench took about 168 CPU minutes over the three corners, most of it tuning runs of the whole PLL, and the planted pump fault ran it again at every corner. The tuning runs, the phases and ripple runs, the supply run and the loop bench's oscillator runs now simulate only the blocks that set the ring's frequency: bias, regulator, V-to-I, band decode, ring, buffers with their switch drivers, the tap stage with its dummies, and the left-out blocks' loads (the divider's clock input, the pump's bias input and the filter's tap ladder). On the same seven slots at tt this cut a tuning run from 13.9 to 4.2 ms a point, with every frequency within 0.1 % except band 0 at 0.4 % and VREG within 0.3 mV (tuning run pair, schematic). The fits regenerated from the new runs moved osc_low by 0.2 MHz and lock_time by at most 0.04 us, and the logic bench still passed all 25 cases. The blocks bench at ff_cold then took 22 CPU minutes against 46 (signoff sim, schematic).
 - **Subcircuit not found.** The level restorer lives in the divider's file, and signoff looks a subcircuit up by cell name, so the first runs stopped. The restorer is now a cell of its own that points to the divider's file.
+- **Whole-PLL operating point lost at ff_cold with the matched bias and the new phase buffer.** In the clean-clone run of commit 0446d62 the loop bench's probe run at ff_cold (band 6, trim 10, preset 0.799 V) failed dynamic and true gmin stepping and source stepping, and its transient operating point was still running after 36 CPU minutes, so the run was stopped. The same deck found its operating point with either change alone (the earlier bias, or the earlier phase buffer), and as an op analysis by source stepping. A nodeset of vref and vref_ldo alone did not help. A nodeset of VREG and every own node of the bias and the regulator, taken from the whole PLL's operating point at each corner by tools/op_guide.py into tests/cases/op_guide.txt, lets source stepping finish (probe deck at ff_cold, schematic). Every whole-PLL deck of the loop bench now carries it.
+- **make fits stopped after its first corner.** signoff sim exits 1 while any row of the blocks bench is missed or not yet measured (jitter, reference_spur and area are not built), and the target stopped on that code before copying the fit. The target now runs each corner in a fresh folder and stops only when the bench has written no fit.
 
 Ring layout
 -----------

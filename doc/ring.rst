@@ -108,15 +108,16 @@ Each ring node drives one phase buffer (``blocks/phase_buffer.spice``), two inve
 
 The output stage is sized for the ff_cold runs rather than for speed. An earlier version had an lvt pfet of 4/0.35 and an nfet of 2.5/0.15 at the output. It raised each phase in about 103 ps (20 to 80 %) at ff_cold, and each rising edge drove its switch driver through its switching point fast enough that trap needed 7 to 8 ps steps against the benches' 10 ps limit. The ff_cold runs of the ring then rejected about a fifth of their time steps, and the clean-clone sign-off ran past an hour (failure log). The rejections follow the output pfet's width, not the phase wire, the tap dummy or the switch driver's output load.
 
-Without mismatch the buffer's rising delay is 182.9 ps at tt, 211.9 ps at ss_hot and 153.8 ps at ff_cold (phases bench, schematic). Over ten samples at tt its delays within a sample have a standard deviation of 1.0 to 2.9 ps, and phase spacing is 6.1 to 12.0 ps with the ring nodes alone at 3.5 to 9.3 ps. The earlier output stage gave 6.0 to 11.9 ps and 1.1 to 2.6 ps on the same samples, with the same fits, and 169.2 ps at tt. The budget of 80 ps and 0.7 ps needs more input gate than the ring can drive until it is resized, and a faster output stage would bring the ff_cold stiffness back.
+Without mismatch the buffer's rising delay is 184.6 ps at tt, 212.1 ps at ss_hot and 155.0 ps at ff_cold (phases bench, schematic, clean-clone run of commit 0446d62). Over ten samples at tt its delays within a sample have a standard deviation of 1.04 to 2.87 ps, and phase spacing is 6.17 to 14.16 ps with the ring nodes alone at 3.45 to 10.42 ps, in band 15. The buffer before the redesign gave 36.4 to 95.1 ps in band 10. The budget of 80 ps and 0.7 ps needs more input gate than the ring can drive until it is resized, and a faster output stage would bring the ff_cold stiffness back.
 
 The falling edge is slower, because the small input pfet that raises the inner node is sized to keep the ring node light. At ff_cold in band 4 it takes 207 ps from the ring node's falling mid-swing, against about 160 ps for the rising edge, and every phase is high for 0.52 of the cycle. At tt the earlier output stage gave 294 to 312 ps and a duty of 0.59 to 0.61. Only the rising edge samples, but the falling edges shorten the ADC's hold time.
 
-With the earlier output stage we ran the phases bench's deck of mismatch sample 1 at tt (band 15, vctl 0.705 V, 597 MHz) on to 60 ns and read every phase against its ring node:
+We read mismatch sample 1 at tt phase by phase in the clean-clone run of commit 0446d62 (phases bench, band 15, vctl 0.885 V, 605.5 MHz, schematic, the run's waveform from 2 to 44 ns):
 
-- The ring nodes swing from 0.07 to 1.33 V with their mid-swing at 0.70 V and a duty of 0.52 to 0.53. The phases swing from rail to rail of VREG.
-- Each phase bumps about 40 mV above VREG as its inner node rises, through the output devices' gate-drain capacitance, just before it falls.
-- Complementary phases (ph0 and ph8) show no sign of pulling apart beyond the spread of the other pairs, so a cross-coupling between them would have nothing to correct.
+- The ring nodes swing from 0.07 to 1.38 V with their mid-swing at 0.724 to 0.726 V, and rise through it at 6.6 to 6.9 mV/ps. Their adjacent spacings are within 5.1 ps of T/16.
+- The phases swing from rail to rail of VREG. Each bumps to about 1.41 V, some 50 mV above VREG, as its inner node rises through the output devices' gate-drain capacitance, just before it falls.
+- The rising delays run from 178.2 to 187.7 ps, and the worst adjacent spacing (ph3 to ph4, 9.6 ps short) is 8.5 ps of buffer delay on top of the ring. The falling delays run from 268 to 293 ps, so every phase is high for 0.56 to 0.59 of the cycle.
+- Complementary phases do not pull apart as pairs: ph0 and ph8 rise 180.6 and 180.1 ps after their nodes, while ph4 and ph12 differ by 7.4 ps, no more than unrelated phases do. A cross-coupling between them would have nothing systematic to correct.
 
 While start holds the ring, ph0 is static and the tap's level restorer parks clk at its trip point (about 0.86 V at ff_cold), so the divider runs from a mid-rail clock. With the earlier output stage VREG came up later in the enable bench at ff_cold and the divider chattered from 1.22 µs to the end of the run. With the output stage in the tree it settles quiet, as it does with the buffer before the redesign, but the mid-rail clock remains.
 

@@ -1,10 +1,12 @@
 """Testbench decks around the whole PLL and around the blocks that set the ring's frequency, shared by the benches."""
 
 import math
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SWITCH_DRIVER = ROOT / "benches" / "switch_driver.spice"
+GUIDE = ROOT / "tests" / "cases" / "op_guide.txt"
 
 REFERENCE_HZ = 50e6
 CONTROL_RESISTANCE = 1e3  # ohms between a bench control source and its pin
@@ -34,10 +36,61 @@ def control(name, level):
     return f"v_{name} {name}_drive 0 {level}\nr_{name} {name}_drive {name} {CONTROL_RESISTANCE:g}\n"
 
 
-def pll_instance():
+# OPERATING POINT GUIDE
+# With the matched bias and the phase buffer sized for spacing, the whole PLL's operating point at ff_cold failed
+# gmin and source stepping in the loop bench's probe run, and the transient operating point that followed was still
+# running after 36 CPU minutes. Each of the two changes alone converged. A nodeset of the bias's and the regulator's
+# own nodes and of VREG lets source stepping finish there. It only guides the first iterations, so the settled answer is the
+# same; the bias has a second, zero-current solution, and the guide keeps the stepping away from it.
+class GuideError(ValueError):
+    """A guide file that is missing, garbled or lacks the corner."""
+
+
+def read_guide(path=GUIDE):
+    """Node voltages by corner from a guide file: comment lines starting with '*', then 'corner node volts' rows."""
+    path = Path(path)
+    if not path.exists():
+        raise GuideError(f"{path} is not there")
+    guide = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        fields = line.split()
+        try:
+            corner, node, volts = fields
+            volts = float(volts)
+        except ValueError:
+            raise GuideError(f"{path}:{number}: '{line}' is not 'corner node volts'") from None
+        if not (math.isfinite(volts) and -0.1 <= volts <= 2.0):
+            raise GuideError(f"{path}:{number}: {volts} V lies outside the supply")
+        guide.setdefault(corner, {})[node] = volts
+    if not guide:
+        raise GuideError(f"{path} holds no node voltages")
+    return guide
+
+
+def operating_point_guide(corner=None, path=GUIDE):
+    """.nodeset lines for VREG and the PLL's bias and regulator nodes at a corner, the one that signoff set if none
+    is given. The guide names each node as a whole-PLL deck does (vreg, xpll.vref, xpll.xbias.vbn).
+
+    A deck written outside signoff, with no corner at all, gets none. Every bench reads its corner through
+    spice.corner(), which fails there, so such a deck is never simulated by a bench."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        return ""
+    guide = read_guide(path)
+    if corner not in guide:
+        raise GuideError(f"{path} has no operating point at {corner}")
+    items = [f"v({node})={volts:.4f}" for node, volts in guide[corner].items()]
+    lines = [".nodeset " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
+    return "\n".join(lines) + "\n"
+
+
+def pll_instance(guided=True):
     phases = " ".join(f"ph{index}" for index in range(16))
     return ("xpll vdd 0 ref en bypass start n0 n1 n2 n3 band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4\n"
-            f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n")
+            f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n"
+            + (operating_point_guide() if guided else ""))
 
 
 PHASE_WIRE = "5f"  # estimated wire load, about 50 um from a phase buffer to its switch driver
@@ -143,7 +196,7 @@ def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),)):
             + f".option {options}\n")
 
 
-def closed_loop(n, band, trim, vctl, first_edge, options, close):
+def closed_loop(n, band, trim, vctl, first_edge, options, close, guided=True):
     """The whole PLL from preset band and control voltage. The pump is enabled from the start and the loop
     is closed at close (never if None); the reference starts at first_edge (idle if None)."""
     # vctl has no DC path while the detector holds the pump off, and an .ic on it left gmin and source stepping to
@@ -158,7 +211,7 @@ def closed_loop(n, band, trim, vctl, first_edge, options, close):
         pump += (f"v_close close_drive 0 pwl(0 0 {close:.4e} 0 {close + 100e-12:.4e} {{vdd}})\n"
                  f"r_close close_drive close {CONTROL_RESISTANCE:g}\n")
     return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, trim, None) + pump + reference_text
-            + "* DEVICE UNDER TEST\n" + pll_instance()
+            + "* DEVICE UNDER TEST\n" + pll_instance(guided)
             + "* LOADS\n" + loads()
             + "* PRESET\n" + preset
             + f".option {options}\n")

@@ -88,10 +88,11 @@ Figures come from a `.ci/run` on a clean clone of commit 11bf8b0 with an empty H
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
 | supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0203 % tt, 0.0243 % ss_hot, 0.0215 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
 | VREG ripple in the same runs | | 0.26 mV tt, 0.38 mV ss_hot, 0.26 mV ff_cold peak-to-peak | all | schematic | ripple bench |
-| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 36.4 to 95.1 ps, every sample with its operating point | tt | schematic | phases bench, samples 1 to 10 |
-| ring nodes' worst adjacent spacing error, same samples | | 3.1 to 7.6 ps | tt | schematic | phases bench |
-| spread of the sixteen buffer delays, same samples | | 42 to 146 ps (delays 214 to 379 ps) | tt | schematic | phases bench |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 1.54 ps tt, 1.30 ps ss_hot, 1.34 ps ff_cold (ring nodes 0.92, 0.80 and 1.04 ps) | all | schematic | phases bench |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 6.17 to 14.16 ps, every sample with its operating point | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 0446d62 |
+| ring nodes' worst adjacent spacing error, same samples | | 3.45 to 10.42 ps | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 0446d62 |
+| standard deviation of the sixteen buffer delays within a sample, same samples (budget) | ≤ 0.7 ps | 1.04 to 2.87 ps (delays 179.0 to 190.8 ps) | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 0446d62 |
+| phase buffer rising delay, no mismatch (budget) | ≤ 80 ps at ss_hot | 184.6 ps tt, 212.1 ps ss_hot, 155.0 ps ff_cold | all | schematic | phases bench, clean-clone run of commit 0446d62 |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.93 ps tt, 0.65 ps ss_hot, 1.07 ps ff_cold (ring nodes 0.71, 0.53 and 0.89 ps) | all | schematic | phases bench, clean-clone run of commit 0446d62 |
 | vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 6.17 mV (1.339 to 1.360 V) | tt | schematic | vreg bench, samples 1 to 10 (`signoff sim` of the matched bias, commit f80ff34) |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run of commit 36c0380, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
 | ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 528.1 MHz ss_hot | ss_hot | extracted | ring configuration, core bench |
