@@ -149,6 +149,7 @@ Phase spacing
 - **Phase buffer's edges stiffen the ff_cold runs.** With the redesigned phase buffer, a tuning run of the blocks bench at ff_cold took 41,007 time points with 7,194 rejected and 2,381 s of analysis, against 28,528 points with 877 rejected and 666 s with the earlier buffer (clean-clone runs of commits b2d7b54 and 11bf8b0), and the clean-clone sign-off ran past an hour. The output stage (lvt pfet 4/0.35, nfet 2.5/0.15) raised each phase in about 103 ps (20 to 80 %) at ff_cold, twice as fast as the buffer before it, and each rising edge drove its switch driver through its switching point so fast that trap wanted 7 to 8 ps steps against the deck's 10 ps. Swapped one at a time on the ff_cold phases deck, the old input stage with the new output stage rejected 804 steps and the new input stage with the old output stage none. Dropping the 5 fF wire, loading the tap dummies or the switch drivers' outputs, or ideal supplies for the buffers or the drivers left 1,010 to 1,576 rejected, while the switch drivers replaced by 20 fF capacitors rejected 67. The rejections grow steadily with the output pfet's width (90, 108, 376 and 1,295 at 2, 2.5, 3 and 4 µm). The output stage is now an lvt pfet of 2.5/0.35 and an nfet of 1/0.15: the same phases run rejects 5 steps (4,470 points, 18.3 CPU s, against 4,449 and 18.5 s for the earlier buffer) and the tuning run 27 (142.7 CPU s against 142.4 s), at a cost of about 8 ps of delay at ff_cold (schematic, scratch runs of the bench decks). A slower pfet by length (4/0.5) also removed them but added 46 ps.
 - **Divider chattering in the enable bench at ff_cold.** While start holds the ring, ph0 is static and the tap's level restorer parks clk at its trip point (about 0.86 V at ff_cold), so the TSPC divider runs from a mid-rail clock. With the redesigned buffer's strong output stage VREG sat at 3 mV instead of 247 mV before en, came up later, and the divider chattered from 1.22 µs to the end of the run under Gear, so the enable bench at ff_cold did not finish within 30 minutes. With the output stage in the tree the deck settles as before (enable_settling 0.831 µs against 0.829 µs, 2,380 time points against 2,936 for the earlier buffer, schematic). The mid-rail clock remains and is listed as tap_static_clock.
 - **Differential phase buffer did not decide on the difference (second attempt at the buffer's budget).** One cell per ring cell, with nfet 4/0.15 inputs on outp and outn, a cross-coupled lvt pfet load of 0.84/0.35, restoring pfets of 0.84/0.35 and outputs of an lvt pfet of 2/0.35 with an nfet of 1/0.15, gave delays of 176 to 191 ps at tt and 200 to 213 ps at ss_hot and delay sigmas of 1.7 to 2.9 ps at tt and 1.9 to 3.2 ps at ss_hot over ten samples (phases bench, schematic, fits of the earlier buffer), with the top band at ss_hot reaching 600 MHz only in band 31 and the sixteen buffers drawing 39 % more current. Its enable bench at ff_cold ran past signoff's 30 minutes (the deck's step stayed near 50 ps once the buffers first switched; the node was not found), and band 31 at ff_cold rejected 710 time points against none. Offsetting one device at a time showed that the input on the other ring node does not move the phase at all: the inner node falls only once the rising node is past 0.75 V, where the ring edge has slowed to 3 to 4 mV/ps, and the other inner node rises only when the falling node is near ground, so the load never regenerates at the crossing. A stronger cross-coupled load delayed the fall further (209, 233 and 274 ps for 1.5, 2.5 and 4 µm), and predriver chains added 100 ps or more. The crossing itself comes 20 to 25 ps after the rising node's mid-swing. Gain at the crossing needs a biased pair with a level restore, about 100 µA a cell. Not built.
+- **Top band of the extracted core slowed by the phase buffer's input.** With the input sized for spacing (about 1 µm² of gate on each ring node against 0.19 µm² before), the drawn core's band 31 at ss_hot and vctl 0.6 V fell from 528.1 to 482.9 MHz (core bench, extracted, clean-clone run of commit 3a2045a). The schematic top band at ss_hot fell from 685 to 616 MHz (blocks bench with the matched bias, before and after the buffer). The ring's resize must carry this load.
 - **Phase buffer's budget missed with the ring it must not slow (third attempt).** With the output stage resized for ff_cold, the single-ended buffer takes 183 ps at tt and 212 ps at ss_hot against 80 ps, and its delays within a sample have a standard deviation of 1.0 to 2.9 ps at tt against 0.7 ps (phases bench, schematic, fits of the earlier buffer). Moving input gate from the pfet to the nfet (2.8/0.25 with 0.84/0.35) gave 181 ps at ss_hot and 0.96 to 2.55 ps, but doubled the enable deck's time points at ff_cold and lengthened the falling delay to 275 ps (duty 0.56), so it was not kept. The input nfet's threshold spread over the ring node's 6.9 mV/ps alone is about 1 ps, the delay is mostly the output's rise into the switch driver, and more input gate or a stronger output would take the top band at ss_hot below 600 MHz or bring the ff_cold stiffness back. The budget waits for the ring's resize (three recorded attempts).
 - **Cross-coupled phase buffers.** A weak cross-coupled pair between each outp buffer and its outn buffer (an nfet of 0.42/0.15 and an lvt pfet of 0.42/0.35) gave a worst spacing of 6.1 to 9.6 ps over ten samples, against 5.2 to 8.5 ps without it, and added about 20 ps of delay (tt, band 10, vctl 0.744 V, design sweep). The ring nodes themselves were off by 3.6 to 8.1 ps in those samples, so the coupling had little to pull back. It was not built.
 

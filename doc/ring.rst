@@ -108,11 +108,11 @@ Each ring node drives one phase buffer (``blocks/phase_buffer.spice``), two inve
 
 The output stage is sized for the ff_cold runs rather than for speed. An earlier version had an lvt pfet of 4/0.35 and an nfet of 2.5/0.15 at the output. It raised each phase in about 103 ps (20 to 80 %) at ff_cold, and each rising edge drove its switch driver through its switching point fast enough that trap needed 7 to 8 ps steps against the benches' 10 ps limit. The ff_cold runs of the ring then rejected about a fifth of their time steps, and the clean-clone sign-off ran past an hour (failure log). The rejections follow the output pfet's width, not the phase wire, the tap dummy or the switch driver's output load.
 
-Without mismatch the buffer's rising delay is 184.6 ps at tt, 212.1 ps at ss_hot and 155.0 ps at ff_cold (phases bench, schematic, clean-clone run of commit 0446d62). Over ten samples at tt its delays within a sample have a standard deviation of 1.04 to 2.87 ps, and phase spacing is 6.17 to 14.16 ps with the ring nodes alone at 3.45 to 10.42 ps, in band 15. The buffer before the redesign gave 36.4 to 95.1 ps in band 10. The budget of 80 ps and 0.7 ps needs more input gate than the ring can drive until it is resized, and a faster output stage would bring the ff_cold stiffness back.
+Without mismatch the buffer's rising delay is 184.6 ps at tt, 212.1 ps at ss_hot and 155.0 ps at ff_cold (phases bench, schematic, clean-clone run of commit 3a2045a). Over ten samples at tt its delays within a sample have a standard deviation of 1.04 to 2.87 ps, and phase spacing is 6.17 to 14.16 ps with the ring nodes alone at 3.45 to 10.42 ps, in band 15. The buffer before the redesign gave 36.4 to 95.1 ps in band 10. The budget of 80 ps and 0.7 ps needs more input gate than the ring can drive until it is resized, and a faster output stage would bring the ff_cold stiffness back.
 
 The falling edge is slower, because the small input pfet that raises the inner node is sized to keep the ring node light. At ff_cold in band 4 it takes 207 ps from the ring node's falling mid-swing, against about 160 ps for the rising edge, and every phase is high for 0.52 of the cycle. At tt the earlier output stage gave 294 to 312 ps and a duty of 0.59 to 0.61. Only the rising edge samples, but the falling edges shorten the ADC's hold time.
 
-We read mismatch sample 1 at tt phase by phase in the clean-clone run of commit 0446d62 (phases bench, band 15, vctl 0.885 V, 605.5 MHz, schematic, the run's waveform from 2 to 44 ns):
+We read mismatch sample 1 at tt phase by phase in the clean-clone run of commit 3a2045a (phases bench, band 15, vctl 0.885 V, 605.5 MHz, schematic, the run's waveform from 2 to 44 ns):
 
 - The ring nodes swing from 0.07 to 1.38 V with their mid-swing at 0.724 to 0.726 V, and rise through it at 6.6 to 6.9 mV/ps. Their adjacent spacings are within 5.1 ps of T/16.
 - The phases swing from rail to rail of VREG. Each bumps to about 1.41 V, some 50 mV above VREG, as its inner node rises through the output devices' gate-drain capacitance, just before it falls.

@@ -57,48 +57,48 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Figures come from a `.ci/run` on a clean clone of commit 11bf8b0 with an empty HOME (this machine, 8 cores, started 19:12, 2527 s), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit 3a2045a with an empty HOME (this machine, 8 cores, started 03:56, 2849 s), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 66.4 ps tt, 101.4 ps ss_hot, 42.8 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,491, 43,281 and 57,051 points), no cycle slip |
-| initial phase step at close | ≥ 2 ns (bench) | 2090 ps tt, 2090 ps ss_hot, 2088 ps ff_cold | all | schematic | loop bench, lock run |
-| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 11.3 ps tt, 36.4 ps ss_hot, 12.2 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
-| static phase error at codes 0 and 31, whole loop | | 1.1 and −3.3 ps (charge balance 11.3 and −2.1 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
-| model_agreement: model against transistor loop | ≤ 20 % | 7.7 % tt, 9.6 % ss_hot, 2.6 % ff_cold | all | model and schematic | loop bench, lock run |
-| preset offset, preset against locked vctl (project) | ≤ 10 mV | 3.0 mV tt, 1.7 mV ss_hot, 5.7 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
-| power, regulator and buffers included | ≤ 9 mW | 5.38 mW | tt | schematic | loop bench, lock run, last ten cycles |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.06 to 2.26 MHz tt, 1.95 to 2.13 MHz ss_hot, 1.84 to 2.20 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.2° tt, 59.6° ss_hot, 59.6° ff_cold | all | model | blocks bench |
-| lock_time from reset, both calibrations | ≤ 25 µs | 22.99 µs tt, 23.59 µs ss_hot, 25.15 µs ff_cold (N = 8, a miss) | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 287 to 887 MHz tt, 237 to 688 MHz ss_hot, 386 to 1177 MHz ff_cold | all | schematic | blocks bench, tuning runs |
-| band_overlap, least | ≥ 5 % | 54.2 % tt, 51.6 % ss_hot, 51.0 % ff_cold | all | schematic | blocks bench, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.47 tt, 2.35 ss_hot, 2.39 ff_cold | all | schematic | blocks bench, tuning runs |
+| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 85.0 ps tt, 120.8 ps ss_hot, 54.0 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,422, 43,345 and 57,038 points), no cycle slip |
+| initial phase step at close | ≥ 2 ns (bench) | 2089 ps tt, 2092 ps ss_hot, 2092 ps ff_cold | all | schematic | loop bench, lock run |
+| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 17.7 ps tt, 29.8 ps ss_hot, 10.9 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
+| static phase error at codes 0 and 31, whole loop | | 14.4 and 8.5 ps (charge balance 17.7 and −0.5 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
+| model_agreement: model against transistor loop | ≤ 20 % | 7.7 % tt, 13.1 % ss_hot, 2.6 % ff_cold | all | model and schematic | loop bench, lock run |
+| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.1 mV tt, 3.2 mV ss_hot, 4.1 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
+| power, regulator and buffers included | ≤ 9 mW | 6.83 mW (5.38 mW with the buffer before the redesign and the earlier bias) | tt | schematic | loop bench, lock run, last ten cycles |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.06 to 2.17 MHz tt, 2.04 to 2.11 MHz ss_hot, 2.05 to 2.28 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.4° tt, 59.7° ss_hot, 59.9° ff_cold | all | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 23.27 µs tt, 23.63 µs ss_hot, 23.13 µs ff_cold | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 247 to 796 MHz tt, 204 to 616 MHz ss_hot, 327 to 1046 MHz ff_cold | all | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 56.8 % tt, 54.9 % ss_hot, 53.1 % ff_cold | all | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.76 tt, 2.57 ss_hot, 2.57 ff_cold | all | schematic | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
-| ring supply sensitivity at the N = 12 lock point | | 0.153 %/mV tt, 0.126 %/mV ss_hot, 0.162 %/mV ff_cold | all | schematic | blocks bench, supply run |
-| regulator PSR at 10 MHz, 3 mA | | −34.7 dB tt, −34.1 dB ss_hot, −33.4 dB ff_cold | all | schematic | blocks bench, regulator run |
-| VREG recovery to 1 mV after a 0.3 to 3 mA step | | 244 ns tt, 341 ns ss_hot, 281 ns ff_cold | all | schematic | blocks bench, regulator run |
-| ldo_dropout at 3 mA (datasheet) | none | 375 mV tt, 349 mV ss_hot, 370 mV ff_cold | all | schematic | loop bench, DC sweep of bias and regulator |
-| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.25 µs tt, 1.30 µs ss_hot, 1.09 µs ff_cold | all | schematic | enable bench |
+| ring supply sensitivity at the N = 12 lock point | | 0.149 %/mV tt, 0.114 %/mV ss_hot, 0.155 %/mV ff_cold | all | schematic | blocks bench, supply run |
+| regulator PSR at 10 MHz, 3 mA | | −34.8 dB tt, −34.3 dB ss_hot, −33.8 dB ff_cold | all | schematic | blocks bench, regulator run |
+| VREG recovery to 1 mV after a 0.3 to 3 mA step | | 245 ns tt, 337 ns ss_hot, 280 ns ff_cold | all | schematic | blocks bench, regulator run |
+| ldo_dropout at 3 mA (datasheet) | none | 368 mV tt, 344 mV ss_hot, 373 mV ff_cold | all | schematic | loop bench, DC sweep of bias and regulator |
+| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.29 µs tt, 1.48 µs ss_hot, 0.83 µs ff_cold | all | schematic | enable bench |
 | ring_release: ring swing after start is released | ≥ 1.0 V | 1.20 V tt, 1.18 V ss_hot, 1.22 V ff_cold | all | schematic | release bench |
 | window_leading, window_lagging: phase_ok with feedback 3 ns off | ≤ 0.3 V | under 0.2 mV | all | schematic | window bench |
 | window_locked: phase_ok with feedback on the reference | ≥ 1.5 V | 1.80 V tt, 1.71 V ss_hot, 1.89 V ff_cold | all | schematic | window bench |
 | window_fast: phase_ok with the ring 4 % fast | ≤ 0.3 V | under 20 nV | all | schematic | window bench |
 | logic_bench: failed checks | 0 | 0, with no listed miss | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
-| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0203 % tt, 0.0243 % ss_hot, 0.0215 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
-| VREG ripple in the same runs | | 0.26 mV tt, 0.38 mV ss_hot, 0.26 mV ff_cold peak-to-peak | all | schematic | ripple bench |
-| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 6.17 to 14.16 ps, every sample with its operating point | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 0446d62 |
-| ring nodes' worst adjacent spacing error, same samples | | 3.45 to 10.42 ps | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 0446d62 |
-| standard deviation of the sixteen buffer delays within a sample, same samples (budget) | ≤ 0.7 ps | 1.04 to 2.87 ps (delays 179.0 to 190.8 ps) | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 0446d62 |
-| phase buffer rising delay, no mismatch (budget) | ≤ 80 ps at ss_hot | 184.6 ps tt, 212.1 ps ss_hot, 155.0 ps ff_cold | all | schematic | phases bench, clean-clone run of commit 0446d62 |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.93 ps tt, 0.65 ps ss_hot, 1.07 ps ff_cold (ring nodes 0.71, 0.53 and 0.89 ps) | all | schematic | phases bench, clean-clone run of commit 0446d62 |
-| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 6.17 mV (1.339 to 1.360 V) | tt | schematic | vreg bench, samples 1 to 10 (`signoff sim` of the matched bias, commit f80ff34) |
+| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0238 % tt, 0.0297 % ss_hot, 0.0230 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
+| VREG ripple in the same runs | | 0.32 mV tt, 0.52 mV ss_hot, 0.29 mV ff_cold peak-to-peak | all | schematic | ripple bench |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 6.17 to 14.16 ps, every sample with its operating point | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 3a2045a |
+| ring nodes' worst adjacent spacing error, same samples | | 3.45 to 10.42 ps | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 3a2045a |
+| standard deviation of the sixteen buffer delays within a sample, same samples (budget) | ≤ 0.7 ps | 1.04 to 2.87 ps (delays 179.0 to 190.8 ps) | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 3a2045a |
+| phase buffer rising delay, no mismatch (budget) | ≤ 80 ps at ss_hot | 184.6 ps tt, 212.1 ps ss_hot, 155.0 ps ff_cold | all | schematic | phases bench, clean-clone run of commit 3a2045a |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.93 ps tt, 0.65 ps ss_hot, 1.07 ps ff_cold (ring nodes 0.71, 0.53 and 0.89 ps) | all | schematic | phases bench, clean-clone run of commit 3a2045a |
+| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 6.17 mV (1.339 to 1.360 V) | tt | schematic | vreg bench, samples 1 to 10 |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run of commit 36c0380, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
-| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 528.1 MHz ss_hot | ss_hot | extracted | ring configuration, core bench |
+| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 482.9 MHz ss_hot | ss_hot | extracted | ring configuration, core bench |
 | ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | ring configuration; the wiring from `signoff run signoff/ring.toml` on commit 36c0380 |
 
-Rows lock_time, phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer redesign that was tried and taken back. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.61 µs at tt, 3.32 µs at ss_hot and 3.36 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
+Rows phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The phase buffer sized for spacing and the matched bias raised the locked loop's power at tt from 5.38 to 6.83 mW; how it splits between the buffers and the bias was not measured. Its input gate also slowed the extracted core's top band at ss_hot from 528.1 to 482.9 MHz. In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback, which it had not noted in the clean-clone run of commit b4e29c2 (the earlier bias and buffer); the bench's figures settle to the values above, but that operating point was not examined further. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer's design with the attempts at its budget. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.52 µs at tt, 3.40 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
@@ -116,31 +116,29 @@ Open items, each with its reason, are in `signoff/pending`. The main ones in the
 
 ## Sign-off time
 
-A phase buffer redesigned for spacing was merged after this run and taken back, since it made the ff_cold runs reject many more time steps: its clean-clone run (commit b2d7b54) took 4571 s, and the enable bench at ff_cold did not finish within 30 minutes (see the failure log). The figures below are from the run of commit 11bf8b0, whose circuits are the ones in the tree.
-
-The clean-clone run above took 2527 s on 8 cores: 24 s of set-up, unit tests and GDS, then 1920 s for the benches of `signoff/jorvel.toml` and 584 s for its planted faults, with `signoff/ring.toml` running beside them in about 2 minutes. Three other ngspice jobs ran on the machine at nice 19 during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,491 points and 11.6 CPU minutes at tt, 43,281 and 11.3 at ss_hot, 57,051 and 16.7 at ff_cold, against a budget of 63,157 points).
+The clean-clone run above took 2849 s on 8 cores: about 20 s of set-up, unit tests and GDS, then 2301 s for the benches of `signoff/jorvel.toml` and 528 s for its planted faults, with `signoff/ring.toml` running beside them in about 3 minutes. No other job ran on the machine during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,422 points and 18.5 CPU minutes at tt, 43,345 and 16.0 at ss_hot, 57,038 and 23.7 at ff_cold, against a budget of 63,157 points).
 
 | Bench | tt CPU / wall (s) | ss_hot CPU / wall (s) | ff_cold CPU / wall (s) |
 |---|---|---|---|
-| loop | 2678 / 1723 | 1932 / 1342 | 2544 / 1919 |
-| blocks | 667 / 637 | 643 / 620 | 1179 / 827 |
-| ripple | 155 / 236 | 150 / 230 | 195 / 283 |
-| phases, no mismatch | 35 / 35 | 18 / 18 | 40 / 40 |
-| phases, samples 1 to 10 | 403 in all, 20 to 67 a sample / 41 to 255 a sample | | |
-| window (deck) | 478 / 480 | 461 / 463 | 571 / 572 |
-| release (deck) | 49 / 51 | 64 / 66 | 52 / 54 |
-| enable (deck) | not printed / 32 | not printed / 25 | not printed / 134 |
-| logic (no corner) | 16 wall | | |
-| core, ring configuration (deck, extracted) | 84 / 88 | 82 / 84 | 98 / 101 |
+| loop | 3198 / 2023 | 2315 / 1530 | 3210 / 2300 |
+| blocks | 1000 / 904 | 923 / 891 | 1408 / 981 |
+| ripple | 169 / 200 | 155 / 166 | 250 / 255 |
+| phases, no mismatch | 27 / 27 | 29 / 29 | 43 / 43 |
+| phases, samples 1 to 10 | 494 in all, 30 to 76 a sample / 54 to 253 a sample | | |
+| window (deck) | 327 / 329 | 348 / 350 | 370 / 372 |
+| release (deck) | 55 / 57 | 42 / 45 | 70 / 72 |
+| enable (deck) | not printed / 42 | not printed / 38 | not printed / 121 |
+| logic (no corner) | 19 wall | | |
+| core, ring configuration (deck, extracted) | 139 / 141 | 144 / 146 | 167 / 169 |
 
 | Planted fault | Bench it reruns | Wall (s) |
 |---|---|---|
-| pump_trim_order | blocks at every corner (CPU 671, 640 and 1200 s) | 584 |
-| ldo_miller_node | enable at every corner | 187 |
-| logic_lock_threshold | logic | 20 |
+| pump_trim_order | blocks at every corner (CPU 750, 704 and 887 s) | 528 |
+| ldo_miller_node | enable at every corner | 102 |
+| logic_lock_threshold | logic | 23 |
 | ring_layout_contact | LVS of the ring core | 2 |
 
-The loop bench at ff_cold sets the length of a sign-off. Its lock run takes about 17 CPU minutes, and the oscillator, probe, static-phase and hold runs before and after it take the rest.
+The loop bench at ff_cold sets the length of a sign-off. Its lock run takes about 24 CPU minutes, and the oscillator, probe, static-phase and hold runs before and after it take the rest.
 
 ## Running it
 
