@@ -91,7 +91,7 @@ Loop benches
 - **Code-0 check drifting late.** The whole-loop check at code 0 closes at 150 ns with VREG still about 1.9 mV short, so its ring starts 0.3 % slow and the least pump current pulls it back slowly. It read −20.8 ps against −8.0 ps from charge balance at tt, while code 31 agreed within 0.8 ps.
 - **Tuning curves depending on the sweep direction.** The regulator lags the ring's load, so VREG in a band slot read 1.31 to 1.33 V on upward band sweeps and 1.37 to 1.39 V on downward ones, and at about 1 MHz a millivolt band 0 came out non-monotone in vctl (blocks bench, tt). Bands are now swept downward only, with 300 ns after the ring starts and 200 ns after each climb back to band 31, and each slot's frequency is moved to the settled VREG with the ring's measured supply sensitivity.
 - **ff_cold fit rejected.** With that correction, band 0 at ff_cold read 483.0 MHz at 0.561 V and 483.7 MHz at 0.591 V, so the fit was not monotone and the bench exited. The two slots had run at 1.4005 and 1.3781 V of VREG, because the 0.591 V slot sat just after one run's lead, and the correction moved them by 5.9 % and 2.1 %. Each control voltage now has its own run, which starts at band 31 and sweeps down, so a band's slots share one VREG history at every control voltage.
-- **Lock time over 25 µs at ff_cold and N = 8 (first attempt).** The model gives 25.21 µs. At ff_cold the 400 MHz target lies below band 0's mid-tap frequency (435 MHz, 388 MHz at the hi tap), so band search adds its 64-cycle recount of band 0 at the hi tap, about 1.8 µs. N = 10 and 12 lock in 23.25 and 22.63 µs. The 400 ns waits for VREG and the filter before each count (raised from 120 and 200 ns with the regulator and filter changes) added about 2.6 µs to every lock in the logic bench. Row lock_time stays open.
+- **Lock time over 25 µs at ff_cold and N = 8 (first attempt).** The model gives 25.21 µs. At ff_cold the 400 MHz target lies below band 0's mid-tap frequency (435 MHz, 388 MHz at the hi tap), so band search adds its 64-cycle recount of band 0 at the hi tap, about 1.8 µs. N = 10 and 12 lock in 23.25 and 22.63 µs. The 400 ns waits for VREG and the filter before each count (raised from 120 and 200 ns with the regulator and filter changes) added about 2.6 µs to every lock in the logic bench. Row lock_time stayed open until the phase buffer sized for spacing slowed every band: band 0 at ff_cold now reaches down to 327 MHz, the 400 MHz target falls inside band 1, and N = 8 locks in 23.13 µs (blocks bench, model, clean-clone run of commit 3a2045a).
 - **Divider edge before the first reference edge.** In the behavioural loop the divider's first edge came at 0.44 ns, so the detector started with dn set and vctl moved before the phase step. The reference is now placed relative to the divider's first measured edge. The transistor loop bench does the same from a probe run with the pump off.
 - **Second transient in batch mode.** ngspice ran the transient again after the control block, doubling the run time. Every control block now ends with quit.
 - **False lock from skipped edges.** When the behavioural loop diverged, the lock error read 0 ps because failed edge measures were skipped. A missed edge now fails the run.
