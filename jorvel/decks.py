@@ -39,9 +39,9 @@ def control(name, level):
 # OPERATING POINT GUIDE
 # With the matched bias and the phase buffer sized for spacing, the whole PLL's operating point at ff_cold failed
 # gmin and source stepping in the loop bench's probe run, and the transient operating point that followed was still
-# running after 36 CPU minutes. Each of the two changes alone converged. A nodeset of the bias's and the regulator's
-# own nodes and of VREG lets source stepping finish there. It only guides the first iterations, so the settled answer is the
-# same; the bias has a second, zero-current solution, and the guide keeps the stepping away from it.
+# running after 36 CPU minutes. Each of the two changes alone converged. A nodeset of VREG and of the bias's and
+# the regulator's own nodes lets source stepping finish there. It only guides the first iterations, so the settled
+# answer is the same.
 class GuideError(ValueError):
     """A guide file that is missing, garbled or lacks the corner."""
 
@@ -86,11 +86,11 @@ def operating_point_guide(corner=None, path=GUIDE):
     return "\n".join(lines) + "\n"
 
 
-def pll_instance(guided=True):
+def pll_instance():
     phases = " ".join(f"ph{index}" for index in range(16))
     return ("xpll vdd 0 ref en bypass start n0 n1 n2 n3 band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4\n"
             f"+ force_lo force_mid force_hi pump_en close {phases}\n+ phase_ok cnt_clk vctl vreg pll\n"
-            + (operating_point_guide() if guided else ""))
+            + operating_point_guide())
 
 
 PHASE_WIRE = "5f"  # estimated wire load, about 50 um from a phase buffer to its switch driver
@@ -196,7 +196,7 @@ def oscillator(band, vctl, options, reference_offset=((0.0, 0.0),)):
             + f".option {options}\n")
 
 
-def closed_loop(n, band, trim, vctl, first_edge, options, close, guided=True):
+def closed_loop(n, band, trim, vctl, first_edge, options, close):
     """The whole PLL from preset band and control voltage. The pump is enabled from the start and the loop
     is closed at close (never if None); the reference starts at first_edge (idle if None)."""
     # vctl has no DC path while the detector holds the pump off, and an .ic on it left gmin and source stepping to
@@ -211,7 +211,7 @@ def closed_loop(n, band, trim, vctl, first_edge, options, close, guided=True):
         pump += (f"v_close close_drive 0 pwl(0 0 {close:.4e} 0 {close + 100e-12:.4e} {{vdd}})\n"
                  f"r_close close_drive close {CONTROL_RESISTANCE:g}\n")
     return ("* SOURCES\n" + supplies() + start_pulse() + static_controls(n, band, trim, None) + pump + reference_text
-            + "* DEVICE UNDER TEST\n" + pll_instance(guided)
+            + "* DEVICE UNDER TEST\n" + pll_instance()
             + "* LOADS\n" + loads()
             + "* PRESET\n" + preset
             + f".option {options}\n")

@@ -38,7 +38,6 @@ def test_whole_pll_decks_carry_the_guide(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
     ff_cold = decks.closed_loop(12, 6, 10, 0.8, None, "reltol=1e-3", None)
     assert ".nodeset v(vreg)=1.3630" in ff_cold
-    assert ".nodeset" not in decks.closed_loop(12, 6, 10, 0.8, None, "reltol=1e-3", None, guided=False)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert ".nodeset v(vreg)=1.3503" in decks.pll_instance()
 

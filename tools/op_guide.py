@@ -4,6 +4,7 @@ The run folder is one bench's spec folder of a signoff run (for example build/si
 header.spice and cells.spice under each corner's name."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -33,10 +34,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(decks.GUIDE))
     parser.add_argument("--work", default="build/op_guide")
     arguments = parser.parse_args(argv)
+    # The guide being written must not guide its own runs.
+    os.environ.pop("SIGNOFF_CORNER", None)
     rows = []
     for corner in CORNERS:
         folder = Path(arguments.run) / corner
-        body = decks.closed_loop(12, 16, 16, 0.85, None, "method=trap reltol=1e-3", None, guided=False)
+        body = decks.closed_loop(12, 16, 16, 0.85, None, "method=trap reltol=1e-3", None)
         body += ".control\nset width=400\nop\nprint all\nquit\n.endc\n"
         text = spice.deck(f"operating point guide at {corner}", body, folder / "header.spice", folder / "cells.spice")
         log = spice.run(text, Path(arguments.work) / corner, "op")
