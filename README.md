@@ -98,7 +98,7 @@ Figures come from a `.ci/run` on a clean clone of commit 3a2045a with an empty H
 | ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 482.9 MHz ss_hot | ss_hot | extracted | ring configuration, core bench |
 | ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | ring configuration; the wiring from `signoff run signoff/ring.toml` on commit 36c0380 |
 
-Rows phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The phase buffer sized for spacing and the matched bias raised the locked loop's power at tt from 5.38 to 6.83 mW; how it splits between the buffers and the bias was not measured. Its input gate also slowed the extracted core's top band at ss_hot from 528.1 to 482.9 MHz. In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback, which it had not noted in the clean-clone run of commit b4e29c2 (the earlier bias and buffer); the bench's figures settle to the values above, but that operating point was not examined further. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer's design with the attempts at its budget. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.52 µs at tt, 3.40 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
+Rows phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The phase buffer sized for spacing and the matched bias raised the locked loop's power at tt from 5.38 to 6.83 mW. The osc bench at tt (`make osc`, schematic, commit dfb8bf5) gives the sixteen buffers 0.58 mA and the ring 2.08 mA at 605 MHz in band 15; with the heavier buffer input the ring needs band 15 instead of band 10 for 600 MHz, but the earlier buffer was not run on the same bench, so the split of the rise is not measured. Its input gate also slowed the extracted core's top band at ss_hot from 528.1 to 482.9 MHz. In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback, which it had not noted in the clean-clone run of commit b4e29c2 (the earlier bias and buffer); the bench's figures settle to the values above, but that operating point was not examined further. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer's design with the attempts at its budget. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.52 µs at tt, 3.40 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
