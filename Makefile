@@ -6,9 +6,13 @@ SIGNOFF ?= signoff
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/jorvel.toml
 FIT_CORNERS := tt ss_hot ff_cold
+SWEEP_SETTINGS := none_n3_p5 r1k5_n3_p5 r1k_n3_p5 r700_n3_p5 r1k_n4_p7 r3k_i3k_n3_p5 r5k_i3k_n3_p5 r5k_i5k_n3_p5 \
+  r3k_i5k_n3_p5 n_r5k_i3k_n3_p5 n_r5k_i5k_n3_p5 n_r3k_i3k_n3_p5 n_r5k_i3k_n4_p7 n_r5k_i3k_n3_p5_xp2 \
+  n_r8k_i2k_n3_p5_xp2 n_r5k_i5k_n4_p7_xp2 wide s3_r3k_i3k s3_r5k_i3k t3_r5k_i3k t3_r5k_i5k t4_r5k_i3k
+SPREAD_SETTINGS := $(foreach seed,1 2 3 4 5,chosen_spread$(seed) chosen_inner_spread$(seed) wide_spread$(seed))
 DECKS := ldo startup osc ring_release divider pfd pump filter loop_behavioural
 
-.PHONY: help setup test lock tune fits logic core plots signoff lock-check gds layout-plot temperature ring-mismatch $(DECKS)
+.PHONY: help setup test lock tune fits logic core plots signoff lock-check gds layout-plot temperature ring-mismatch phase-sweep $(DECKS)
 
 help:
 	@echo "make lock      transistor loop locking at N = 12, corner $(CORNER); plots doc/plots/lock_transient.png"
@@ -20,7 +24,8 @@ help:
 	@echo "make core      ring core with its buffer load, top band at corner $(CORNER)"
 	@echo "make gds       ring core layout, build/gds/ring.gds"
 	@echo "make temperature  band held from -40 to 125 C at tt, ss_hot and ff_cold (about 40 minutes a corner)"
-	@echo "make ring-mismatch  spacing change from each group of ring devices moved by its sigma(VTH), tt (about 10 minutes)"
+	@echo "make ring-mismatch  spacing change from each group of ring devices moved by its sigma(VTH), corner $(CORNER) (about 10 minutes)"
+	@echo "make phase-sweep  averaging rings and phase buffer on ten mismatch samples at ss_hot and ff_cold (about 80 minutes)"
 	@echo "make layout-plot  picture of the ring core layout, doc/plots/ring_layout.png"
 	@echo "make signoff   every bench at every corner, both configurations, through signoff"
 	@echo "make <deck>    one block testbench at tt: $(DECKS)"
@@ -80,10 +85,17 @@ temperature:
 # ignored because signoff sim exits 1 on the missed phase_spacing rows; a phases run that did not finish leaves
 # no sample run, and the ring_mismatch bench then fails.
 ring-mismatch:
-	rm -rf build/sim/phases_tt_mismatch build/sim/ring_mismatch
-	-$(SIGNOFF) sim $(CONFIG) phases --corner tt --samples 2 --out build/sim/phases_tt_mismatch
-	$(SIGNOFF) sim sweeps/ring_mismatch.toml ring_mismatch --corner tt --out build/sim/ring_mismatch
-	@echo "table in build/sim/ring_mismatch/spec/ring_mismatch/tt/ring_mismatch.json, run log beside it in command.log"
+	rm -rf build/sim/phases_$(CORNER)_mismatch build/sim/ring_mismatch_$(CORNER)
+	-$(SIGNOFF) sim $(CONFIG) phases --corner $(CORNER) --samples 2 --out build/sim/phases_$(CORNER)_mismatch
+	$(SIGNOFF) sim sweeps/ring_mismatch.toml ring_mismatch --corner $(CORNER) --out build/sim/ring_mismatch_$(CORNER)
+	@echo "table in build/sim/ring_mismatch_$(CORNER)/spec/ring_mismatch/$(CORNER)/ring_mismatch.json, run log beside it in command.log"
+
+# The rings' own unit spread is read from runs without mismatch, each unit moved by its own draw.
+phase-sweep: setup
+	$(PYTHON) tools/phase_sweep.py --corners ss_hot,ff_cold $(SWEEP_SETTINGS)
+	$(PYTHON) tools/phase_sweep.py --corners tt --out build/sweep/phase_average_tt none n_r5k_i5k_n3_p5
+	$(PYTHON) tools/phase_sweep.py --corners ss_hot --samples 0 --out build/sweep/unit_spread $(SPREAD_SETTINGS)
+	@echo "tables in build/sweep/phase_average/table.txt, build/sweep/phase_average_tt/table.txt and build/sweep/unit_spread/table.txt"
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

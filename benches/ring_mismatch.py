@@ -64,8 +64,7 @@ def sample_spacing(folder):
     runs = sorted(Path(folder).glob("run_*/run_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
     if not runs:
         raise spice.SimulationError(f"{folder} holds no phases run")
-    vectors = [f"v({name})" for name in bench.PHASE_NAMES + RING_NAMES]
-    time, waves = spice.read_wrdata(runs[-1], vectors)
+    time, waves = spice.read_wrdata(runs[-1], bench.VECTORS)
     start = decks.START_RELEASE + bench.SETTLE_CYCLES / bench.TARGET_HZ
     edges = phases.rising_edges(time, {node: waves[f"v({node})"] for node in RING_NAMES}, start,
                                 bench.MEASURED_CYCLES - 4)
@@ -97,11 +96,12 @@ def device_thresholds(corner, name, paths):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("sample", help="folder of a phases bench run with mismatch, for the comparison")
+    parser.add_argument("sample", help="folder of a phases bench run with mismatch, for the comparison; {corner} "
+                                           "stands for the corner's name")
     arguments = parser.parse_args(argv)
     corner = spice.corner()
     fit = model.read_fit(ROOT / "tests" / "cases" / f"fit_blocks_{corner['name']}.json")
-    folder = ROOT / arguments.sample
+    folder = ROOT / arguments.sample.format(corner=corner["name"])
     sample, sample_run = sample_spacing(folder)
     sample_corner = dict(corner, header=folder / "header.spice")
 

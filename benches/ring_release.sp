@@ -7,6 +7,7 @@ Jorvel ring start from the alternating common-mode state
 .include ../blocks/ring.spice
 .include ../blocks/band_decode.spice
 .include ../blocks/phase_buffer.spice
+.include ../blocks/phase_average.spice
 .include switch_driver.spice
 
 * OPTIONS
@@ -66,22 +67,24 @@ Cw13 p13 0 3f
 Cw14 p14 0 3f
 Cw15 p15 0 3f
 
-Xbuf0 p0 ph0 vreg_buf 0 phase_buffer
-Xbuf1 p1 ph1 vreg_buf 0 phase_buffer
-Xbuf2 p2 ph2 vreg_buf 0 phase_buffer
-Xbuf3 p3 ph3 vreg_buf 0 phase_buffer
-Xbuf4 p4 ph4 vreg_buf 0 phase_buffer
-Xbuf5 p5 ph5 vreg_buf 0 phase_buffer
-Xbuf6 p6 ph6 vreg_buf 0 phase_buffer
-Xbuf7 p7 ph7 vreg_buf 0 phase_buffer
-Xbuf8 p8 ph8 vreg_buf 0 phase_buffer
-Xbuf9 p9 ph9 vreg_buf 0 phase_buffer
-Xbuf10 p10 ph10 vreg_buf 0 phase_buffer
-Xbuf11 p11 ph11 vreg_buf 0 phase_buffer
-Xbuf12 p12 ph12 vreg_buf 0 phase_buffer
-Xbuf13 p13 ph13 vreg_buf 0 phase_buffer
-Xbuf14 p14 ph14 vreg_buf 0 phase_buffer
-Xbuf15 p15 ph15 vreg_buf 0 phase_buffer
+Xbuf0 p0 mid0 ph0 vreg_buf 0 phase_buffer
+Xbuf1 p1 mid1 ph1 vreg_buf 0 phase_buffer
+Xbuf2 p2 mid2 ph2 vreg_buf 0 phase_buffer
+Xbuf3 p3 mid3 ph3 vreg_buf 0 phase_buffer
+Xbuf4 p4 mid4 ph4 vreg_buf 0 phase_buffer
+Xbuf5 p5 mid5 ph5 vreg_buf 0 phase_buffer
+Xbuf6 p6 mid6 ph6 vreg_buf 0 phase_buffer
+Xbuf7 p7 mid7 ph7 vreg_buf 0 phase_buffer
+Xbuf8 p8 mid8 ph8 vreg_buf 0 phase_buffer
+Xbuf9 p9 mid9 ph9 vreg_buf 0 phase_buffer
+Xbuf10 p10 mid10 ph10 vreg_buf 0 phase_buffer
+Xbuf11 p11 mid11 ph11 vreg_buf 0 phase_buffer
+Xbuf12 p12 mid12 ph12 vreg_buf 0 phase_buffer
+Xbuf13 p13 mid13 ph13 vreg_buf 0 phase_buffer
+Xbuf14 p14 mid14 ph14 vreg_buf 0 phase_buffer
+Xbuf15 p15 mid15 ph15 vreg_buf 0 phase_buffer
+Xaverage mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 0 phase_average
 
 * LOADS
 * The divider tap stands as its level-restoring input inverter on vdd.

@@ -31,22 +31,26 @@ Cw14 r14 vss 3f $ estimated wire load
 Cw15 r15 vss 3f $ estimated wire load
 
 * PHASE BUFFERS
-xbuffer0 r0 ph0 vreg vss phase_buffer
-xbuffer1 r1 ph1 vreg vss phase_buffer
-xbuffer2 r2 ph2 vreg vss phase_buffer
-xbuffer3 r3 ph3 vreg vss phase_buffer
-xbuffer4 r4 ph4 vreg vss phase_buffer
-xbuffer5 r5 ph5 vreg vss phase_buffer
-xbuffer6 r6 ph6 vreg vss phase_buffer
-xbuffer7 r7 ph7 vreg vss phase_buffer
-xbuffer8 r8 ph8 vreg vss phase_buffer
-xbuffer9 r9 ph9 vreg vss phase_buffer
-xbuffer10 r10 ph10 vreg vss phase_buffer
-xbuffer11 r11 ph11 vreg vss phase_buffer
-xbuffer12 r12 ph12 vreg vss phase_buffer
-xbuffer13 r13 ph13 vreg vss phase_buffer
-xbuffer14 r14 ph14 vreg vss phase_buffer
-xbuffer15 r15 ph15 vreg vss phase_buffer
+xbuffer0 r0 mid0 ph0 vreg vss phase_buffer
+xbuffer1 r1 mid1 ph1 vreg vss phase_buffer
+xbuffer2 r2 mid2 ph2 vreg vss phase_buffer
+xbuffer3 r3 mid3 ph3 vreg vss phase_buffer
+xbuffer4 r4 mid4 ph4 vreg vss phase_buffer
+xbuffer5 r5 mid5 ph5 vreg vss phase_buffer
+xbuffer6 r6 mid6 ph6 vreg vss phase_buffer
+xbuffer7 r7 mid7 ph7 vreg vss phase_buffer
+xbuffer8 r8 mid8 ph8 vreg vss phase_buffer
+xbuffer9 r9 mid9 ph9 vreg vss phase_buffer
+xbuffer10 r10 mid10 ph10 vreg vss phase_buffer
+xbuffer11 r11 mid11 ph11 vreg vss phase_buffer
+xbuffer12 r12 mid12 ph12 vreg vss phase_buffer
+xbuffer13 r13 mid13 ph13 vreg vss phase_buffer
+xbuffer14 r14 mid14 ph14 vreg vss phase_buffer
+xbuffer15 r15 mid15 ph15 vreg vss phase_buffer
+
+* AVERAGING RING
+xaverage mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vss phase_average
 
 * DIVIDER TAP AND ITS DUMMIES
 * Every phase carries the same restorer input, so the tap adds no systematic spacing error.

@@ -152,6 +152,19 @@ Phase spacing
 - **Top band of the extracted core slowed by the phase buffer's input.** With the input sized for spacing (about 1 µm² of gate on each ring node against 0.19 µm² before), the drawn core's band 31 at ss_hot and vctl 0.6 V fell from 528.1 to 482.9 MHz (core bench, extracted, clean-clone run of commit 3a2045a). The schematic top band at ss_hot fell from 685 to 616 MHz (blocks bench with the matched bias, before and after the buffer). The ring's resize must carry this load.
 - **Phase buffer's budget missed with the ring it must not slow (third attempt).** With the output stage resized for ff_cold, the single-ended buffer takes 183 ps at tt and 212 ps at ss_hot against 80 ps, and its delays within a sample have a standard deviation of 1.0 to 2.9 ps at tt against 0.7 ps (phases bench, schematic, fits of the earlier buffer). Moving input gate from the pfet to the nfet (2.8/0.25 with 0.84/0.35) gave 181 ps at ss_hot and 0.96 to 2.55 ps, but doubled the enable deck's time points at ff_cold and lengthened the falling delay to 275 ps (duty 0.56), so it was not kept. The input nfet's threshold spread over the ring node's 6.9 mV/ps alone is about 1 ps, the delay is mostly the output's rise into the switch driver, and more input gate or a stronger output would take the top band at ss_hot below 600 MHz or bring the ff_cold stiffness back. The budget waits for the ring's resize (three recorded attempts).
 - **Cross-coupled phase buffers.** A weak cross-coupled pair between each outp buffer and its outn buffer (an nfet of 0.42/0.15 and an lvt pfet of 0.42/0.35) gave a worst spacing of 6.1 to 9.6 ps over ten samples, against 5.2 to 8.5 ps without it, and added about 20 ps of delay (tt, band 10, vctl 0.744 V, design sweep). The ring nodes themselves were off by 3.6 to 8.1 ps in those samples, so the coupling had little to pull back. It was not built.
+- **Spacing missed with the averaging rings (recorded attempt at phase_spacing).** With both averaging rings of 5 kΩ and the output stage of 5/0.35 and 3/0.15, the worst adjacent spacing error over ten samples is 8.56 ps at tt, 9.26 ps at ss_hot and 8.72 ps at ff_cold against 6 ps, with mean rms errors of 2.14, 2.74 and 2.70 ps (``make phase-sweep``, schematic). Without the rings it was 14.16, 17.68 and 14.53 ps. About half of the ring nodes' 3.0 to 4.6 ps rms reaches the phases, and the buffers and the units leave 1.4 to 2.0 ps rms of their own (estimate from the samples), more than the 1.4 ps aim. The sweep of 22 settings is tabled in the ring's design note. The ring's resize and a quieter buffer must both follow.
+- **Output ring alone does not average at ff_cold.** A ring of 700 Ω to 1.5 kΩ between the phases halved the spacing error at ss_hot but left ff_cold at 4.3 ps rms, the ring nodes' own 4.2 ps, and slowed every rising edge to 168 to 253 ps. The averaging was moved to the buffers' inner nodes, whose slow edges overlap their neighbours', with a weak output ring for the output stage's own spread.
+- **Inner ring holds the inner node off its rail at ss_hot.** With a 3 kΩ inner ring the inner node reached only 0.96 V of VREG's 1.35 V at ss_hot, because the input pfet of 1.4/0.35 charges it slowly against its neighbours. The output pfet stayed partly on and the phase's low level rose to 0.27 V (19.6 % of VREG). A 5 kΩ inner ring of narrow units keeps it at 2.7 %.
+- **Rise time missed at ss_hot (three recorded attempts at phase_rise_time).** The slowest averaged phase rises in 184 ps (20 to 80 %) at ss_hot against 150 ps. Averaging spreads each edge over its neighbours'.
+
+  1. Output ring alone with output stages up to 7/0.35 and 4/0.15: 197 to 253 ps at ss_hot.
+  2. Inner and output rings with narrow units and stronger stages: 158 ps with an output stage of 7/0.35 and 4/0.15 and an input pfet of 2/0.35, but that input slowed the ring so that two of ten samples at ss_hot no longer reached 600 MHz in band 31. Without the larger input pfet the larger output stage loaded the inner node and lifted the low level to 23 %.
+  3. Chains of three and four inverters, which restore the edge after the averaged node: 144 to 165 ps, but the stages after the slow averaged node add 4.5 to 7.5 ps rms of unaveraged spacing error (worst 12.3 to 21.7 ps).
+
+  The rise time waits for a ring node that the input stage can follow with more gate, which the ring's resize must leave room for.
+
+- **Averaging units too narrow for their own spread.** Units of 0.69 by 9.72 µm (1.38 % of R from the kit's terms) spend about 0.9 ps rms of spacing by themselves at ss_hot, against 0.3 ps (five draws without other mismatch). Units of 2.85 µm meet it at 0.24 ps, but their 24 fF at 5 kΩ lifts the phases' low level to 47.8 % of VREG at ss_hot through the inner ring. Open item ``average_unit_spread``.
+- **Phases search alternating across the target.** With the stronger output stage the ring at ss_hot ran 636 MHz at vctl 0.75 V and 565 MHz at 1.06 V in one sample, while the fit, scaled by each run's ratio, sent the search between the two for all four runs. The search now interpolates between the nearest runs either side of the target once it has them, or through the last two runs of the band.
 
 Ring mismatch sweep
 -------------------

@@ -144,7 +144,7 @@ DIVIDER_INPUT = "12f"
 
 def ring_path(reference_offset=((0.0, 0.0),)):
     """What sets the ring's frequency, as netlist lines: bias, regulator, V-to-I, band decode, ring, the phase
-    buffers and the divider's tap stage with its dummies. The divider, detector, pump and filter are left out.
+    buffers with their averaging ring and the divider's tap stage with its dummies. The divider, detector, pump and filter are left out.
 
     A source in series between the bias's vref_ldo and the regulator's reference input moves VREG through the real
     regulator: reference_offset is a list of (time, volts) corners of its waveform."""
@@ -158,8 +158,10 @@ def ring_path(reference_offset=((0.0, 0.0),)):
              "xvtoi vreg 0 vctl vlat vtoi",
              "xdecode vdd 0 band0 band1 band2 band3 band4 bn0 bn1 bn2 bn3 bn4 band_decode",
              f"xring vreg 0 bn0 bn1 bn2 bn3 bn4 vlat start {phases} ring",
-             "* PHASE BUFFERS AND DIVIDER TAP"]
-    lines += [f"xbuffer{index} r{index} ph{index} vreg 0 phase_buffer" for index in range(16)]
+             "* PHASE BUFFERS, AVERAGING RING AND DIVIDER TAP"]
+    lines += [f"xbuffer{index} r{index} mid{index} ph{index} vreg 0 phase_buffer" for index in range(16)]
+    lines += [f"xaverage {' '.join(f'mid{index}' for index in range(16))} {' '.join(f'ph{index}' for index in range(16))} "
+              "0 phase_average"]
     lines += ["xtap ph0 clk vdd 0 level_restore"]
     lines += [f"xdummy{index} ph{index} idle{index} vdd 0 level_restore" for index in range(1, 16)]
     lines += ["* LOADS OF THE LEFT-OUT BLOCKS",

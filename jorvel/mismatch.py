@@ -123,8 +123,11 @@ def offset_control(offsets, record):
     return shown + moves, shown
 
 
-def check_offsets(record, offsets, tolerance=1e-7):
-    """Raise unless the record text holds each offset's delvto twice, moved by exactly its offset."""
+def check_offsets(record, offsets, tolerance=1.5e-6):
+    """Raise unless the record text holds each offset's delvto twice, moved by its offset.
+
+    ngspice prints six significant digits, so a delvto of -0.109279 V carries up to 0.5 uV of rounding and the
+    difference of two up to 1 uV (ss_hot, secondary pair)."""
     values = {}
     for path, value in PRINTED.findall(record):
         values.setdefault(path.lower(), []).append(float(value))

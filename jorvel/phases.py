@@ -29,28 +29,117 @@ class Spacing:
         index = int(np.argmax(np.abs(self.errors)))
         return self.order[index], self.order[(index + 1) % len(self.order)]
 
+    @property
+    def rms(self):
+        return rms(self.errors, len(self.order))
 
-def rising_edges(time, waves, start, minimum_cycles):
-    """Rising mid-swing crossings of each phase from start on. Mid-swing is halfway between the phase's own
-    lowest and highest value in that span."""
-    time = np.asarray(time, dtype=float)
+
+@dataclasses.dataclass(frozen=True)
+class Skew:
+    order: tuple  # phase names in ring order
+    deviations: np.ndarray  # s, each phase's place less k sixteenths of the period, less the mean of all
+
+    @property
+    def rms(self):
+        return rms(self.deviations, len(self.order))
+
+    @property
+    def worst(self):
+        return float(np.max(np.abs(self.deviations)))
+
+    @property
+    def worst_phase(self):
+        return self.order[int(np.argmax(np.abs(self.deviations)))]
+
+
+@dataclasses.dataclass(frozen=True)
+class Swing:
+    lows: dict  # V, each phase's lowest value over the window
+    highs: dict  # V, each phase's highest value over the window
+    supply: float  # V, mean VREG over the window
+
+    @property
+    def low_phase(self):
+        return max(self.lows, key=self.lows.get)
+
+    @property
+    def high_phase(self):
+        return min(self.highs, key=self.highs.get)
+
+    @property
+    def low(self):
+        return self.lows[self.low_phase]
+
+    @property
+    def high(self):
+        return self.highs[self.high_phase]
+
+    @property
+    def low_percent(self):
+        return 100 * self.low / self.supply
+
+    @property
+    def high_percent(self):
+        return 100 * self.high / self.supply
+
+
+def _array(values, what):
+    try:
+        return np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError(f"{what} is not a list of numbers") from None
+
+
+def rms(values, count=PHASES):
+    values = _array(values, "an rms input")
+    if values.ndim != 1:
+        raise measure.MeasurementError("an rms input is not a flat list")
+    if values.size != count:
+        raise measure.MeasurementError(f"{values.size} values for an rms, {count} expected")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("a value for an rms is not a number")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def _window(time, waves, start):
+    """Time from start on, and each wave over the same span."""
+    time = _array(time, "the time vector")
     if time.ndim != 1 or time.size < 2:
         raise measure.MeasurementError("the time vector is empty")
+    if not np.all(np.isfinite(time)):
+        raise measure.MeasurementError("the time vector holds a value that is not a number")
     inside = time >= start
     if np.count_nonzero(inside) < 2:
         raise measure.MeasurementError(f"the run ends before {start:.4g} s")
-    edges = {}
+    if not waves:
+        raise measure.MeasurementError("there are no phases")
+    spans = {}
     for name, wave in waves.items():
-        wave = np.asarray(wave, dtype=float)
+        wave = _array(wave, name)
         if wave.shape != time.shape:
             raise measure.MeasurementError(f"{name} has {wave.size} points against {time.size} of time")
         span = wave[inside]
         if not np.all(np.isfinite(span)):
             raise measure.MeasurementError(f"{name} holds a value that is not a number")
-        low, high = float(span.min()), float(span.max())
-        if high - low < LEAST_SWING:
-            raise measure.MeasurementError(f"{name} swings {1e3 * (high - low):.0f} mV, so it never crosses")
-        found = measure.crossings(time[inside], span, 0.5 * (low + high), "rise")
+        spans[name] = span
+    return time[inside], spans
+
+
+def _swing(name, span):
+    low, high = float(span.min()), float(span.max())
+    if high - low < LEAST_SWING:
+        raise measure.MeasurementError(f"{name} swings {1e3 * (high - low):.0f} mV, so it never crosses")
+    return low, high
+
+
+def rising_edges(time, waves, start, minimum_cycles):
+    """Rising mid-swing crossings of each phase from start on. Mid-swing is halfway between the phase's own
+    lowest and highest value in that span."""
+    window, spans = _window(time, waves, start)
+    edges = {}
+    for name, span in spans.items():
+        low, high = _swing(name, span)
+        found = measure.crossings(window, span, 0.5 * (low + high), "rise")
         if found.size < minimum_cycles + 1:
             raise measure.MeasurementError(f"{name} has {found.size} rising edges, {minimum_cycles + 1} are needed")
         edges[name] = found
@@ -113,6 +202,83 @@ def spacing(edges, first="ph0", phases=PHASES):
         gaps.append(float(np.mean(gap)))
         cycles = int(np.count_nonzero(kept)) if cycles is None else min(cycles, int(np.count_nonzero(kept)))
     return Spacing(period=cycle, order=order, gaps=np.array(gaps), cycles=cycles)
+
+
+def skew(edges, spacing):
+    """Each phase's mean place after the first phase in ring order, less its k sixteenths of the period, with the
+    mean of all removed.
+
+    Every phase is read over the same edges of the first phase, those that every phase follows within the run, so
+    that a drift of the period over the window leaves the places alone. A place that moves by more than half a slot
+    between cycles means that two phases swap places or an edge is lost, and it raises."""
+    order = spacing.order
+    slot = spacing.period / len(order)
+    found = {}
+    for name in order:
+        if name not in edges:
+            raise measure.MeasurementError(f"there are no edges of {name}")
+        times = _array(edges[name], f"the edges of {name}")
+        if times.ndim != 1 or times.size < 2:
+            raise measure.MeasurementError(f"{name} needs two edges for its place")
+        if not np.all(np.isfinite(times)):
+            raise measure.MeasurementError(f"an edge of {name} is not a number")
+        found[name] = times
+
+    # Edges of the first phase that every phase follows
+    leading = found[order[0]]
+    leading = leading[leading <= min(times[-1] for times in found.values())]
+    if leading.size < 2:
+        raise measure.MeasurementError(f"fewer than two edges of {order[0]} are followed by every phase")
+
+    places = []
+    for position, name in enumerate(order):
+        following = found[name]
+        offset = following[np.searchsorted(following, leading, side="left")] - leading
+        if np.ptp(offset) > 0.5 * slot:
+            raise measure.MeasurementError(f"{order[0]} to {name}: the place moves from {1e12 * offset.min():.1f} "
+                                           f"to {1e12 * offset.max():.1f} ps between cycles")
+        places.append(float(np.mean(offset)) - position * slot)
+    places = np.array(places)
+    return Skew(order=order, deviations=places - places.mean())
+
+
+def swing(time, waves, supply, start):
+    """Lowest and highest value of each phase from start on, and the mean of the supply over the same span."""
+    window, spans = _window(time, waves, start)
+    _, rails = _window(time, {"VREG": supply}, start)
+    level = measure.mean(window, rails["VREG"], window[0], window[-1])
+    if level <= 0:
+        raise measure.MeasurementError(f"VREG is {level:.3f} V over the window")
+    lows = {name: float(span.min()) for name, span in spans.items()}
+    highs = {name: float(span.max()) for name, span in spans.items()}
+    return Swing(lows=lows, highs=highs, supply=level)
+
+
+def rise_times(time, waves, start, minimum_cycles):
+    """Mean 20 % to 80 % rise time of each phase from start on, over every rising edge that crosses both levels
+    inside the span. The levels lie between the phase's own lowest and highest value in that span.
+
+    An edge that passes 20 % and then passes it again before it reaches 80 % is a runt, and it raises. An edge cut
+    short by either end of the span is left out."""
+    window, spans = _window(time, waves, start)
+    result = {}
+    for name, span in spans.items():
+        low, high = _swing(name, span)
+        starts = measure.crossings(window, span, low + 0.2 * (high - low), "rise")
+        ends = measure.crossings(window, span, low + 0.8 * (high - low), "rise")
+        durations = []
+        for index, begin in enumerate(starts):
+            later = ends[ends > begin]
+            following = starts[index + 1] if index + 1 < starts.size else np.inf
+            if later.size and later[0] < following:
+                durations.append(later[0] - begin)
+            elif np.isfinite(following):
+                raise measure.MeasurementError(f"{name} rises past 20 % at {1e9 * begin:.3f} ns but not on to 80 %")
+        if len(durations) < minimum_cycles:
+            raise measure.MeasurementError(f"{name} has {len(durations)} whole rising edges, "
+                                           f"{minimum_cycles} are needed")
+        result[name] = float(np.mean(durations))
+    return result
 
 
 def delays(inputs, outputs, pairs):

@@ -95,6 +95,13 @@ def test_an_offset_not_read_back_fails():
         mismatch.check_offsets(f"{path} = 0.000000e+00\n", [(path, 0.01)])
 
 
+def test_an_offset_read_back_through_six_digits_passes():
+    path = f"@m.x1.m{NFET}[delvto]"
+    mismatch.check_offsets(f"{path} = -0.109279\n{path} = -0.101263\n", [(path, 8.016110e-03)])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.check_offsets(f"{path} = -0.109279\n{path} = -0.101263\n", [(path, 8.026110e-03)])
+
+
 # RING DEVICES
 def test_ring_devices_are_read_with_their_sizes():
     text = (ROOT / "blocks" / "ring_cell.spice").read_text()
@@ -192,7 +199,7 @@ def test_expected_rms_is_the_mean_over_draws():
 
 # PHASES RUN OF A MISMATCH SAMPLE
 def write_run(folder, number, delays):
-    """A phases bench run file: time, sixteen phases, then the sixteen ring nodes."""
+    """A phases bench run file: time, sixteen phases, the sixteen ring nodes, then VREG and the supply current."""
     order = [f"r{index}" for index in range(16)]
     time = np.arange(0.0, 40e-9, 2e-12)
     columns = [time] + [np.zeros_like(time)] * 16
@@ -202,6 +209,7 @@ def write_run(folder, number, delays):
                          for shift, level in ((-20e-12, 0.0), (20e-12, 1.3), (PERIOD / 2 - 20e-12, 1.3),
                                               (PERIOD / 2 + 20e-12, 0.0))])
         columns.append(np.interp(time, *zip(*points)))
+    columns += [np.full_like(time, 1.35), np.full_like(time, -3e-3)]
     path = folder / f"run_{number}" / f"run_{number}.txt"
     path.parent.mkdir(parents=True)
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")

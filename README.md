@@ -12,6 +12,7 @@ Each ring cell has a main NMOS pair fed by the previous cell, a secondary PMOS p
                           └── divider (÷8..12) ◄── level restore ◄────── ph0 tap (equal dummies on all) ◄┘
                               prescaler ÷4 ─► cnt_clk
   bias (beta multiplier) ─► LDO, pump;  vref ─► RC filter (bypassed at enable) ─► LDO reference;  vref ─► pump iunit, force ladder
+  phase buffers: inner nodes and outputs each tied in time order by a ring of 16 × 5 kΩ (averaging rings)
 ```
 
 ## Top-level ports
@@ -151,7 +152,7 @@ make lock     # the transistor loop locking at N = 12 at tt; prints its figures,
 make test     # unit tests of the measurements, the model and the logic wrappers (what .ci/run calls)
 ```
 
-Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make ring-mismatch` (the spacing change from each group of ring devices moved by its σ(VTH) at tt in bands 10 and 31, about 11 minutes, table in `doc/ring.rst`), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
+Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make ring-mismatch` (the spacing change from each group of ring devices moved by its σ(VTH) in the phases bench's band and in band 31 at corner `CORNER`, about 11 minutes, tables in `doc/ring.rst`), `make phase-sweep` (the averaging rings and the phase buffer's output stage on ten mismatch samples at ss_hot and ff_cold, about 80 minutes, table in `doc/ring.rst`), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
 `.ci/run` runs the same set-up step, then `make test`, builds the ring core's GDS with `make gds`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench), the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench) and the regulator's Miller capacitor returned to the pass gate (enable_settling, enable bench). The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
 
