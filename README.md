@@ -107,11 +107,11 @@ The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock 
 
 The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 63,157 points, which is 30 minutes on one thread at 28.5 ms a point, the cost of a closed-loop point measured at ff_cold with other runs on the machine. The projections were about 42,500 points at tt and ss_hot and 56,200 at ff_cold, so every corner ran the whole transistor loop in one transient, and the two-run form served nowhere. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log). The loop closes when the probe's feedback edges leave the detector a pair to see first: where a feedback edge would fall within 4.1 ns after 150 ns, the loop closes 2 ns after it instead (153.4 ns at ff_cold, 154.9 ns at tt).
 
-The benches that need only the ring's frequency (the blocks bench's tuning and supply runs, the loop bench's oscillator runs, and the ripple and phases benches) simulate the blocks that set it: bias, regulator, V-to-I, band decode, ring, the buffers with their switch drivers, and the divider's tap stage with its dummies. The divider's clock input, the pump's bias input and the filter's tap ladder stand in as loads for the blocks left out. The lock, probe and hold runs keep the whole PLL.
+The benches that need only the ring's frequency (the blocks bench's tuning and supply runs, the loop bench's oscillator runs, and the ripple and phases benches) simulate the blocks that set it: bias, regulator, V-to-I, band decode, ring, the buffers with their averaging rings and switch drivers, and the divider's tap stage with its dummies. The divider's clock input, the pump's bias input and the filter's tap ladder stand in as loads for the blocks left out. The lock, probe and hold runs keep the whole PLL.
 
 The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/ring.gds`). Its eight cells stand in two columns of four around a routing channel, and a phase joins only the cells K, K + 1 and K + 2, so phases whose rows do not overlap share a lane. Light phases are padded with a metal-1 strip under their own lane, so that every phase carries the same wiring within 5 %. A picture is in `doc/plots/ring_layout.png` (`make layout-plot`). `signoff run signoff/ring.toml` checks DRC in the kit's KLayout deck and in Magic, LVS against `blocks/ring.spice` and the capacitance extraction, and runs the core bench on the extracted netlist. The extracted core runs at about 0.74 of the schematic, so the ring must be resized and redrawn before its layout key goes into `signoff/jorvel.toml`.
 
-The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. Beside it the bench prints the ring nodes' own worst spacing error (`ring_spacing_error_max_ps`) and the spread of the sixteen buffer delays (`buffer_delay_spread_ps`), each delay taken from a ring node's rising mid-swing crossing to its phase's, so that each run shows whether the ring or the buffers spend the budget. The temperature bench (`make temperature`, about 40 minutes a corner, so it is not part of every sign-off) applies the logic's band rule to a band sweep at −40 °C, runs the chosen band at 125 °C at the lo, mid and hi taps, does the reverse, and prints the least margin of the needed control voltage inside the window. The vreg bench enables bias and regulator as the enable bench does, loads VREG with 450 Ω (3 mA) and the current outputs with their next stages' input diodes, and prints VREG after 4 µs, and signoff takes the standard deviation over ten fixed-seed mismatch samples at tt.
+The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. Beside it the bench prints the rms spacing error, the ring nodes' own worst and rms spacing error, each phase's deviation from k·T/16 with the mean removed (rms and worst), the highest low and lowest high level of the phases as a share of VREG, the slowest 20 to 80 % rise time, the deck's mean current from VDD and the time from each ring node's rising mid-swing crossing to its phase's, so that each run shows whether the ring or the buffers spend the budget. The temperature bench (`make temperature`, about 40 minutes a corner, so it is not part of every sign-off) applies the logic's band rule to a band sweep at −40 °C, runs the chosen band at 125 °C at the lo, mid and hi taps, does the reverse, and prints the least margin of the needed control voltage inside the window. The vreg bench enables bias and regulator as the enable bench does, loads VREG with 450 Ω (3 mA) and the current outputs with their next stages' input diodes, and prints VREG after 4 µs, and signoff takes the standard deviation over ten fixed-seed mismatch samples at tt.
 
 Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the ring's speed after extraction, its temperature drift, the phase spacing under mismatch, the regulator's recovery time, dropout and noise, and the Kvco curvature. The phase-noise model and the OpenROAD flow are not built yet.
 
