@@ -164,7 +164,7 @@ Phase spacing
   The rise time waits for a ring node that the input stage can follow with more gate, which the ring's resize must leave room for.
 
 - **Averaging units too narrow for their own spread.** Units of 0.69 by 9.72 µm (1.38 % of R from the kit's terms) spend about 0.9 ps rms of spacing by themselves at ss_hot, against 0.3 ps (five draws without other mismatch). Units of 2.85 µm meet it at 0.24 ps, but their 24 fF at 5 kΩ lifts the phases' low level to 47.8 % of VREG at ss_hot through the inner ring. Open item ``average_unit_spread``.
-- **Loop lost at ff_cold with the averaging rings.** In the clean-clone run of commit 869b5d5 the whole-PLL lock run at ff_cold (band 6 from the new fits, N = 12) did not lock. vctl ran down to 0.02 to 0.12 V and the feedback period stayed near 26.3 ns against the reference's 20 ns, so the ring ran at about 456 MHz at the fast end of its control range. The loop bench found no feedback edge within half a period of the last reference edge and printed no lock, static-phase or model figure at ff_cold. The oscillator runs of the same bench, the blocks bench's fits at ff_cold and the phases bench at ff_cold (600.0 MHz in band 6) ran normally, so the whole PLL differs from the ring path somewhere the cause has not been found. The same run gave model_error_pct 25.04 % at ss_hot against 20 %, and took 4248 s, over the 60 minutes allowed, with the lock run at ff_cold at 33.4 CPU minutes (23.7 before the rings). The design stays in the tree for that analysis and is not signed off.
+- **Loop lost at ff_cold with the averaging rings.** In the clean-clone run of commit 869b5d5 the whole-PLL lock run at ff_cold (band 6 from the new fits, N = 12) did not lock. vctl ran down to 0.02 to 0.12 V and the feedback period stayed near 26.3 ns against the reference's 20 ns, so the ring ran at about 456 MHz at the fast end of its control range. The loop bench found no feedback edge within half a period of the last reference edge and printed no lock, static-phase or model figure at ff_cold. The oscillator runs of the same bench, the blocks bench's fits at ff_cold and the phases bench at ff_cold (600.0 MHz in band 6) ran normally, The open-loop probe of the whole PLL read 599.9 MHz from the feedback at the preset (band 6, vctl 0.821 V), so the divider counted correctly there. A ring at 456 MHz with vctl near 0 V contradicts the oscillator runs (638 MHz at 0.589 V), which points at the feedback path rather than the ring: a divider that drops tap edges once the ring speeds up would slow the feedback, drive vctl down and speed the ring further. That is the first thing to check. The cause has not been found. The same run gave model_error_pct 25.04 % at ss_hot against 20 %, and took 4248 s, over the 60 minutes allowed, with the lock run at ff_cold at 33.4 CPU minutes (23.7 before the rings). The design stays in the tree for that analysis and is not signed off.
 - **Phases search alternating across the target.** With the stronger output stage the ring at ss_hot ran 636 MHz at vctl 0.75 V and 565 MHz at 1.06 V in one sample, while the fit, scaled by each run's ratio, sent the search between the two for all four runs. The search now interpolates between the nearest runs either side of the target once it has them, or through the last two runs of the band.
 
 Ring mismatch sweep
