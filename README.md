@@ -58,6 +58,8 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
+The averaging rings and the phase buffer's stronger output stage now in the tree are not signed off. Their clean-clone `.ci/run` (commit 869b5d5, 4248 s) failed: the whole-PLL lock run at ff_cold did not lock, and model_error_pct at ss_hot read 25.04 % (see `doc/failures.rst`). The same run read phase_spacing 2.35 to 8.41 ps at tt, 3.48 to 9.27 ps at ss_hot and 4.18 to 8.91 ps at ff_cold over ten samples each, and power 7.26 mW at tt. Their design and sweep are in `doc/ring.rst`. The table below still holds the figures of the buffer before them.
+
 Figures come from a `.ci/run` on a clean clone of commit 3a2045a with an empty HOME (this machine, 8 cores, started 03:56, 2849 s), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
