@@ -5,7 +5,7 @@
 * The buffers' inner nodes move slowly, so their edges overlap their neighbours' and a weak ring averages
 * them well before the output stage sharpens the edge again. Stronger, it keeps the inner node from its rails
 * at ss_hot and the output nfet can no longer hold the phase low.
-XM0 mid0 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ about 5 kohm; narrow, since a weak ring is little moved by its units' own 1.3 % spread and a wide unit would load the node
+XM0 mid0 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ about 5 kohm; narrow, since a 2.85 um unit carries about 24 fF and holds the inner node off its rails at ss_hot
 XM1 mid1 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ as XM0
 XM2 mid2 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ as XM0
 XM3 mid3 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ as XM0
@@ -25,7 +25,7 @@ XM15 mid15 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ as XM0
 * OUTPUT RING
 * Each unit ties a phase to the next in time, and ph15 back to ph0 with the same unit. It averages the output
 * stage's own spread. A stronger ring slows the phase's rising edge past its budget.
-XR0 ph0 ph1 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ about 5 kohm, narrow for the same reason as XM0
+XR0 ph0 ph1 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ about 5 kohm, narrow to keep the phase's rising edge fast; the units' own spread is over its share (open item)
 XR1 ph1 ph2 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ as XR0
 XR2 ph2 ph3 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ as XR0
 XR3 ph3 ph4 vss sky130_fd_pr__res_high_po w=0.69 l=9.72 $ as XR0

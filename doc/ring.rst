@@ -108,7 +108,7 @@ Each ring node drives one phase buffer (``blocks/phase_buffer.spice``), two inve
 
 The rising edge of the ring node sets the sampling phase, so the input nfet carries the matching. It is an lvt device of 2/0.25, whose low threshold switches it where the rising node is steeper, with an lvt pfet of 1.4/0.35 that restores the inner node. The two take about 1 µm² of gate, which is what the ring node can carry while the top band still reaches 600 MHz at ss_hot. The output stage is an lvt pfet of 5/0.35 and an lvt nfet of 3/0.15.
 
-The averaging network holds two rings of sixteen equal res_high_po units of 0.69 by 9.72 µm, about 5 kΩ each. The inner ring ties each buffer's inner node to the next in time order, and the output ring ties each phase to the next, with ph15 back to ph0 through the same unit. A resistor ring averages a phase with its neighbours while their edges overlap (the analysis of resistor-based phase error averaging for multiphase generation in IEICE Transactions on Electronics, vol. E93-C, no. 12). The inner nodes move slowly, so there a weak ring averages well, and the output stage then sharpens the edge again. At the output the edges are fast, so a ring strong enough to average there also spreads the rising edge past its budget. The units are narrow because a 5 kΩ ring is little moved by its own units' spread (about 1.5 % of R, estimated from the kit's Pelgrom terms), while the 2.85 µm units first tried carried about 24 fF a unit at 5 kΩ and slowed every edge.
+The averaging network holds two rings of sixteen equal res_high_po units of 0.69 by 9.72 µm, about 5 kΩ each. The inner ring ties each buffer's inner node to the next in time order, and the output ring ties each phase to the next, with ph15 back to ph0 through the same unit. A resistor ring averages a phase with its neighbours while their edges overlap (the analysis of resistor-based phase error averaging for multiphase generation in IEICE Transactions on Electronics, vol. E93-C, no. 12). The inner nodes move slowly, so there a weak ring averages well, and the output stage then sharpens the edge again. At the output the edges are fast, so a ring strong enough to average there also spreads the rising edge past its budget. The units are narrow because 2.85 µm units carry about 24 fF each at 5 kΩ, which holds the inner nodes off their rails at ss_hot and slows every edge. The narrow units' own spread (1.38 % of R from the kit's Pelgrom terms) costs about 0.9 ps rms of spacing, over its 0.3 ps share, as measured below.
 
 The averaging rings keep the ff_cold runs smooth. Without them the output stage of 5/0.35 and 3/0.15 raised a phase in 85 ps at ff_cold, and the phases run took 5415 time points against 4447 at the bench's fixed 10 ps step. With them every phases run takes 4447 points.
 

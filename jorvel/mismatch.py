@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jorvel import measure, netlist
+from jorvel import measure, netlist, phases
 
 
 class MismatchError(ValueError):
@@ -151,9 +151,9 @@ def spacing_change(nominal, moved):
 
 def rms(values):
     values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
+    if values.size == 0:
         raise measure.MeasurementError("no spacings to take the rms of")
-    return float(np.sqrt(np.mean(values ** 2)))
+    return phases.rms(values, values.size)
 
 
 def worst(values):
