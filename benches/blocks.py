@@ -89,9 +89,7 @@ def tuning_run(corner, number, slots, vctl):
     folder = corner["folder"] / name
     rows = schedule(slots)
     body = tuning_deck(slots, vctl)
-    # The lock run's step, so that the model and the loop bench see one ring. At 20 ps the runs cost 40 % more
-    # and read the ring 0.8 % faster.
-    step = decks.lock_step(corner["process"])
+    step = decks.tuning_step(corner["process"])
     body += spice.transient(name, ["v(ph0)", "v(ph8)", "v(vreg)"], step, rows[-1][2])
     log = spice.run(spice.deck(f"tuning run {number}", body, corner["header"], corner["netlist"]), folder, name)
     time, waves = spice.read_wrdata(folder / f"{name}.txt", ["ph0", "ph8", "vreg"])

@@ -25,6 +25,7 @@ LAST_CYCLES = 10
 OPTIONS = "method=trap reltol=1e-3"
 PROBE = CLOSE + 50e-9
 CLOSE_GUARD = 2e-9  # least time from the detector's release to the first edge it must see
+START_VREG_TOLERANCE = 5e-3  # lock run's operating point against the probe's
 
 # OSCILLATOR RUNS
 MID = 0.85  # band search control voltage
@@ -163,10 +164,26 @@ def find_control(corner, band, taps, workers):
         if abs(points[vctl] / TARGET_HZ - 1) < TOLERANCE:
             break
     vctl = secant(points)
-    near = sorted(points, key=lambda value: abs(value - vctl))[:2]
-    local = (points[near[1]] - points[near[0]]) / (near[1] - near[0])
     return {"vctl": vctl, "points": dict(sorted(points.items())), "kvco_secant": (f_hi - f_lo) / (taps["hi"] - taps["lo"]),
-            "kvco_local": local, "f_lo": f_lo, "f_hi": f_hi}
+            "kvco_local": local_gain(points, vctl), "f_lo": f_lo, "f_hi": f_hi}
+
+
+def local_gain(points, vctl):
+    """Kvco from the two measured points nearest vctl."""
+    if len(points) < 2:
+        raise spice.SimulationError("a local Kvco needs two oscillator runs")
+    near = sorted(points, key=lambda value: abs(value - vctl))[:2]
+    return (points[near[1]] - points[near[0]]) / (near[1] - near[0])
+
+
+def levelled(points, supplies, per_volt, vreg):
+    """Oscillator frequencies moved to one VREG by the ring's supply sensitivity (fraction per volt).
+
+    The runs' VREG is still recovering in their window, and at ss_hot two runs 8 mV apart in vctl read 0.31 mV
+    apart in VREG, enough to put the local Kvco 21 % above the closed loop's (loop bench, schematic)."""
+    if set(points) != set(supplies):
+        raise spice.SimulationError("every oscillator run needs its VREG")
+    return {vctl: frequency * (1 + per_volt * (vreg - supplies[vctl])) for vctl, frequency in points.items()}
 
 
 def secant(points):
@@ -432,6 +449,16 @@ def main(argv=None):
                      "the blocks placed one by one at the preset band and vctl, VREG stepped through the regulator's "
                      "reference input (supply_*)"))
 
+    # POINTS AT ONE VREG
+    supplies = {vctl: float(np.mean(_supplies[(band, round(vctl, 5))][1:])) for vctl in control["points"]}
+    points = levelled(control["points"], supplies, per_volt, close_vreg)
+    at_close = secant(points)
+    control["kvco_local"] = local_gain(points, at_close)
+    figure("levelled_vctl_at_close_v", at_close, ".4f")
+    figure("levelled_kvco_local_mhz_per_v", control["kvco_local"] / 1e6, ".2f")
+    runs.append(("levelled_vctl_at_close_v, levelled_kvco_local_mhz_per_v", "the oscillator runs moved to the VREG of "
+                 "the run nearest the target by the ring's supply sensitivity"))
+
     # PRESET FOR SETTLED VREG
     # VREG is still recovering from the ring's start at close, so the preset is moved to the vctl that gives the
     # target once VREG reaches its extrapolated final value. Without the sensitivity it stays at its close value.
@@ -460,6 +487,7 @@ def main(argv=None):
     probe_body = decks.closed_loop(DIVIDE, band, trim, preset, None, OPTIONS, close=None)
     time, waves, log, folder = run(corner, "probe", probe_body, ["v(xpll.fb)", "v(ph0)", "v(ph8)", "v(vreg)"], PROBE)
     waves["v(fb)"] = waves.pop("v(xpll.fb)")
+    probe_solution = spice.initial_solution(log)
     points_per_ns = spice.timepoints(log) / (PROBE * 1e9)
     seconds_per_point = spice.cpu_seconds(folder, "probe") / spice.timepoints(log)
     stop = CLOSE + SETTLE_RUN
@@ -493,7 +521,7 @@ def main(argv=None):
         return close, reference_for(edge, lead)
 
     coefficients, residual = tuning_polynomial(
-        {vctl: frequency * (1 + speedup) for vctl, frequency in control["points"].items()}, preset)
+        {vctl: frequency * (1 + speedup) for vctl, frequency in points.items()}, preset)
     tuning = (preset, coefficients)
     vectors = ["v(ref)", "v(xpll.fb)", "v(vctl)", "i(v_vdd)", "v(xpll.up)", "v(xpll.dn)", "v(vreg)"]
     threshold = 0.5 * corner["vdd"]
@@ -502,8 +530,16 @@ def main(argv=None):
         # CLOSED LOOP, ONE RUN
         close, first_reference = start_at(preset, PHASE_ERROR)
         figure("close_ns", close * 1e9, ".3f")
-        body = decks.closed_loop(DIVIDE, band, trim, preset, first_reference, OPTIONS, close=close)
+        # The lock run differs from the probe at DC only by the reference's source resistor, yet at ff_cold its
+        # gmin and source stepping failed and the transient fallback left VREG at 1.15 V and vctl at 0.40 V, so the
+        # ring never reached the target (loop bench, schematic). It starts from the probe's solution instead.
+        body = (decks.closed_loop(DIVIDE, band, trim, preset, first_reference, OPTIONS, close=close)
+                + spice.nodesets(probe_solution))
         time, waves, log, folder = run(corner, "lock", body, vectors, close + SETTLE_RUN)
+        start_vreg = spice.initial_solution(log)["vreg"]
+        if abs(start_vreg - probe_solution["vreg"]) > START_VREG_TOLERANCE:
+            raise spice.SimulationError(f"the lock run started with VREG at {start_vreg:.4f} V, the probe at "
+                                        f"{probe_solution['vreg']:.4f} V")
         figure("lock_run_points", spice.timepoints(log), "d")
         figure("lock_run_cpu_minutes", spice.cpu_seconds(folder, "lock") / 60, ".1f")
         lock = phase_figures(time, waves["v(ref)"], waves["v(xpll.fb)"], close, threshold)

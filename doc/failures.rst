@@ -164,7 +164,9 @@ Phase spacing
   The rise time waits for a ring node that the input stage can follow with more gate, which the ring's resize must leave room for.
 
 - **Averaging units too narrow for their own spread.** Units of 0.69 by 9.72 µm (1.38 % of R from the kit's terms) spend about 0.9 ps rms of spacing by themselves at ss_hot, against 0.3 ps (five draws without other mismatch). Units of 2.85 µm meet it at 0.24 ps, but their 24 fF at 5 kΩ lifts the phases' low level to 47.8 % of VREG at ss_hot through the inner ring. Open item ``average_unit_spread``.
-- **Loop lost at ff_cold with the averaging rings.** In the clean-clone run of commit 869b5d5 the whole-PLL lock run at ff_cold (band 6 from the new fits, N = 12) did not lock. vctl ran down to 0.02 to 0.12 V and the feedback period stayed near 26.3 ns against the reference's 20 ns, so the ring ran at about 456 MHz at the fast end of its control range. The loop bench found no feedback edge within half a period of the last reference edge and printed no lock, static-phase or model figure at ff_cold. The oscillator runs of the same bench, the blocks bench's fits at ff_cold and the phases bench at ff_cold (600.0 MHz in band 6) ran normally, The open-loop probe of the whole PLL read 599.9 MHz from the feedback at the preset (band 6, vctl 0.821 V), so the divider counted correctly there. A ring at 456 MHz with vctl near 0 V contradicts the oscillator runs (638 MHz at 0.589 V), which points at the feedback path rather than the ring: a divider that drops tap edges once the ring speeds up would slow the feedback, drive vctl down and speed the ring further. That is the first thing to check. The cause has not been found. The same run gave model_error_pct 25.04 % at ss_hot against 20 %, and took 4248 s, over the 60 minutes allowed, with the lock run at ff_cold at 33.4 CPU minutes (23.7 before the rings). The design stays in the tree for that analysis and is not signed off.
+- **Loop lost at ff_cold with the averaging rings.** In the clean-clone run of commit 869b5d5 the whole-PLL lock run at ff_cold (band 6, N = 12) did not lock, and the loop bench printed no lock, static-phase or model figure there. The feedback period was 27.5 ns from the first cycle, before the loop closed, so the divider was not at fault. The lock run's operating point had failed gmin and source stepping, and ngspice's transient fallback left VREG at 1.147 V and vctl at 0.399 V instead of the probe's 1.363 V and 0.821 V, with VREG still creeping up at the end of the run. The probe deck, which differs at DC only by the reference's source resistor, had converged by gmin stepping. The lock run now starts from the probe's own solution, given as a nodeset on every node, and its operating point converges directly (4.8 s against minutes of stepping, ff_cold deck). The bench fails if the lock run starts with VREG more than 5 mV from the probe's. With that start the ff_cold loop locks to 55.5 ps in the last ten cycles, settles in 797 ns and agrees with the model within 3.18 % (loop bench at ff_cold, schematic, 56,918 points in 25.3 CPU minutes).
+- **Model agreement at ss_hot lost with the averaging rings.** The same run read model_error_pct 25.04 % at ss_hot against 20 %. The transistor loop moved its phase about half as far as the model over the first cycles. The model took the local Kvco from the two oscillator runs nearest the target (8.2 mV apart), which read -149 MHz/V because their VREG windows were 0.31 mV apart while VREG still recovered. At the ring's 0.114 %/mV that is 0.21 MHz of a 1.2 MHz step. The lock run itself showed about -118 MHz/V between 250 and 650 ns. The oscillator runs are now moved to one VREG by the ring's measured supply sensitivity before the local Kvco and the preset are taken, which gives -123.6 MHz/V and model_error_pct 14.27 % at ss_hot (loop bench at ss_hot, schematic).
+- **Tuning runs at ff_cold slowed by Newton failures.** In the same run the blocks bench's tuning runs at ff_cold took 620 to 857 CPU seconds each against about 180 at tt, with 3,300 to 3,900 rejected points and 14 Newton iterations a point. Every ring cell's transition at 1.06 GHz failed Newton at the 25 ps step and cut it by eight. At 20 ps no point was rejected and the first 80 ns of tuning run 0 took 25 s instead of 88 s, reading the ring 0.19 % faster. The tuning runs at ff now take 20 ps. The lock run stays at 25 ps, where the probe at 600 MHz rejects 3 of 8,018 points and 20 ps costs the same CPU time for 25 % more points.
 - **Phases search alternating across the target.** With the stronger output stage the ring at ss_hot ran 636 MHz at vctl 0.75 V and 565 MHz at 1.06 V in one sample, while the fit, scaled by each run's ratio, sent the search between the two for all four runs. The search now interpolates between the nearest runs either side of the target once it has them, or through the last two runs of the band.
 
 Ring mismatch sweep

@@ -21,10 +21,21 @@ START_RELEASE = 1e-9  # the ring's start pull-down is released here
 LOCK_STEP = 33e-12  # about 50 points a ring cycle at 600 MHz
 FAST_LOCK_STEP = 25e-12
 
+# With the averaging rings the tuning runs at ff_cold, which reach 1.06 GHz, failed Newton at every cell's transition
+# at 25 ps: 636 of 5,249 points were rejected in the first 80 ns of a run, at 16 iterations a point. At 20 ps none
+# was, and the 80 ns took 25 s instead of 88 s. It reads the ring 0.15 % faster than 25 ps does at 600 MHz, where
+# the lock run rejects almost no point (tuning and probe decks at ff_cold, schematic).
+FAST_TUNING_STEP = 20e-12
+
 
 def lock_step(process):
     """Largest time step of the lock run and of every run whose ring frequency it relies on."""
     return FAST_LOCK_STEP if process == "ff" else LOCK_STEP
+
+
+def tuning_step(process):
+    """Largest time step of the runs that sweep the ring across its bands."""
+    return FAST_TUNING_STEP if process == "ff" else LOCK_STEP
 
 
 def bits(value, width):

@@ -124,6 +124,37 @@ def timepoints(log):
     return int(found[1])
 
 
+def initial_solution(log):
+    """Node voltages of the table that ngspice prints as its initial transient solution, by node name."""
+    start = log.find("Initial Transient Solution")
+    if start < 0:
+        raise SimulationError("the log has no initial transient solution")
+    lines = log[start:].splitlines()
+    rules = [index for index, line in enumerate(lines[:8]) if line.startswith("----")]
+    if len(rules) < 2 or lines[rules[1] - 1].split() != ["Node", "Voltage"]:
+        raise SimulationError("the initial transient solution has no node table")
+    solution = {}
+    for line in lines[rules[1] + 1:]:
+        fields = line.split()
+        if not fields or fields[0].endswith("#branch"):
+            break
+        try:
+            name, voltage = fields
+            solution[name] = float(voltage)
+        except ValueError:
+            raise SimulationError(f"unreadable line in the initial transient solution: {line.strip()}") from None
+    if not solution:
+        raise SimulationError("the initial transient solution lists no node")
+    return solution
+
+
+def nodesets(solution, per_line=6):
+    """.nodeset lines that start a deck's operating point from a known solution."""
+    items = [f"v({name})={voltage:.6g}" for name, voltage in solution.items()]
+    return "".join(".nodeset " + " ".join(items[index:index + per_line]) + "\n"
+                   for index in range(0, len(items), per_line))
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale: one time column, then one for each vector."""
     path = Path(path)

@@ -101,6 +101,28 @@ def test_secant_needs_a_bracket():
         bench.secant({0.6: 700e6, 1.1: 650e6})
 
 
+def test_local_gain_takes_the_two_nearest_points():
+    points = {0.58: 700e6, 0.80: 602e6, 0.81: 600.5e6, 1.07: 560e6}
+    assert bench.local_gain(points, 0.812) == pytest.approx(-150e6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_levelling_removes_a_vreg_difference(sign):
+    # 0.114 %/mV, one run 0.3 mV off the other: the raw points read 1.2 MHz of a 1.0 MHz step at the target
+    per_volt = 1.14
+    true = {0.785: 601.0e6, 0.793: 600.0e6}
+    supplies = {0.785: 1.3561, 0.793: 1.3561 - sign * 3e-4}
+    raw = {vctl: frequency * (1 - per_volt * (1.3561 - supplies[vctl])) for vctl, frequency in true.items()}
+    levelled = bench.levelled(raw, supplies, per_volt, 1.3561)
+    assert bench.local_gain(levelled, 0.79) == pytest.approx(-125e6, rel=1e-3)
+    assert abs(bench.local_gain(raw, 0.79) + 125e6) > 15e6
+
+
+def test_levelling_needs_every_run_s_vreg():
+    with pytest.raises(spice.SimulationError):
+        bench.levelled({0.78: 601e6, 0.79: 600e6}, {0.78: 1.356}, 1.14, 1.356)
+
+
 def test_tuning_polynomial_returns_the_curve():
     points = {vctl: tuning(vctl) for vctl in (0.58, 0.8, 0.85, 0.9, 1.07)}
     coefficients, residual = bench.tuning_polynomial(points, 0.85)
@@ -228,3 +250,8 @@ def test_a_preset_without_its_inputs_fails(vctl, speedup, kvco):
 @pytest.mark.parametrize("process, step", [("ff", 25e-12), ("tt", 33e-12), ("ss", 33e-12)])
 def test_the_fast_process_takes_the_shorter_step(process, step):
     assert decks.lock_step(process) == step
+
+
+@pytest.mark.parametrize("process, step", [("ff", 20e-12), ("tt", 33e-12), ("ss", 33e-12)])
+def test_the_tuning_runs_take_a_shorter_step_at_the_fast_process(process, step):
+    assert decks.tuning_step(process) == step

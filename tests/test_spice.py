@@ -93,3 +93,36 @@ def test_bench_cpu_counts_a_reaped_child():
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
                    check=True)
     assert 0.25 < spice.bench_cpu_seconds() - before < 2.0
+
+
+# INITIAL SOLUTION
+DIVIDER = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b c 2k\nr3 c 0 6k\n{extra}.control\ntran 1n 2n\nquit\n.endc\n.end\n"
+
+
+def test_initial_solution_of_a_divider(tmp_path):
+    log = spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
+    solution = spice.initial_solution(log)
+    assert solution["b"] == pytest.approx(1.6)
+    assert solution["c"] == pytest.approx(1.2)
+    assert "v1#branch" not in solution
+
+
+def test_nodesets_name_every_node():
+    text = spice.nodesets({"a": 1.8, "xpll.b": 0.25, "c": -0.1}, per_line=2)
+    assert text == ".nodeset v(a)=1.8 v(xpll.b)=0.25\n.nodeset v(c)=-0.1\n"
+
+
+def test_nodesets_from_one_run_are_accepted_by_the_next(tmp_path):
+    first = spice.initial_solution(spice.run(DIVIDER.format(extra=""), tmp_path / "first", "divider"))
+    log = spice.run(DIVIDER.format(extra=spice.nodesets(first)), tmp_path / "second", "divider")
+    assert spice.initial_solution(log) == pytest.approx(first)
+
+
+@pytest.mark.parametrize("log", [
+    "Circuit: * divider\nno table here\n",
+    "Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\nb   one\n",
+    "Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\nv1#branch  0\n",
+])
+def test_a_missing_or_garbled_initial_solution_fails(log):
+    with pytest.raises(SimulationError):
+        spice.initial_solution(log)

@@ -107,7 +107,7 @@ We define `model_error_pct` as the largest difference between the model's and th
 
 The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock run) and the tuning curves in `doc/plots/tuning_curves.png` (blocks bench at tt), both from the clean-clone run above and drawn by `jorvel/plots.py`.
 
-The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 63,157 points, which is 30 minutes on one thread at 28.5 ms a point, the cost of a closed-loop point measured at ff_cold with other runs on the machine. The projections were about 42,500 points at tt and ss_hot and 56,200 at ff_cold, so every corner ran the whole transistor loop in one transient, and the two-run form served nowhere. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much (see the failure log). The loop closes when the probe's feedback edges leave the detector a pair to see first: where a feedback edge would fall within 4.1 ns after 150 ns, the loop closes 2 ns after it instead (153.4 ns at ff_cold, 154.9 ns at tt).
+The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 63,157 points, which is 30 minutes on one thread at 28.5 ms a point, the cost of a closed-loop point measured at ff_cold with other runs on the machine. The projections were about 42,500 points at tt and ss_hot and 56,200 at ff_cold, so every corner ran the whole transistor loop in one transient, and the two-run form served nowhere. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much. The blocks bench's tuning runs take 20 ps at the ff process, because at 25 ps the ring's transitions above 1 GHz failed Newton on every cell (see the failure log). The lock run starts from the probe run's operating point, given as a nodeset on every node. The loop closes when the probe's feedback edges leave the detector a pair to see first: where a feedback edge would fall within 4.1 ns after 150 ns, the loop closes 2 ns after it instead (153.4 ns at ff_cold, 154.9 ns at tt).
 
 The benches that need only the ring's frequency (the blocks bench's tuning and supply runs, the loop bench's oscillator runs, and the ripple and phases benches) simulate the blocks that set it: bias, regulator, V-to-I, band decode, ring, the buffers with their averaging rings and switch drivers, and the divider's tap stage with its dummies. The divider's clock input, the pump's bias input and the filter's tap ladder stand in as loads for the blocks left out. The lock, probe and hold runs keep the whole PLL.
 
