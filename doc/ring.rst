@@ -110,7 +110,7 @@ The rising edge of the ring node sets the sampling phase, so the input nfet carr
 
 The averaging network holds two rings of sixteen equal res_high_po units of 0.69 by 9.72 µm, about 5 kΩ each. The inner ring ties each buffer's inner node to the next in time order, and the output ring ties each phase to the next, with ph15 back to ph0 through the same unit. A resistor ring averages a phase with its neighbours while their edges overlap (the analysis of resistor-based phase error averaging for multiphase generation in IEICE Transactions on Electronics, vol. E93-C, no. 12). The inner nodes move slowly, so there a weak ring averages well, and the output stage then sharpens the edge again. At the output the edges are fast, so a ring strong enough to average there also spreads the rising edge past its budget. The units are narrow because 2.85 µm units carry about 24 fF each at 5 kΩ, which holds the inner nodes off their rails at ss_hot and slows every edge. The narrow units' own spread (1.38 % of R from the kit's Pelgrom terms) costs about 0.9 ps rms of spacing, over its 0.3 ps share, as measured below.
 
-The averaging rings keep the ff_cold runs smooth. Without them the output stage of 5/0.35 and 3/0.15 raised a phase in 85 ps at ff_cold, and the phases run took 5415 time points against 4447 at the bench's fixed 10 ps step. With them every phases run takes 4447 points.
+Without the averaging rings the output stage of 5/0.35 and 3/0.15 raised a phase in 85 ps at ff_cold, and the phases run took 5415 time points against 4447 at tt at the bench's fixed 10 ps step. With them the ff_cold runs still cut the step at some edges. The nineteen phases runs at ff_cold in the clean-clone run of commit 869b5d5 took 4,618 to 5,103 points, with 109 to 504 rejected, where the tt runs rejected none.
 
 Choosing the rings and the output stage
 ---------------------------------------
