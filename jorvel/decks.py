@@ -4,6 +4,8 @@ import math
 import os
 from pathlib import Path
 
+from jorvel import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 SWITCH_DRIVER = ROOT / "benches" / "switch_driver.spice"
 GUIDE = ROOT / "tests" / "cases" / "op_guide.txt"
@@ -92,9 +94,7 @@ def operating_point_guide(corner=None, path=GUIDE):
     guide = read_guide(path)
     if corner not in guide:
         raise GuideError(f"{path} has no operating point at {corner}")
-    items = [f"v({node})={volts:.4f}" for node, volts in guide[corner].items()]
-    lines = [".nodeset " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
-    return "\n".join(lines) + "\n"
+    return spice.nodesets(guide[corner], form=".4f")
 
 
 def pll_instance():

@@ -148,9 +148,9 @@ def initial_solution(log):
     return solution
 
 
-def nodesets(solution, per_line=6):
+def nodesets(solution, per_line=6, form=".6g"):
     """.nodeset lines that start a deck's operating point from a known solution."""
-    items = [f"v({name})={voltage:.6g}" for name, voltage in solution.items()]
+    items = [f"v({name})={voltage:{form}}" for name, voltage in solution.items()]
     return "".join(".nodeset " + " ".join(items[index:index + per_line]) + "\n"
                    for index in range(0, len(items), per_line))
 
