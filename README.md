@@ -58,50 +58,51 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-The averaging rings and the phase buffer's stronger output stage now in the tree are not signed off. Their clean-clone `.ci/run` (commit 869b5d5, 4248 s) failed: the whole-PLL lock run at ff_cold did not lock, and model_error_pct at ss_hot read 25.04 % (see `doc/failures.rst`). The same run read phase_spacing 2.35 to 8.41 ps at tt, 3.48 to 9.27 ps at ss_hot and 4.18 to 8.91 ps at ff_cold over ten samples each, and power 7.26 mW at tt. Their design and sweep are in `doc/ring.rst`. The table below still holds the figures of the buffer before them.
-
-Figures come from a `.ci/run` on a clean clone of commit 3a2045a with an empty HOME (this machine, 8 cores, started 03:56, 2849 s), except where a row names another run. Every figure is from the schematic except ring_top_band, which is from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit ef46feb with an empty HOME (this machine, 8 cores, 3356 s), except where a row names another run. Every figure is from the schematic except ring_top_band and ring_top_band_mid, which are from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 85.0 ps tt, 120.8 ps ss_hot, 54.0 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,422, 43,345 and 57,038 points), no cycle slip |
-| initial phase step at close | ≥ 2 ns (bench) | 2089 ps tt, 2092 ps ss_hot, 2092 ps ff_cold | all | schematic | loop bench, lock run |
-| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 17.7 ps tt, 29.8 ps ss_hot, 10.9 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
-| static phase error at codes 0 and 31, whole loop | | 14.4 and 8.5 ps (charge balance 17.7 and −0.5 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
-| model_agreement: model against transistor loop | ≤ 20 % | 7.7 % tt, 13.1 % ss_hot, 2.6 % ff_cold | all | model and schematic | loop bench, lock run |
-| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.1 mV tt, 3.2 mV ss_hot, 4.1 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
-| power, regulator and buffers included | ≤ 9 mW | 6.83 mW (5.38 mW with the buffer before the redesign and the earlier bias) | tt | schematic | loop bench, lock run, last ten cycles |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.06 to 2.17 MHz tt, 2.04 to 2.11 MHz ss_hot, 2.05 to 2.28 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.4° tt, 59.7° ss_hot, 59.9° ff_cold | all | model | blocks bench |
-| lock_time from reset, both calibrations | ≤ 25 µs | 23.27 µs tt, 23.63 µs ss_hot, 23.13 µs ff_cold | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 247 to 796 MHz tt, 204 to 616 MHz ss_hot, 327 to 1046 MHz ff_cold | all | schematic | blocks bench, tuning runs |
-| band_overlap, least | ≥ 5 % | 56.8 % tt, 54.9 % ss_hot, 53.1 % ff_cold | all | schematic | blocks bench, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.76 tt, 2.57 ss_hot, 2.57 ff_cold | all | schematic | blocks bench, tuning runs |
+| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 91.9 ps tt, 121.2 ps ss_hot, 55.5 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,403, 43,348 and 56,918 points), no cycle slip |
+| initial phase step at close | ≥ 2 ns (bench) | 2081 ps tt, 2090 ps ss_hot, 2094 ps ff_cold | all | schematic | loop bench, lock run |
+| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 10.1 ps tt, 33.8 ps ss_hot, 11.1 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
+| static phase error at codes 0 and 31, whole loop | | 15.2 and 4.1 ps (charge balance 10.1 and −2.4 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
+| model_agreement: model against transistor loop | ≤ 20 % | 8.06 % tt, 14.27 % ss_hot, 3.18 % ff_cold | all | model and schematic | loop bench, lock run |
+| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.1 mV tt, 4.7 mV ss_hot, 1.3 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
+| power, regulator, buffers and averaging rings included | ≤ 9 mW | 7.26 mW (6.83 mW before the averaging rings and the stronger output stage) | tt | schematic | loop bench, lock run, last ten cycles |
+| phase_path_current: regulator, bias, ring, buffers, averaging rings and loads (project) | ≤ 4.52 mA | 3.78 mA (3.52 mA before the averaging rings) | tt | schematic | phases bench, no mismatch |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.06 to 2.24 MHz tt, 2.02 to 2.18 MHz ss_hot, 2.08 to 2.27 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.3° tt, 59.4° ss_hot, 59.9° ff_cold | all | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 22.93 µs tt, 23.33 µs ss_hot, 23.11 µs ff_cold | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 249 to 804 MHz tt, 205 to 622 MHz ss_hot, 330 to 1060 MHz ff_cold | all | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 56.8 % tt, 54.6 % ss_hot, 53.3 % ff_cold | all | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.76 tt, 2.53 ss_hot, 2.58 ff_cold | all | schematic | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
-| ring supply sensitivity at the N = 12 lock point | | 0.149 %/mV tt, 0.114 %/mV ss_hot, 0.155 %/mV ff_cold | all | schematic | blocks bench, supply run |
+| ring supply sensitivity at the N = 12 lock point | | 0.146 %/mV tt, 0.115 %/mV ss_hot, 0.155 %/mV ff_cold | all | schematic | blocks bench, supply run |
 | regulator PSR at 10 MHz, 3 mA | | −34.8 dB tt, −34.3 dB ss_hot, −33.8 dB ff_cold | all | schematic | blocks bench, regulator run |
 | VREG recovery to 1 mV after a 0.3 to 3 mA step | | 245 ns tt, 337 ns ss_hot, 280 ns ff_cold | all | schematic | blocks bench, regulator run |
 | ldo_dropout at 3 mA (datasheet) | none | 368 mV tt, 344 mV ss_hot, 373 mV ff_cold | all | schematic | loop bench, DC sweep of bias and regulator |
-| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.29 µs tt, 1.48 µs ss_hot, 0.83 µs ff_cold | all | schematic | enable bench |
+| enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.29 µs tt, 1.49 µs ss_hot, 0.83 µs ff_cold | all | schematic | enable bench |
 | ring_release: ring swing after start is released | ≥ 1.0 V | 1.20 V tt, 1.18 V ss_hot, 1.22 V ff_cold | all | schematic | release bench |
 | window_leading, window_lagging: phase_ok with feedback 3 ns off | ≤ 0.3 V | under 0.2 mV | all | schematic | window bench |
 | window_locked: phase_ok with feedback on the reference | ≥ 1.5 V | 1.80 V tt, 1.71 V ss_hot, 1.89 V ff_cold | all | schematic | window bench |
 | window_fast: phase_ok with the ring 4 % fast | ≤ 0.3 V | under 20 nV | all | schematic | window bench |
 | logic_bench: failed checks | 0 | 0, with no listed miss | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
-| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0238 % tt, 0.0297 % ss_hot, 0.0230 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
-| VREG ripple in the same runs | | 0.32 mV tt, 0.52 mV ss_hot, 0.29 mV ff_cold peak-to-peak | all | schematic | ripple bench |
-| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 6.17 to 14.16 ps, every sample with its operating point | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 3a2045a |
-| ring nodes' worst adjacent spacing error, same samples | | 3.45 to 10.42 ps | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 3a2045a |
-| standard deviation of the sixteen buffer delays within a sample, same samples (budget) | ≤ 0.7 ps | 1.04 to 2.87 ps (delays 179.0 to 190.8 ps) | tt | schematic | phases bench, samples 1 to 10, clean-clone run of commit 3a2045a |
-| phase buffer rising delay, no mismatch (budget) | ≤ 80 ps at ss_hot | 184.6 ps tt, 212.1 ps ss_hot, 155.0 ps ff_cold | all | schematic | phases bench, clean-clone run of commit 3a2045a |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.93 ps tt, 0.65 ps ss_hot, 1.07 ps ff_cold (ring nodes 0.71, 0.53 and 0.89 ps) | all | schematic | phases bench, clean-clone run of commit 3a2045a |
-| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 6.17 mV (1.339 to 1.360 V) | tt | schematic | vreg bench, samples 1 to 10 |
+| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0252 % tt, 0.0331 % ss_hot, 0.0261 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
+| VREG ripple in the same runs | | 0.34 mV tt, 0.56 mV ss_hot, 0.33 mV ff_cold peak-to-peak | all | schematic | ripple bench |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 2.35 to 8.41 ps tt, 3.48 to 9.27 ps ss_hot, 4.19 to 8.86 ps ff_cold | all | schematic | phases bench, samples 1 to 10 at each corner, with the averaging rings |
+| rms adjacent spacing error, same samples, mean of ten | | 2.21 ps tt, 2.69 ps ss_hot, 2.71 ps ff_cold | all | schematic | phases bench, samples 1 to 10 |
+| ring nodes' worst adjacent spacing error, same samples | | 3.57 to 10.77 ps tt, 4.72 to 11.52 ps ss_hot, 5.71 to 12.08 ps ff_cold | all | schematic | phases bench, samples 1 to 10 |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.52 ps tt, 0.34 ps ss_hot, 0.61 ps ff_cold (ring nodes 0.75, 0.57 and 0.84 ps) | all | schematic | phases bench |
+| phase_low_level, phase_high_level: averaged phases against VREG, no mismatch (project) | ≤ 10 %, ≥ 90 % | highest low 0.30 % tt, 2.30 % ss_hot, 0.21 % ff_cold; lowest high 100.3 %, 101.2 % and 99.4 % | all | schematic | phases bench |
+| phase_rise_time: slowest 20 to 80 % rise of an averaged phase (project) | ≤ 150 ps at ss_hot | 184.9 ps ss_hot (157.1 ps tt, 133.6 ps ff_cold) | ss_hot | schematic | phases bench, no mismatch |
+| vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 6.17 mV | tt | schematic | vreg bench, samples 1 to 10 |
 | temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run of commit 36c0380, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
-| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 482.9 MHz ss_hot | ss_hot | extracted | ring configuration, core bench |
+| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 484.1 MHz ss_hot (633.5 MHz tt, 843.5 MHz ff_cold) | ss_hot | extracted | ring configuration, core bench |
+| ring_top_band_mid: the same at vctl 0.85 V (ring configuration, project) | ≥ 613 MHz | 468.4 MHz ss_hot, 611.5 MHz tt (818.6 MHz ff_cold) | all | extracted | ring configuration, core bench |
 | ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | ring configuration; the wiring from `signoff run signoff/ring.toml` on commit 36c0380 |
 
-Rows phase_spacing, phase_spacing_systematic, temperature_hold and ring_top_band miss and are listed in `signoff/pending`. The phase buffer sized for spacing and the matched bias raised the locked loop's power at tt from 5.38 to 6.83 mW. The osc bench at tt (`make osc`, schematic, commit dfb8bf5) gives the sixteen buffers 0.58 mA and the ring 2.08 mA at 605 MHz in band 15; with the heavier buffer input the ring needs band 15 instead of band 10 for 600 MHz, but the earlier buffer was not run on the same bench, so the split of the rise is not measured. Its input gate also slowed the extracted core's top band at ss_hot from 528.1 to 482.9 MHz. In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback, which it had not noted in the clean-clone run of commit b4e29c2 (the earlier bias and buffer); the bench's figures settle to the values above, but that operating point was not examined further. The ring's design note, `doc/ring.rst`, gives the spacing that each group of ring devices spends under mismatch (`make ring-mismatch`) and the phase buffer's design with the attempts at its budget. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high, the lock detector that counts one cycle short fails the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.52 µs at tt, 3.40 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS. The same regulator fault also moves supply_ripple to 0.512 % at ff_cold (`signoff sim` of the ripple bench on a patched copy), now that the faulted ripple bench finds its operating point.
+Rows phase_spacing, phase_spacing_systematic, phase_rise_time, temperature_hold, ring_top_band and ring_top_band_mid miss and are listed in `signoff/pending`. The averaging rings cut the worst spacing error from 6.17 to 14.16 ps at tt (and 17.68 ps at ss_hot, 14.53 ps at ff_cold) to the figures above. About half of the ring nodes' error reaches the phases, and the buffers and the averaging units leave 1.4 to 2.0 ps rms of their own (an estimate from the ten samples), so the ring's resize and a quieter buffer must both follow. The choice of the rings and the buffer's output stage, the sweep behind it and the ring's share of the spacing are in `doc/ring.rst`. The averaging rings and the stronger output stage raised the locked loop's power at tt from 6.83 to 7.26 mW and the phases deck's current from 3.52 to 3.78 mA. The osc deck at tt (`make osc`, schematic, VREG held at 1.35 V, vctl 0.85 V, commit ef46feb) splits the current at 595 MHz in band 14 into 1.97 mA for the ring, 0.90 mA for the sixteen buffers with their averaging rings and 0.23 mA for the switch-driver loads. With the buffer before the rings the same deck gave the buffers 0.58 mA and the ring 2.08 mA at 605 MHz in band 15 (commit dfb8bf5). In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback. The bench's figures settle to the values above, but that operating point was not examined further. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high to 5.61 MHz at ff_cold, the lock detector that counts one cycle short fails 17 checks of the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.51 µs at tt, 3.38 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
@@ -119,29 +120,31 @@ Open items, each with its reason, are in `signoff/pending`. The main ones in the
 
 ## Sign-off time
 
-The clean-clone run above took 2849 s on 8 cores: about 20 s of set-up, unit tests and GDS, then 2301 s for the benches of `signoff/jorvel.toml` and 528 s for its planted faults, with `signoff/ring.toml` running beside them in about 3 minutes. No other job ran on the machine during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,422 points and 18.5 CPU minutes at tt, 43,345 and 16.0 at ss_hot, 57,038 and 23.7 at ff_cold, against a budget of 63,157 points).
+The clean-clone run above took 3356 s on 8 cores: about 30 s of set-up, unit tests and GDS, then 2732 s for the benches of `signoff/jorvel.toml` and 601 s for its planted faults, with `signoff/ring.toml` running beside them in about 4 minutes. No other job ran on the machine during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,403 points and 17.8 CPU minutes at tt, 43,348 and 17.6 at ss_hot, 56,918 and 26.9 at ff_cold, against a budget of 63,157 points).
 
 | Bench | tt CPU / wall (s) | ss_hot CPU / wall (s) | ff_cold CPU / wall (s) |
 |---|---|---|---|
-| loop | 3198 / 2023 | 2315 / 1530 | 3210 / 2300 |
-| blocks | 1000 / 904 | 923 / 891 | 1408 / 981 |
-| ripple | 169 / 200 | 155 / 166 | 250 / 255 |
-| phases, no mismatch | 27 / 27 | 29 / 29 | 43 / 43 |
-| phases, samples 1 to 10 | 494 in all, 30 to 76 a sample / 54 to 253 a sample | | |
-| window (deck) | 327 / 329 | 348 / 350 | 370 / 372 |
-| release (deck) | 55 / 57 | 42 / 45 | 70 / 72 |
-| enable (deck) | not printed / 42 | not printed / 38 | not printed / 121 |
-| logic (no corner) | 19 wall | | |
-| core, ring configuration (deck, extracted) | 139 / 141 | 144 / 146 | 167 / 169 |
+| loop | 3496 / 2257 | 2797 / 1893 | 3530 / 2732 |
+| blocks | 1033 / 987 | 976 / 977 | 1538 / 1071 |
+| ripple | 168 / 174 | 165 / 173 | 243 / 248 |
+| phases, no mismatch | 25 / 26 | 29 / 29 | 71 / 545 |
+| phases, samples 1 to 10 | 492 in all, 30 to 77 a sample | 296 in all, 20 to 44 a sample | 410 in all, 23 to 54 a sample |
+| window (deck) | 628 / 631 | 626 / 627 | 626 / 628 |
+| release (deck) | 83 / 84 | 68 / 70 | 80 / 82 |
+| enable (deck) | not printed / 86 | not printed / 53 | not printed / 705 |
+| logic (no corner) | 20 wall | | |
+| core, ring configuration (deck, extracted) | 191 / 197 | 205 / 209 | 245 / 250 |
+
+The phases samples took 20 to 266 s of wall each, two at a time. The ff_cold phases run spent 474 of its 545 s waiting for a core. It and the enable run at ff_cold, whose CPU time is not printed, ran in a stretch when up to 18 ngspice runs shared the 8 cores, twelve of them the loop bench's static-phase runs (process list 30 minutes into the run).
 
 | Planted fault | Bench it reruns | Wall (s) |
 |---|---|---|
-| pump_trim_order | blocks at every corner (CPU 750, 704 and 887 s) | 528 |
-| ldo_miller_node | enable at every corner | 102 |
-| logic_lock_threshold | logic | 23 |
+| pump_trim_order | blocks at every corner (CPU 701, 677 and 1133 s) | 601 |
+| ldo_miller_node | enable at every corner | 289 |
+| logic_lock_threshold | logic | 22 |
 | ring_layout_contact | LVS of the ring core | 2 |
 
-The loop bench at ff_cold sets the length of a sign-off. Its lock run takes about 24 CPU minutes, and the oscillator, probe, static-phase and hold runs before and after it take the rest.
+The loop bench at ff_cold sets the length of a sign-off. Its lock run takes about 27 CPU minutes, and the oscillator, probe and static-phase runs before and after it take the rest, so the run lies within the 60 minutes allowed but well over the 30-minute aim (open item `loop_bench_time`).
 
 ## Running it
 
@@ -162,7 +165,7 @@ Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_
 
 | Folder | Contents |
 |---|---|
-| `blocks/` | one SPICE subcircuit a block: bias, ldo, vtoi, band_decode, ring_cell, ring, phase_buffer, divider (with level_restore), pfd, pump, filter, and the top level pll |
+| `blocks/` | one SPICE subcircuit a block: bias, ldo, vtoi, band_decode, ring_cell, ring, phase_buffer, phase_average, divider (with level_restore), pfd, pump, filter, and the top level pll |
 | `layout/` | the ring core's drawing script and its picture script |
 | `sweeps/` | the temperature bench's configuration, run by `make temperature` |
 | `rtl/` | the control logic in SystemVerilog: sequencer, counter, trim, lock detect, synchroniser and the register block |
