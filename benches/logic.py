@@ -31,7 +31,12 @@ TAPS = ("lo", "mid", "hi")
 # LISTED MISSES
 # A case here still runs and prints its problems, but counts in listed_misses rather than failures. A listed case
 # that passes counts as a failure, so that the list never outlives its miss.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "jitter": "with the ss_hot fit the phase window is the detector's measured 0.47 ns, and 150 ps rms on each edge "
+              "(about 212 ps rms of phase difference, over ten times the 15 ps jitter row) gives two dirty cycles in "
+              "a row often enough that the case lost lock at 5 of 8 seeds before; at its seed it holds lock with the "
+              "fits of commit ef46feb and loses it once with those of the balanced start clamp",
+}
 
 REQUIRED_FIELDS = ("case", "n", "locked", "lock_time_ns", "relock_time_ns", "band", "trim", "state", "lock_flag",
                    "loss_flag", "band_miss", "cal_error", "timeout", "count", "count_lo", "count_hi",

@@ -111,12 +111,13 @@ def window_margin(needed, low, high):
 
 
 def hold_margin(margins):
-    """The least margin over the checks, each given as {temperature the band was chosen at: margin}."""
+    """The least margin over the checks, each given as {check: margin}, where a check names the temperatures the
+    band was chosen and checked at."""
     if not margins:
         raise measure.MeasurementError("no check gave a margin")
-    for chosen, margin in margins.items():
+    for check, margin in margins.items():
         if not isinstance(margin, (int, float)) or not math.isfinite(margin):
-            raise measure.MeasurementError(f"the band chosen at {chosen} C has no margin ({margin!r})")
+            raise measure.MeasurementError(f"check {check} has no margin ({margin!r})")
     return measure.worst(margins, "min")
 
 
@@ -195,9 +196,15 @@ def band_curve(corner, band, vctl):
 
 
 # HOLD CHECK
+# A band is chosen by the logic's rule at each of the three temperatures and checked at the other two, since the
+# ring's drift is not a straight line in temperature and the window's taps follow vref (plan revision U6).
+HOLD_TEMPERATURES = (COLD, 27.0, HOT)
+
+
 def hold(corner):
     target = TARGET_RATIO * model.REFERENCE_HZ
-    ends = {temperature: at_temperature(corner, temperature, "vref") for temperature in (COLD, HOT)}
+    ends = {temperature: at_temperature(corner, temperature, "vref") for temperature in HOLD_TEMPERATURES}
+    pairs = [(chosen, at) for chosen in ends for at in ends if at != chosen]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         vref = dict(zip(ends, pool.map(reference_voltage, ends.values())))
         taps = {temperature: taps_of(vref[temperature]) for temperature in ends}
@@ -205,22 +212,20 @@ def hold(corner):
                                            taps[temperature]["mid"]) for temperature in ends}
         sweeps = {temperature: job.result() for temperature, job in sweeps.items()}
         bands = {temperature: chosen_band(sweeps[temperature][0], vref[temperature]) for temperature in ends}
-        other = {COLD: HOT, HOT: COLD}
-        checks = {}
-        for chosen in ends:
-            at = other[chosen]
+        # One curve for each band and temperature that a check needs
+        wanted = sorted({(bands[chosen], at) for chosen, at in pairs})
+        curves = {}
+        for band, at in wanted:
             points = [taps[at][name] for name in ("lo", "mid", "hi")]
-            checks[chosen] = pool.submit(band_curve, at_temperature(corner, at, f"check_b{bands[chosen]}"),
-                                         bands[chosen], points)
-        checks = {temperature: job.result() for temperature, job in checks.items()}
+            curves[band, at] = pool.submit(band_curve, at_temperature(corner, at, f"check_b{band}"), band, points)
+        curves = {key: job.result() for key, job in curves.items()}
 
     margins = {}
-    for chosen in ends:
-        at = other[chosen]
+    for chosen, at in pairs:
         points = [taps[at][name] for name in ("lo", "mid", "hi")]
-        curve, settled, _ = checks[chosen]
+        curve, settled, _ = curves[bands[chosen], at]
         needed = needed_control(points, curve, target)
-        margins[chosen] = window_margin(needed, taps[at]["lo"], taps[at]["hi"])
+        margins[chosen, at] = window_margin(needed, taps[at]["lo"], taps[at]["hi"])
         print(f"band {bands[chosen]} chosen at {chosen:g} C, checked at {at:g} C: VREG {settled:.4f} V, "
               f"{', '.join(f'{value / 1e6:.2f}' for value in curve)} MHz at the lo, mid and hi taps "
               f"({', '.join(f'{value:.4f}' for value in points)} V), {target / 1e6:.0f} MHz needs {needed:.4f} V",
@@ -232,7 +237,7 @@ def hold(corner):
 
     # Drift of the cold band at the cold mid tap, the hot curve read there
     band = bands[COLD]
-    hot_curve = checks[COLD][0]
+    hot_curve = curves[band, HOT][0]
     hot_points = [taps[HOT][name] for name in ("lo", "mid", "hi")]
     cold_vctl = taps[COLD]["mid"]
     if not hot_points[0] <= cold_vctl <= hot_points[-1]:
@@ -240,17 +245,17 @@ def hold(corner):
     hot_at_cold_vctl = float(np.exp(np.interp(cold_vctl, hot_points, np.log(hot_curve))))
     drift = drift_ppm_per_k([COLD, HOT], [sweeps[COLD][0][band], hot_at_cold_vctl])
 
-    _, worst = hold_margin(margins)
-    print(f"temperature_hold_cold_band = {bands[COLD]}")
-    print(f"temperature_hold_hot_band = {bands[HOT]}")
-    print(f"temperature_hold_cold_to_hot_mv = {1e3 * margins[COLD]:.2f}")
-    print(f"temperature_hold_hot_to_cold_mv = {1e3 * margins[HOT]:.2f}")
+    (worst_chosen, worst_at), worst = hold_margin(margins)
+    for temperature in ends:
+        print(f"temperature_hold_band_{label(temperature)} = {bands[temperature]}")
+    for chosen, at in pairs:
+        print(f"temperature_hold_{label(chosen)}_to_{label(at)}_mv = {1e3 * margins[chosen, at]:.2f}")
     print(f"temperature_hold_margin_mv = {1e3 * worst:.2f}")
-    print(f"vref_cold_v = {vref[COLD]:.4f}")
-    print(f"vref_hot_v = {vref[HOT]:.4f}")
-    print(f"vreg_cold_v = {sweeps[COLD][1]:.4f}")
-    print(f"vreg_hot_v = {sweeps[HOT][1]:.4f}")
+    for temperature in ends:
+        print(f"vref_{label(temperature)}_v = {vref[temperature]:.4f}")
+        print(f"vreg_{label(temperature)}_v = {sweeps[temperature][1]:.4f}")
     print(f"ring_drift_ppm_per_k = {drift:.1f}")
+    print(f"least margin: band chosen at {worst_chosen:g} C, checked at {worst_at:g} C", file=sys.stderr)
     print("temperature_hold_margin_mv, ring_drift_ppm_per_k: schematic, drift of the cold band at the cold mid tap "
           "with VREG from its regulator", file=sys.stderr)
 

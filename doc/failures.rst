@@ -34,6 +34,13 @@ Bias and regulator
 - **VREG recovery slower than 100 ns.** A small load step at ss_hot decays with a time constant of 35 to 40 ns, near the output capacitance (about 1 nF) over the pass device's transconductance (about 32 mS), so a step from 0.3 to 3 mA needs 341 ns to come within 1 mV. A smaller capacitance would break the PSR, and more amplifier current did not help. The sequencer waits 20 cycles (400 ns) for VREG before every count instead of 6.
 
 - **Temperature slope of VREG (first attempt, not kept).** The reference core's PTAT resistor was lengthened from 29.6 to 39.5 kOhm and the multiplier's top resistor shortened from 68.6 to 43.1 kOhm, which keeps vref at 1.166 V at 27 C. VREG then read 1.324, 1.348 and 1.426 V at -40, 27 and 125 C (tt, bias and regulator at 2 mA, schematic), and the temperature bench met its row at tt (139 mV) and ss_hot (176 mV), with +0.4 ppm/K end to end at tt. Both the VGS part and the PTAT part of vref bow upward, about 13 mV at 27 C against their chord, so from 27 C to either end the residual stayed near 300 ppm/K against 78 ppm/K, and widening the core's devices moved the bow by only about 1 mV. The hot vref lifted the hi tap to 1.126 V at 125 C, past the 1.1 V control window, and with VREG at 1.40 V the schematic ring at ss_hot latched in band 31 at vctl 0.6 V (core bench), where it ran at 685 MHz before. The change was taken back. The slope needs a curvature term (a bipolar VBE beside the VGS part, or a resistor of another temperature coefficient) and a ring that oscillates at the hot VREG.
+- **Temperature slope of VREG from the feedback divider (second attempt, not kept).** The first attempt moved vref, and with it the window's taps, so the slope was moved into the regulator's divider, whose ratio can rise with temperature while vref and the taps stay. The ring's drift was read first at a held band and vctl (temperature bench's drift option, band 15 at tt, 31 at ss_hot and 6 at ff_cold, vctl 0.829 V, schematic, VREG from its regulator). To keep its 27 C frequency the ring needs VREG of 1.2953, 1.3319 and 1.4036 V at -40, 27 and 125 C at ss, and 1.3157, 1.3724 and 1.4495 V at ff, about 0.55 to 0.85 mV/K, where the regulator gives 1.3272, 1.3319 and 1.3559 V at ss and 1.3628, 1.3724 and 1.4482 V at ff. The ff regulator already rises 76 mV from 27 to 125 C, since vref at ff bows up by 50 mV there against 20 mV at ss (bias and regulator at 3 mA, operating points over temperature). The drift run at tt stopped, since VREG moved only 0.49 mV with the reference stimulus at one end of the range. Three divider tops were tried in operating-point runs of bias and regulator:
+
+  - An extra-high poly bottom resistor: the kit's model gives it a temperature coefficient of -2.5e-3, but its body is a resistor whose value is an expression, and ngspice leaves the coefficient out, so it simulated flat (30.24 uA at -40 C and 30.26 uA at 125 C through 1 V). A slope that the simulator does not show was not built on.
+  - An n-diffusion top resistor (+1.42e-3/K against the high poly's +0.51e-3/K on its body) adds only 25 to 31 mV over the range, against the 80 to 134 mV needed.
+  - A p-well top resistor (+3.5e-3/K) with 1 kOhm of high poly, 80 % of the top, gave VREG 1.316, 1.360 and 1.450 V at -40, 27 and 125 C at ss, near what the ring needs, but 1.307, 1.349 and 1.478 V at ff, 24 to 26 mV over at both ends. Its model is an expression of the node voltages and the temperature, and with it 20 ns of the temperature bench's band sweep had not finished after 150 CPU seconds, against 5 s without it, so the sweeps at the three corners were stopped after 33 CPU minutes each.
+
+  The divider alone cannot hold the ring within the +-78 ppm/K that T2 allows at both ss and ff, since vref's hot rise differs with process by 30 mV. A slope that holds needs vref's own curvature made equal across process, or a PTAT current into the divider's tap, before the taps and the hot VREG at ss_hot (about 1.45 V from 1.71 V) are checked again.
 - **Whole PLL without an operating point at -40 C.** With bypass low the operating point of the whole PLL failed gmin and source stepping at -40 C, and the fallback left vref_ldo 96 mV low behind its 1 MOhm and 20 pF filter, so VREG started at 1.237 V and the temperature bench read a band choice that was wrong by 224 mV of control voltage. The temperature bench holds bypass high through the operating point and releases it at 10 ns. The deck writer shared by the blocks, loop and supply benches still holds bypass low, and the blocks bench at ff_cold gets through on gmin stepping.
 - **Ripple bench without an operating point at ff_cold.** With the supply's series resistance and inductance in the deck, gmin and source stepping failed at ff_cold and the transient operating point ran for more than 10 minutes, and a 0.05 mV change of vctl decided whether it converged. A nodeset on the die's VDD at the supply voltage mends it.
 - **Ripple read during VREG's settling.** At ff_cold the ripple started at 250 ns while VREG was still 0.4 mV high, so the first ripple period read 0.03 % fast and the two halves of the run gave 0.026 and 0.020 %. The ripple now starts at 350 ns.
@@ -73,7 +80,7 @@ Logic
 - **Detector released just after a reference edge.** In the behavioural loop, close rose on the rising reference edge, so the detector missed that edge and first saw the feedback edge. A small lag then read as a lead of nearly a whole period and kicked the loop the wrong way. Close is now driven from a flop on the falling reference edge, half a period before the detector's first reference edge.
 - **Stale phase_ok at close.** The first samples of phase_ok after close were taken before the detector was released (the feedback retime and the two synchroniser flops), so lock detect could count them as clean cycles. Found by reading the sequencer. Lock detect now starts three cycles after close.
 - **Jitter case losing lock with the measured window.** With the hand-made fits the behavioural phase window was 1.3 ns, and the case with 150 ps rms on each reference and feedback edge held lock. With the ss_hot fit of the blocks bench the window is the detector's measured 0.47 ns, and about 212 ps rms of phase difference gives dirty cycles that clear lock; the case passes with a window of 0.8 ns. The case stays in as a listed miss of the logic bench, since the jitter it applies is over ten times the 15 ps of the jitter row. With the ss_hot fit of the present tuning plan (one run a control voltage, at the lock run's step) the case holds lock again, so it is no longer listed.
-- **Lock lost under edge jitter at ss_hot.** With the fits of the redesigned phase buffer, the logic bench's case of 150 ps rms jitter on the reference and feedback edges at ss_hot and N = 12 lost lock once and ended in a new band search. The detector's window at ss_hot is its delay of 0.47 ns, so two dirty samples in a row come often at that jitter. The same case run at seeds 1 to 8 lost lock at 5 of 8 seeds with the new fits and at 7 of 8 with the earlier ones, so its pass at seed 1 before was chance. With the redesigned buffer taken back, the fits in the tree pass the case at its seed again, but the detector's window or its loss rule needs widening before the next fits move it.
+- **Lock lost under edge jitter at ss_hot.** With the fits of the redesigned phase buffer, the logic bench's case of 150 ps rms jitter on the reference and feedback edges at ss_hot and N = 12 lost lock once and ended in a new band search. The detector's window at ss_hot is its delay of 0.47 ns, so two dirty samples in a row come often at that jitter. The same case run at seeds 1 to 8 lost lock at 5 of 8 seeds with the new fits and at 7 of 8 with the earlier ones, so its pass at seed 1 before was chance. With the redesigned buffer taken back, the fits in the tree pass the case at its seed again, but the detector's window or its loss rule needs widening before the next fits move it. The fits of the balanced start clamp (every frequency within 0.54 % of the fits before) moved it again: the case locked at 25.5 us in band 31 with trim 21 and lost lock once, where the earlier fits gave trim 22 and held (logic bench, make logic). It is listed as a miss of the logic bench again, and the window or the loss rule (two dirty cycles in a row, plan row R6) is open item logic_jitter_case.
 
 Loop
 ----
@@ -139,7 +146,7 @@ Ring layout
 Phase spacing
 -------------
 
-- **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized.
+- **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized. It is now balanced without a device: the outn drain column of the main pair is drawn 0.22 um wider, which gives outn 0.31 um2 of junction that the clamp's drain gives outp. The worst error without mismatch fell from 0.52 to 0.09 ps at tt, from 0.32 to 0.03 ps at ss_hot and from 0.60 to 0.16 ps at ff_cold (phases bench without mismatch, schematic, one run at each corner on the netlists of the clean-clone run of commit ef46feb with the wider drain). A drain 0.35 um wider over-corrected to 0.30 ps at tt, so the junction's area, not its edge, sets the balance. The redrawn core passes DRC and LVS.
 - **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In the clean-clone run the same happened to three of ten samples and to the second search run at ff_cold without mismatch, and the bench stopped each after 15 minutes. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
 - **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. A nodeset of vref and vref_ldo from a solved operating point at each corner, written into every whole-PLL deck, let it finish: the ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold read 0.510 % (schematic). The nodeset was built in commit a24cc55 and went back with the resized ring, so the fault entry waits for it.
 - **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples.

@@ -58,14 +58,18 @@ def vline(cell, name, x, y1, y2, width):
 # gets a li strap that the caller extends to its bus. Gates of one device are
 # joined by a poly bar on the contact side and contacted once.
 class Strip:
-    def __init__(self, cell, x0, bottom, width, lengths):
+    def __init__(self, cell, x0, bottom, width, lengths, widen=None):
+        """widen gives inner columns (1 to len(lengths) - 1) extra width, whose area adds junction to their net."""
         self.cell, self.bottom, self.top = cell, bottom, bottom + width
         self.columns, self.gates = [], []
+        widen = widen or {}
+        assert all(0 < index < len(lengths) for index in widen)
         x = x0 + 0.145
-        for length in lengths:
-            self.columns.append(x)
-            self.gates.append((x + 0.14, x + 0.14 + length))
-            x += 0.28 + length
+        for index, length in enumerate(lengths):
+            extra = widen.get(index, 0.0)
+            self.columns.append(x + extra / 2)
+            self.gates.append((x + 0.14 + extra, x + 0.14 + extra + length))
+            x += 0.28 + extra + length
         self.columns.append(x)
         self.x0, self.x1 = x0, x + 0.145
         rect(cell, "diff", self.x0, bottom, self.x1, self.top)
@@ -129,6 +133,7 @@ NTAP = A1_BOTTOM + 1.07
 VREG_RAIL = NTAP + 0.235
 NWELL = (B1_BOTTOM - 0.18, NTAP + 0.59)
 PMOS_RIGHT = 21.9
+BALANCE_WIDTH = 0.22  # um, extra width of the main pair's outn drain column, 0.31 um2 on the 1.4 um strip
 
 
 def riser(cell, x, y_pad, net):
@@ -181,8 +186,8 @@ def draw_cell():
     via1(cell, COLUMN["outn"], OUTN_NBUS)
     buses = {"latch": LATCH_BUS, "outp": OUTP_NBUS, "outn": OUTN_NBUS}
 
-    def nmos(x0, width, lengths, nets):
-        strip = Strip(cell, x0, N_TOP - width, width, lengths)
+    def nmos(x0, width, lengths, nets, widen=None):
+        strip = Strip(cell, x0, N_TOP - width, width, lengths, widen)
         strip.poly(strip.bottom - 0.13, strip.top + 0.11)
         for index, net in enumerate(nets):
             if net == "vss":
@@ -194,8 +199,10 @@ def draw_cell():
     # NMOS: TAIL, LATCH PAIR, MAIN PAIR, START CLAMP
     tail = nmos(11.0, 1.5, [0.3] * 6, ["vss", "latch"] * 3 + ["vss"])
     latch = nmos(15.3, 1.25, [0.3] * 4, ["latch", "outn", "latch", "outp", "latch"])
-    main = nmos(18.4, 1.4, [0.15] * 4, ["vss", "outn", "vss", "outp", "vss"])
-    clamp = nmos(20.9, 0.5, [0.15], ["outp", "vss"])
+    # The outn drain column of the main pair is 0.35 um wider than the outp one, so that outn carries as much
+    # junction as the start clamp adds to outp (phase_spacing_systematic).
+    main = nmos(18.4, 1.4, [0.15] * 4, ["vss", "outn", "vss", "outp", "vss"], widen={1: BALANCE_WIDTH})
+    clamp = nmos(main.x1 + 0.35, 0.5, [0.15], ["outp", "vss"])
 
     x, y = tail.contact(0, 5, below=False)
     riser(cell, x, y, "vlat")

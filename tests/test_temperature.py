@@ -109,6 +109,13 @@ def test_garbled_window_raises(arguments):
         temperature.window_margin(*arguments)
 
 
+def test_hold_margin_over_chosen_and_checked_pairs_in_either_order():
+    first = {(-40.0, 27.0): 0.04, (-40.0, 125.0): -0.02, (27.0, 125.0): 0.01}
+    assert temperature.hold_margin(first) == ((-40.0, 125.0), pytest.approx(-0.02))
+    second = {(-40.0, 27.0): -0.03, (-40.0, 125.0): 0.02, (27.0, 125.0): 0.01}
+    assert temperature.hold_margin(second) == ((-40.0, 27.0), pytest.approx(-0.03))
+
+
 def test_hold_margin_is_the_least_in_either_order():
     assert temperature.hold_margin({-40.0: 0.05, 125.0: 0.02}) == (125.0, pytest.approx(0.02))
     assert temperature.hold_margin({-40.0: 0.02, 125.0: 0.05}) == (-40.0, pytest.approx(0.02))
