@@ -23,7 +23,7 @@ help:
 	@echo "make logic     logic bench: RTL sequencer around the behavioural loop, and the reset test"
 	@echo "make core      ring core with its buffer load, top band at corner $(CORNER)"
 	@echo "make gds       ring core layout, build/gds/ring.gds"
-	@echo "make temperature  band held from -40 to 125 C at tt, ss_hot and ff_cold (about 40 minutes a corner)"
+	@echo "make temperature  band held from -40 to 125 C at tt, ss_hot and ff_cold (about 10 to 15 minutes a corner)"
 	@echo "make ring-mismatch  spacing change from each group of ring devices moved by its sigma(VTH), corner $(CORNER) (about 10 minutes)"
 	@echo "make phase-sweep  averaging rings and phase buffer on ten mismatch samples at ss_hot and ff_cold (about 80 minutes)"
 	@echo "make layout-plot  picture of the ring core layout, doc/plots/ring_layout.png"

@@ -53,32 +53,40 @@ def taps_of(vref):
 
 
 class MidTap:
-    """Band frequencies read at the mid tap only, in the form that model.band_search reads."""
+    """Band frequencies read at the mid tap, with band 31 also at the lo tap and band 0 at the hi tap, in the form
+    that model.band_search reads. The logic counts those two once more before it declares a miss."""
 
-    def __init__(self, frequencies, vref, reference_hz=model.REFERENCE_HZ):
+    def __init__(self, frequencies, vref, reference_hz=model.REFERENCE_HZ, top_lo=None, bottom_hi=None):
         frequencies = np.asarray(frequencies, dtype=float)
         if frequencies.shape != (model.BANDS,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
             raise measure.MeasurementError(f"the sweep must give {model.BANDS} positive frequencies")
         if not math.isfinite(vref) or vref <= 0:
             raise measure.MeasurementError(f"vref must be a positive voltage, not {vref!r}")
+        for name, value in (("band 31 at the lo tap", top_lo), ("band 0 at the hi tap", bottom_hi)):
+            if value is not None and (not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0):
+                raise measure.MeasurementError(f"{name} must be a positive frequency, not {value!r}")
         self.frequencies = frequencies
         self.vref_v = vref
         self.reference_hz = reference_hz
+        self.ends = {(model.BANDS - 1, "lo"): top_lo, (0, "hi"): bottom_hi}
 
     @property
     def taps(self):
         return taps_of(self.vref_v)
 
     def frequency(self, band, vctl):
-        if abs(vctl - self.taps["mid"]) > 1e-9:
-            raise measure.MeasurementError(f"band search read band {band} at {vctl:.4f} V, off the mid tap, so the "
-                                           "target lies past an end of the band range")
-        return float(self.frequencies[band])
+        taps = self.taps
+        if abs(vctl - taps["mid"]) <= 1e-9:
+            return float(self.frequencies[band])
+        for (end_band, tap), value in self.ends.items():
+            if band == end_band and abs(vctl - taps[tap]) <= 1e-9 and value is not None:
+                return float(value)
+        raise measure.MeasurementError(f"band search read band {band} at {vctl:.4f} V, which the sweep did not run")
 
 
-def chosen_band(frequencies, vref, n=TARGET_RATIO):
-    """The band that the logic's search picks from mid-tap frequencies."""
-    band, miss = model.band_search(MidTap(frequencies, vref), n)
+def chosen_band(frequencies, vref, n=TARGET_RATIO, top_lo=None, bottom_hi=None):
+    """The band that the logic's search picks from mid-tap frequencies and the two end reads."""
+    band, miss = model.band_search(MidTap(frequencies, vref, top_lo=top_lo, bottom_hi=bottom_hi), n)
     if miss:
         raise measure.MeasurementError(f"no band reaches {n * model.REFERENCE_HZ / 1e6:.0f} MHz")
     return band
@@ -184,10 +192,14 @@ def slot_run(corner, slots, vctl):
     return moved[0], settled, spice.timepoints(log)
 
 
-def band_sweep(corner, vctl):
-    """Every band at one vctl, from 31 down to 0."""
-    frequencies, settled, points = slot_run(corner, [(band, 0) for band in reversed(range(model.BANDS))], [vctl])
-    return frequencies[::-1], settled, points
+def band_sweep(corner, taps):
+    """Every band at the mid tap, from 31 down to 0, with band 31 also at the lo tap and band 0 at the hi tap.
+    Returns the mid-tap frequencies by band, the two end reads, the settled VREG and the run's points."""
+    top, bottom = model.BANDS - 1, 0
+    slots = [(top, 0), (top, 1)] + [(band, 0) for band in reversed(range(top))] + [(bottom, 2)]
+    frequencies, settled, points = slot_run(corner, slots, [taps["mid"], taps["lo"], taps["hi"]])
+    mid = np.array([frequencies[0]] + list(frequencies[2:-1]))[::-1]
+    return mid, {"top_lo": float(frequencies[1]), "bottom_hi": float(frequencies[-1])}, settled, points
 
 
 def band_curve(corner, band, vctl):
@@ -209,9 +221,10 @@ def hold(corner):
         vref = dict(zip(ends, pool.map(reference_voltage, ends.values())))
         taps = {temperature: taps_of(vref[temperature]) for temperature in ends}
         sweeps = {temperature: pool.submit(band_sweep, at_temperature(corner, temperature, "sweep"),
-                                           taps[temperature]["mid"]) for temperature in ends}
+                                           taps[temperature]) for temperature in ends}
         sweeps = {temperature: job.result() for temperature, job in sweeps.items()}
-        bands = {temperature: chosen_band(sweeps[temperature][0], vref[temperature]) for temperature in ends}
+        bands = {temperature: chosen_band(sweeps[temperature][0], vref[temperature], **sweeps[temperature][1])
+                 for temperature in ends}
         # One curve for each band and temperature that a check needs
         wanted = sorted({(bands[chosen], at) for chosen, at in pairs})
         curves = {}
@@ -231,7 +244,7 @@ def hold(corner):
               f"({', '.join(f'{value:.4f}' for value in points)} V), {target / 1e6:.0f} MHz needs {needed:.4f} V",
               file=sys.stderr)
     for temperature in ends:
-        frequencies, settled, _ = sweeps[temperature]
+        frequencies, _, settled, _ = sweeps[temperature]
         print(f"{temperature:g} C: vref {vref[temperature]:.4f} V, settled VREG {settled:.4f} V, band "
               f"{bands[temperature]} at the mid tap {frequencies[bands[temperature]] / 1e6:.2f} MHz", file=sys.stderr)
 
@@ -253,7 +266,7 @@ def hold(corner):
     print(f"temperature_hold_margin_mv = {1e3 * worst:.2f}")
     for temperature in ends:
         print(f"vref_{label(temperature)}_v = {vref[temperature]:.4f}")
-        print(f"vreg_{label(temperature)}_v = {sweeps[temperature][1]:.4f}")
+        print(f"vreg_{label(temperature)}_v = {sweeps[temperature][2]:.4f}")
     print(f"ring_drift_ppm_per_k = {drift:.1f}")
     print(f"least margin: band chosen at {worst_chosen:g} C, checked at {worst_at:g} C", file=sys.stderr)
     print("temperature_hold_margin_mv, ring_drift_ppm_per_k: schematic, drift of the cold band at the cold mid tap "

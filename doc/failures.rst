@@ -41,6 +41,7 @@ Bias and regulator
   - A p-well top resistor (+3.5e-3/K) with 1 kOhm of high poly, 80 % of the top, gave VREG 1.316, 1.360 and 1.450 V at -40, 27 and 125 C at ss, near what the ring needs, but 1.307, 1.349 and 1.478 V at ff, 24 to 26 mV over at both ends. Its model is an expression of the node voltages and the temperature, and with it 20 ns of the temperature bench's band sweep had not finished after 150 CPU seconds, against 5 s without it, so the sweeps at the three corners were stopped after 33 CPU minutes each.
 
   The divider alone cannot hold the ring within the +-78 ppm/K that T2 allows at both ss and ff, since vref's hot rise differs with process by 30 mV. A slope that holds needs vref's own curvature made equal across process, or a PTAT current into the divider's tap, before the taps and the hot VREG at ss_hot (about 1.45 V from 1.71 V) are checked again.
+- **Temperature bench without a band at ss_hot.** With the three-temperature check the bench stopped at ss_hot, since at 125 C 600 MHz lies above band 31's mid tap (594.1 MHz), and the logic then counts band 31 once more at the lo tap, which the mid-tap sweep had not run. Each sweep now also runs band 31 at the lo tap and band 0 at the hi tap, where the logic counts before a miss. The bench now takes 10 to 18 CPU minutes a corner on the ring-path decks.
 - **Whole PLL without an operating point at -40 C.** With bypass low the operating point of the whole PLL failed gmin and source stepping at -40 C, and the fallback left vref_ldo 96 mV low behind its 1 MOhm and 20 pF filter, so VREG started at 1.237 V and the temperature bench read a band choice that was wrong by 224 mV of control voltage. The temperature bench holds bypass high through the operating point and releases it at 10 ns. The deck writer shared by the blocks, loop and supply benches still holds bypass low, and the blocks bench at ff_cold gets through on gmin stepping.
 - **Ripple bench without an operating point at ff_cold.** With the supply's series resistance and inductance in the deck, gmin and source stepping failed at ff_cold and the transient operating point ran for more than 10 minutes, and a 0.05 mV change of vctl decided whether it converged. A nodeset on the die's VDD at the supply voltage mends it.
 - **Ripple read during VREG's settling.** At ff_cold the ripple started at 250 ns while VREG was still 0.4 mV high, so the first ripple period read 0.03 % fast and the two halves of the run gave 0.026 and 0.020 %. The ripple now starts at 350 ns.
@@ -146,7 +147,7 @@ Ring layout
 Phase spacing
 -------------
 
-- **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized. It is now balanced without a device: the outn drain column of the main pair is drawn 0.22 um wider, which gives outn 0.31 um2 of junction that the clamp's drain gives outp. The worst error without mismatch fell from 0.52 to 0.09 ps at tt, from 0.32 to 0.03 ps at ss_hot and from 0.60 to 0.16 ps at ff_cold (phases bench without mismatch, schematic, one run at each corner on the netlists of the clean-clone run of commit ef46feb with the wider drain). A drain 0.35 um wider over-corrected to 0.30 ps at tt, so the junction's area, not its edge, sets the balance. The redrawn core passes DRC and LVS.
+- **Start clamp on outp only.** The start pull-down loads outp of every cell, so p0 to p7 rise about 1.5 ps late against p8 to p15. The worst adjacent error is 1.57 ps at tt, 1.11 ps at ss_hot and 1.41 ps at ff_cold, on the pairs ph7 to ph8 and ph15 to ph0 (phases bench, no mismatch, schematic, first runs of the bench), against 0.5 ps. A matching off device on outn cut it to 0.06 ps (tt, schematic), but eight more devices take the core to 152, over its 150. The clamp must be balanced within the core when the ring is resized. It is now balanced without a device: the outn drain column of the main pair is drawn 0.22 um wider, which gives outn 0.31 um2 of junction that the clamp's drain gives outp. The worst error without mismatch fell from 0.52 to 0.09 ps at tt, from 0.32 to 0.03 ps at ss_hot and from 0.60 to 0.16 ps at ff_cold (phases bench without mismatch, schematic, one run at each corner on the netlists of the clean-clone run of commit ef46feb with the wider drain). A drain 0.35 um wider over-corrected to 0.30 ps at tt, so the junction's area, not its edge, sets the balance. The clean-clone run of commit 4c5e8db reads 0.066, 0.037 and 0.160 ps. The redrawn core passes DRC and LVS, and its top band at ss_hot moved from 484.2 to 482.7 MHz (extracted).
 - **Mismatch samples without an operating point.** With the kit's mismatch models, three of eight samples at tt had no DC operating point for the oscillator deck with start high. Gmin and source stepping failed, and the transient operating point ran for over 10 CPU minutes. The samples that ran gave 51 to 96 ps of spacing error. In the clean-clone run the same happened to three of ten samples and to the second search run at ff_cold without mismatch, and the bench stopped each after 15 minutes. In a small operating-point run with the same models, two 0.42/0.15 um NMOS at 2 uA differed by 110 to 160 mV in VGS over six seeds, against 0.5 to 22 mV for a 2.8/0.15 um pair, so the phase buffers' minimum-size inputs are the first suspects. Not mended.
 - **Whole-PLL operating point lost at ff_cold.** With bypass low, vref_ldo sits behind the reference filter's 1 Mohm, and the operating point of the whole PLL at ff_cold failed gmin and source stepping. The transient operating point that followed never finished once the regulator was made unstable (the Miller fault), so the faulted ripple bench stopped after 30 minutes. A nodeset of vref and vref_ldo from a solved operating point at each corner, written into every whole-PLL deck, let it finish: the ripple bench at tt read the same 0.0204 % with it, and the faulted ripple bench at ff_cold read 0.510 % (schematic). The nodeset was built in commit a24cc55 and went back with the resized ring, so the fault entry waits for it.
 - **Mismatch samples still without an operating point.** With that nodeset, one of four failing phases samples at tt (seeds 2, 5, 6 and 8) found its operating point. Each part of the deck solved alone for seed 2, so the failure comes from the coupling through VREG, which mismatch alone moves from 1.25 to 1.40 V between samples.

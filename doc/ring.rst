@@ -19,6 +19,8 @@ XLPk, XLNk      pfet_01v8_lvt                0.42/0.85    band loads, bit k has 
 XN6             nfet_01v8                    0.5/0.15     start clamp on outp, off once start is released
 ==============  ===========================  ===========  ===================================================
 
+The start clamp's drain junction (0.145 µm²) and its gate overlap load outp alone, which made p0 to p7 rise about 0.5 ps late against p8 to p15 at tt. The main pair's outn drain column is therefore drawn 0.22 µm wider than its outp column, which adds 0.31 µm² of junction to outn (XN1's ``ad`` and ``pd`` carry it in the schematic) and balances both without a device, so the core keeps its 144 devices. The width was set from phases runs without mismatch: 0.35 µm over-corrected to 0.30 ps at tt.
+
 A band load is on when its band bit is set, since the band decode then pulls its gate to 0 V. The latch current sets the fine tuning, and a rising vctl raises it and lowers the frequency.
 
 Mismatch contributions

@@ -58,6 +58,28 @@ def test_target_above_every_band_raises():
         temperature.chosen_band(ladder(lowest=100e6, step=1.01), VREF)
 
 
+def test_top_band_read_at_the_lo_tap():
+    # The target lies above band 31's mid tap: the logic counts band 31 at the lo tap before a miss
+    frequencies = ladder(lowest=100e6, step=1.055)
+    assert frequencies[-1] < TARGET
+    assert temperature.chosen_band(frequencies, VREF, top_lo=620e6) == model.BANDS - 1
+    with pytest.raises(MeasurementError):
+        temperature.chosen_band(frequencies, VREF, top_lo=580e6)
+
+
+def test_bottom_band_read_at_the_hi_tap():
+    frequencies = ladder(lowest=610e6, step=1.01)
+    assert temperature.chosen_band(frequencies, VREF, bottom_hi=590e6) == 0
+    with pytest.raises(MeasurementError):
+        temperature.chosen_band(frequencies, VREF, bottom_hi=615e6)
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1.0, "620e6"])
+def test_garbled_end_read_raises(value):
+    with pytest.raises(MeasurementError):
+        temperature.chosen_band(ladder(lowest=100e6, step=1.055), VREF, top_lo=value)
+
+
 @pytest.mark.parametrize("frequencies", [ladder()[:31], np.concatenate([ladder()[:31], [np.nan]]),
                                          np.concatenate([[-1.0], ladder()[1:]])])
 def test_garbled_sweep_raises(frequencies):

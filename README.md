@@ -58,51 +58,51 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Figures come from a `.ci/run` on a clean clone of commit ef46feb with an empty HOME (this machine, 8 cores, 3356 s), except where a row names another run. Every figure is from the schematic except ring_top_band and ring_top_band_mid, which are from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit 4c5e8db with an empty HOME (this machine, 8 cores, 3165 s), except where a row names another run. Every figure is from the schematic except ring_top_band and ring_top_band_mid, which are from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 91.9 ps tt, 121.2 ps ss_hot, 55.5 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,403, 43,348 and 56,918 points), no cycle slip |
-| initial phase step at close | ≥ 2 ns (bench) | 2081 ps tt, 2090 ps ss_hot, 2094 ps ff_cold | all | schematic | loop bench, lock run |
-| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 10.1 ps tt, 33.8 ps ss_hot, 11.1 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
-| static phase error at codes 0 and 31, whole loop | | 15.2 and 4.1 ps (charge balance 10.1 and −2.4 ps) | tt | schematic | loop bench, ten-cycle runs started at the locked vctl |
-| model_agreement: model against transistor loop | ≤ 20 % | 8.06 % tt, 14.27 % ss_hot, 3.18 % ff_cold | all | model and schematic | loop bench, lock run |
-| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.1 mV tt, 4.7 mV ss_hot, 1.3 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
+| lock_typical, lock: peak phase error, last ten cycles | ≤ 150 ps | 93.0 ps tt, 119.3 ps ss_hot, 55.6 ps ff_cold | all | schematic | loop bench, one closed-loop transient of the whole PLL on transistors at every corner (43,412, 43,352 and 56,905 points), no cycle slip |
+| initial phase step at close | ≥ 2 ns (bench) | 2083 ps tt, 2091 ps ss_hot, 2095 ps ff_cold | all | schematic | loop bench, lock run |
+| static_phase_error, worst of 32 trim codes | ≤ 150 ps | 8.2 ps tt, 32.4 ps ss_hot, 11.2 ps ff_cold | all | schematic | loop bench, charge-balance runs at the locked vctl |
+| static phase error at codes 0 and 31, whole loop | | 15.2 and 4.1 ps (charge balance 10.1 and −2.4 ps) | 13.8 and 6.4 ps (charge balance 8.2 and −2.8 ps) | schematic | loop bench, ten-cycle runs started at the locked vctl |
+| model_agreement: model against transistor loop | ≤ 20 % | 5.62 % tt, 12.80 % ss_hot, 4.86 % ff_cold | all | model and schematic | loop bench, lock run |
+| preset offset, preset against locked vctl (project) | ≤ 10 mV | 1.1 mV tt, 3.7 mV ss_hot, 1.2 mV ff_cold | all | schematic | loop bench, oscillator runs and lock run |
 | power, regulator, buffers and averaging rings included | ≤ 9 mW | 7.26 mW (6.83 mW before the averaging rings and the stronger output stage) | tt | schematic | loop bench, lock run, last ten cycles |
 | phase_path_current: regulator, bias, ring, buffers, averaging rings and loads (project) | ≤ 4.52 mA | 3.78 mA (3.52 mA before the averaging rings) | tt | schematic | phases bench, no mismatch |
-| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.06 to 2.24 MHz tt, 2.02 to 2.18 MHz ss_hot, 2.08 to 2.27 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
-| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.3° tt, 59.4° ss_hot, 59.9° ff_cold | all | model | blocks bench |
-| lock_time from reset, both calibrations | ≤ 25 µs | 22.93 µs tt, 23.33 µs ss_hot, 23.11 µs ff_cold | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
-| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 249 to 804 MHz tt, 205 to 622 MHz ss_hot, 330 to 1060 MHz ff_cold | all | schematic | blocks bench, tuning runs |
-| band_overlap, least | ≥ 5 % | 56.8 % tt, 54.6 % ss_hot, 53.3 % ff_cold | all | schematic | blocks bench, tuning runs |
-| fine span, least (project) | ≥ 2.2 band steps | 2.76 tt, 2.53 ss_hot, 2.58 ff_cold | all | schematic | blocks bench, tuning runs |
+| bandwidth_low, bandwidth_high over N = 8 to 12 | 1.5 to 2.5 MHz | 2.04 to 2.23 MHz tt, 1.98 to 2.21 MHz ss_hot, 2.09 to 2.28 MHz ff_cold | all | model | blocks bench, after the logic's calibration |
+| phase_margin, least over N = 8 to 12 | ≥ 55° | 60.3° tt, 59.3° ss_hot, 59.9° ff_cold | all | model | blocks bench |
+| lock_time from reset, both calibrations | ≤ 25 µs | 23.13 µs tt, 23.63 µs ss_hot, 23.07 µs ff_cold | all | model | blocks bench, RTL sequencer in Icarus around the behavioural loop |
+| osc_low, osc_high: band range | ≤ 400, ≥ 600 MHz | 248 to 801 MHz tt, 204 to 620 MHz ss_hot, 329 to 1057 MHz ff_cold | all | schematic | blocks bench, tuning runs |
+| band_overlap, least | ≥ 5 % | 56.9 % tt, 54.7 % ss_hot, 53.4 % ff_cold | all | schematic | blocks bench, tuning runs |
+| fine span, least (project) | ≥ 2.2 band steps | 2.77 tt, 2.55 ss_hot, 2.59 ff_cold | all | schematic | blocks bench, tuning runs |
 | ring_devices: ring core | ≤ 150 | 144 | all | schematic | blocks bench, netlist count |
-| ring supply sensitivity at the N = 12 lock point | | 0.146 %/mV tt, 0.115 %/mV ss_hot, 0.155 %/mV ff_cold | all | schematic | blocks bench, supply run |
-| regulator PSR at 10 MHz, 3 mA | | −34.8 dB tt, −34.3 dB ss_hot, −33.8 dB ff_cold | all | schematic | blocks bench, regulator run |
-| VREG recovery to 1 mV after a 0.3 to 3 mA step | | 245 ns tt, 337 ns ss_hot, 280 ns ff_cold | all | schematic | blocks bench, regulator run |
+| ring supply sensitivity at the N = 12 lock point | | 0.146 %/mV tt, 0.115 %/mV ss_hot, 0.155 %/mV ff_cold | 0.146 %/mV tt, 0.114 %/mV ss_hot, 0.156 %/mV ff_cold | schematic | blocks bench, supply run |
+| regulator PSR at 10 MHz, 3 mA | | −34.8 dB tt, −34.3 dB ss_hot, −33.8 dB ff_cold | −34.8 dB tt, −34.3 dB ss_hot, −33.8 dB ff_cold | schematic | blocks bench, regulator run |
+| VREG recovery to 1 mV after a 0.3 to 3 mA step | | 245 ns tt, 337 ns ss_hot, 280 ns ff_cold | 245 ns tt, 337 ns ss_hot, 280 ns ff_cold | schematic | blocks bench, regulator run |
 | ldo_dropout at 3 mA (datasheet) | none | 368 mV tt, 344 mV ss_hot, 373 mV ff_cold | all | schematic | loop bench, DC sweep of bias and regulator |
 | enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.29 µs tt, 1.49 µs ss_hot, 0.83 µs ff_cold | all | schematic | enable bench |
 | ring_release: ring swing after start is released | ≥ 1.0 V | 1.20 V tt, 1.18 V ss_hot, 1.22 V ff_cold | all | schematic | release bench |
 | window_leading, window_lagging: phase_ok with feedback 3 ns off | ≤ 0.3 V | under 0.2 mV | all | schematic | window bench |
 | window_locked: phase_ok with feedback on the reference | ≥ 1.5 V | 1.80 V tt, 1.71 V ss_hot, 1.89 V ff_cold | all | schematic | window bench |
 | window_fast: phase_ok with the ring 4 % fast | ≤ 0.3 V | under 20 nV | all | schematic | window bench |
-| logic_bench: failed checks | 0 | 0, with no listed miss | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
+| logic_bench: failed checks | 0 | 0, with one listed miss (the edge-jitter case at ss_hot, open item logic_jitter_case) | tt | RTL | logic bench, 25 cases in Icarus around the behavioural loop with the parameter sets fitted at tt, ss_hot and ff_cold |
 | logic_reset: outputs unknown after reset | 0 | 0 | tt | RTL | logic bench, reset test in Icarus |
-| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0252 % tt, 0.0331 % ss_hot, 0.0261 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
+| supply_ripple: peak frequency shift, 20 mV peak-to-peak at 10 MHz on VDD | ≤ 0.05 % | 0.0251 % tt, 0.0332 % ss_hot, 0.0260 % ff_cold | all | schematic | ripple bench, ring at 600 MHz with the loop open |
 | VREG ripple in the same runs | | 0.34 mV tt, 0.56 mV ss_hot, 0.33 mV ff_cold peak-to-peak | all | schematic | ripple bench |
-| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 2.35 to 8.41 ps tt, 3.48 to 9.27 ps ss_hot, 4.19 to 8.86 ps ff_cold | all | schematic | phases bench, samples 1 to 10 at each corner, with the averaging rings |
-| rms adjacent spacing error, same samples, mean of ten | | 2.21 ps tt, 2.69 ps ss_hot, 2.71 ps ff_cold | all | schematic | phases bench, samples 1 to 10 |
-| ring nodes' worst adjacent spacing error, same samples | | 3.57 to 10.77 ps tt, 4.72 to 11.52 ps ss_hot, 5.71 to 12.08 ps ff_cold | all | schematic | phases bench, samples 1 to 10 |
-| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.52 ps tt, 0.34 ps ss_hot, 0.61 ps ff_cold (ring nodes 0.75, 0.57 and 0.84 ps) | all | schematic | phases bench |
-| phase_low_level, phase_high_level: averaged phases against VREG, no mismatch (project) | ≤ 10 %, ≥ 90 % | highest low 0.30 % tt, 2.30 % ss_hot, 0.21 % ff_cold; lowest high 100.3 %, 101.2 % and 99.4 % | all | schematic | phases bench |
-| phase_rise_time: slowest 20 to 80 % rise of an averaged phase (project) | ≤ 150 ps at ss_hot | 184.9 ps ss_hot (157.1 ps tt, 133.6 ps ff_cold) | ss_hot | schematic | phases bench, no mismatch |
+| phase_spacing: worst adjacent spacing error, ten mismatch samples | ≤ 6 ps | 2.14 to 8.35 ps tt, 3.48 to 9.25 ps ss_hot, 3.81 to 8.74 ps ff_cold | all | schematic | phases bench, samples 1 to 10 at each corner, with the averaging rings |
+| rms adjacent spacing error, same samples, mean of ten | | 2.21 ps tt, 2.69 ps ss_hot, 2.71 ps ff_cold | 2.21 ps tt, 2.72 ps ss_hot, 2.70 ps ff_cold | schematic | phases bench, samples 1 to 10 |
+| ring nodes' worst adjacent spacing error, same samples | | 3.57 to 10.77 ps tt, 4.72 to 11.52 ps ss_hot, 5.71 to 12.08 ps ff_cold | 3.24 to 10.69 ps tt, 4.40 to 11.68 ps ss_hot, 5.65 to 12.04 ps ff_cold | schematic | phases bench, samples 1 to 10 |
+| phase_spacing_systematic, no mismatch (project) | ≤ 0.5 ps | 0.066 ps tt, 0.037 ps ss_hot, 0.160 ps ff_cold (ring nodes 0.094, 0.043 and 0.195 ps), with the main pair's outn drain drawn 0.22 µm wider to balance the start clamp | all | schematic | phases bench |
+| phase_low_level, phase_high_level: averaged phases against VREG, no mismatch (project) | ≤ 10 %, ≥ 90 % | highest low 0.30 % tt, 2.38 % ss_hot, 0.21 % ff_cold; lowest high 100.3 %, 101.2 % and 99.4 % | all | schematic | phases bench |
+| phase_rise_time: slowest 20 to 80 % rise of an averaged phase (project) | ≤ 150 ps at ss_hot | 184.8 ps ss_hot (157.0 ps tt, 133.5 ps ff_cold) | ss_hot | schematic | phases bench, no mismatch |
 | vreg_spread: standard deviation of VREG, ten mismatch samples, 3 mA (project) | ≤ 8 mV | 6.17 mV | tt | schematic | vreg bench, samples 1 to 10 |
-| temperature_hold: least control margin of a band chosen at one end of −40 to 125 °C, checked at the other (project) | ≥ 0 mV | −70.4 mV ss_hot (band 17 chosen at −40 °C needs 0.518 V at 125 °C, under the 0.588 V lo tap) | ss_hot | schematic | temperature bench in the clean-clone run of commit 36c0380, where it was still part of `signoff/jorvel.toml`; the tt and ff_cold runs did not finish within the bench's 40 minutes |
-| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 484.1 MHz ss_hot (633.5 MHz tt, 843.5 MHz ff_cold) | ss_hot | extracted | ring configuration, core bench |
-| ring_top_band_mid: the same at vctl 0.85 V (ring configuration, project) | ≥ 613 MHz | 468.4 MHz ss_hot, 611.5 MHz tt (818.6 MHz ff_cold) | all | extracted | ring configuration, core bench |
+| temperature_hold: least control margin of a band chosen at one of −40, 27 and 125 °C, checked at the other two (project) | ≥ 0 mV | −307.7 mV tt (band 17 chosen at 125 °C, checked at −40 °C), −263.0 mV ss_hot (band 23 chosen at −40 °C needs 0.324 V at 125 °C, under the 0.587 V lo tap), −181.0 mV ff_cold; ring drift at a held band and vctl −557, −500 and −415 ppm/K | all | schematic | temperature bench, `make temperature` on the tree of commit 4c5e8db with the bench's end reads (outside CI) |
+| ring_top_band: drawn ring core, band 31, vctl 0.6 V, buffer load (ring configuration) | ≥ 600 MHz | 482.7 MHz ss_hot (631.8 MHz tt, 841.6 MHz ff_cold) | ss_hot | extracted | ring configuration, core bench |
+| ring_top_band_mid: the same at vctl 0.85 V (ring configuration, project) | ≥ 613 MHz | 467.0 MHz ss_hot, 609.8 MHz tt (816.7 MHz ff_cold) | all | extracted | ring configuration, core bench |
 | ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | ring configuration; the wiring from `signoff run signoff/ring.toml` on commit 36c0380 |
 
-Rows phase_spacing, phase_spacing_systematic, phase_rise_time, temperature_hold, ring_top_band and ring_top_band_mid miss and are listed in `signoff/pending`. The averaging rings cut the worst spacing error from 6.17 to 14.16 ps at tt (and 17.68 ps at ss_hot, 14.53 ps at ff_cold) to the figures above. About half of the ring nodes' error reaches the phases, and the buffers and the averaging units leave 1.4 to 2.0 ps rms of their own (an estimate from the ten samples), so the ring's resize and a quieter buffer must both follow. The choice of the rings and the buffer's output stage, the sweep behind it and the ring's share of the spacing are in `doc/ring.rst`. The averaging rings and the stronger output stage raised the locked loop's power at tt from 6.83 to 7.26 mW and the phases deck's current from 3.52 to 3.78 mA. The osc deck at tt (`make osc`, schematic, VREG held at 1.35 V, vctl 0.85 V, commit ef46feb) splits the current at 595 MHz in band 14 into 1.97 mA for the ring, 0.90 mA for the sixteen buffers with their averaging rings and 0.23 mA for the switch-driver loads. With the buffer before the rings the same deck gave the buffers 0.58 mA and the ring 2.08 mA at 605 MHz in band 15 (commit dfb8bf5). In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback. The bench's figures settle to the values above, but that operating point was not examined further. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high to 5.61 MHz at ff_cold, the lock detector that counts one cycle short fails 17 checks of the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.51 µs at tt, 3.38 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS.
+Rows phase_spacing, phase_rise_time, temperature_hold, ring_top_band and ring_top_band_mid miss and are listed in `signoff/pending`. The averaging rings cut the worst spacing error from 6.17 to 14.16 ps at tt (and 17.68 ps at ss_hot, 14.53 ps at ff_cold) to the figures above. About half of the ring nodes' error reaches the phases, and the buffers and the averaging units leave 1.4 to 2.0 ps rms of their own (an estimate from the ten samples), so the ring's resize and a quieter buffer must both follow. The choice of the rings and the buffer's output stage, the sweep behind it and the ring's share of the spacing are in `doc/ring.rst`. The averaging rings and the stronger output stage raised the locked loop's power at tt from 6.83 to 7.26 mW and the phases deck's current from 3.52 to 3.78 mA. The osc deck at tt (`make osc`, schematic, VREG held at 1.35 V, vctl 0.85 V, commit ef46feb) splits the current at 595 MHz in band 14 into 1.97 mA for the ring, 0.90 mA for the sixteen buffers with their averaging rings and 0.23 mA for the switch-driver loads. With the buffer before the rings the same deck gave the buffers 0.58 mA and the ring 2.08 mA at 605 MHz in band 15 (commit dfb8bf5). In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback. The bench's figures settle to the values above, but that operating point was not examined further. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high to 5.61 MHz at ff_cold, the lock detector that counts one cycle short fails 17 checks of the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.51 µs at tt, 3.38 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
@@ -114,13 +114,15 @@ The benches that need only the ring's frequency (the blocks bench's tuning and s
 
 The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/ring.gds`). Its eight cells stand in two columns of four around a routing channel, and a phase joins only the cells K, K + 1 and K + 2, so phases whose rows do not overlap share a lane. Light phases are padded with a metal-1 strip under their own lane, so that every phase carries the same wiring within 5 %. A picture is in `doc/plots/ring_layout.png` (`make layout-plot`). `signoff run signoff/ring.toml` checks DRC in the kit's KLayout deck and in Magic, LVS against `blocks/ring.spice` and the capacitance extraction, and runs the core bench on the extracted netlist. The extracted core runs at about 0.74 of the schematic, so the ring must be resized and redrawn before its layout key goes into `signoff/jorvel.toml`.
 
-The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. Beside it the bench prints the rms spacing error, the ring nodes' own worst and rms spacing error, each phase's deviation from k·T/16 with the mean removed (rms and worst), the highest low and lowest high level of the phases as a share of VREG, the slowest 20 to 80 % rise time, the deck's mean current from VDD and the time from each ring node's rising mid-swing crossing to its phase's, so that each run shows whether the ring or the buffers spend the budget. The temperature bench (`make temperature`, about 40 minutes a corner, so it is not part of every sign-off) applies the logic's band rule to a band sweep at −40 °C, runs the chosen band at 125 °C at the lo, mid and hi taps, does the reverse, and prints the least margin of the needed control voltage inside the window. The vreg bench enables bias and regulator as the enable bench does, loads VREG with 450 Ω (3 mA) and the current outputs with their next stages' input diodes, and prints VREG after 4 µs, and signoff takes the standard deviation over ten fixed-seed mismatch samples at tt.
+The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. Beside it the bench prints the rms spacing error, the ring nodes' own worst and rms spacing error, each phase's deviation from k·T/16 with the mean removed (rms and worst), the highest low and lowest high level of the phases as a share of VREG, the slowest 20 to 80 % rise time, the deck's mean current from VDD and the time from each ring node's rising mid-swing crossing to its phase's, so that each run shows whether the ring or the buffers spend the budget. The temperature bench (`make temperature`, outside every sign-off) applies the logic's band rule to a band sweep at each of −40, 27 and 125 °C (every band at the mid tap, with band 31 also at the lo tap and band 0 at the hi tap, where the logic counts once more before a miss), runs each chosen band at the other two temperatures at the lo, mid and hi taps, and prints the least margin of the needed control voltage inside the window. Its drift option prints the ring's drift at a held band and vctl and the VREG that would hold its 27 °C frequency. The vreg bench enables bias and regulator as the enable bench does, loads VREG with 450 Ω (3 mA) and the current outputs with their next stages' input diodes, and prints VREG after 4 µs, and signoff takes the standard deviation over ten fixed-seed mismatch samples at tt.
 
 Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the ring's speed after extraction, its temperature drift, the phase spacing under mismatch, the regulator's recovery time, dropout and noise, and the Kvco curvature. The phase-noise model and the OpenROAD flow are not built yet.
 
 ## Sign-off time
 
-The clean-clone run above took 3356 s on 8 cores: about 30 s of set-up, unit tests and GDS, then 2732 s for the benches of `signoff/jorvel.toml` and 601 s for its planted faults, with `signoff/ring.toml` running beside them in about 4 minutes. No other job ran on the machine during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,403 points and 17.8 CPU minutes at tt, 43,348 and 17.6 at ss_hot, 56,918 and 26.9 at ff_cold, against a budget of 63,157 points).
+The clean-clone run above (commit 4c5e8db) took 3165 s on 8 cores: about 30 s of set-up, unit tests and GDS, then 2572 s for the benches of `signoff/jorvel.toml` and 572 s for its planted faults, with `signoff/ring.toml` running beside them in about 4 minutes. No other job ran on the machine during it. The longest chain was the loop bench at ff_cold, 2572 s of wall and 3267 CPU s, whose lock run took 56,905 points in 25.3 CPU minutes (43,412 points in 17.0 CPU minutes at tt and 43,352 in 15.5 at ss_hot). The loop bench took 2105 s of wall at tt and 1623 s at ss_hot, and the blocks bench 1069 s at ff_cold. The two tables below are from the clean-clone run of commit ef46feb, which ran the same benches on the ring before the clamp was balanced.
+
+The clean-clone run of commit ef46feb took 3356 s on 8 cores: about 30 s of set-up, unit tests and GDS, then 2732 s for the benches of `signoff/jorvel.toml` and 601 s for its planted faults, with `signoff/ring.toml` running beside them in about 4 minutes. No other job ran on the machine during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,403 points and 17.8 CPU minutes at tt, 43,348 and 17.6 at ss_hot, 56,918 and 26.9 at ff_cold, against a budget of 63,157 points).
 
 | Bench | tt CPU / wall (s) | ss_hot CPU / wall (s) | ff_cold CPU / wall (s) |
 |---|---|---|---|
