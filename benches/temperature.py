@@ -223,7 +223,9 @@ def hold(corner):
         sweeps = {temperature: pool.submit(band_sweep, at_temperature(corner, temperature, "sweep"),
                                            taps[temperature]) for temperature in ends}
         sweeps = {temperature: job.result() for temperature, job in sweeps.items()}
-        bands = {temperature: chosen_band(sweeps[temperature][0], vref[temperature], **sweeps[temperature][1])
+        mids = {temperature: sweep[0] for temperature, sweep in sweeps.items()}
+        settled_vreg = {temperature: sweep[2] for temperature, sweep in sweeps.items()}
+        bands = {temperature: chosen_band(mids[temperature], vref[temperature], **sweeps[temperature][1])
                  for temperature in ends}
         # One curve for each band and temperature that a check needs
         wanted = sorted({(bands[chosen], at) for chosen, at in pairs})
@@ -244,9 +246,9 @@ def hold(corner):
               f"({', '.join(f'{value:.4f}' for value in points)} V), {target / 1e6:.0f} MHz needs {needed:.4f} V",
               file=sys.stderr)
     for temperature in ends:
-        frequencies, _, settled, _ = sweeps[temperature]
-        print(f"{temperature:g} C: vref {vref[temperature]:.4f} V, settled VREG {settled:.4f} V, band "
-              f"{bands[temperature]} at the mid tap {frequencies[bands[temperature]] / 1e6:.2f} MHz", file=sys.stderr)
+        print(f"{temperature:g} C: vref {vref[temperature]:.4f} V, settled VREG {settled_vreg[temperature]:.4f} V, "
+              f"band {bands[temperature]} at the mid tap {mids[temperature][bands[temperature]] / 1e6:.2f} MHz",
+              file=sys.stderr)
 
     # Drift of the cold band at the cold mid tap, the hot curve read there
     band = bands[COLD]
@@ -256,7 +258,7 @@ def hold(corner):
     if not hot_points[0] <= cold_vctl <= hot_points[-1]:
         raise measure.MeasurementError("the cold mid tap lies outside the hot window")
     hot_at_cold_vctl = float(np.exp(np.interp(cold_vctl, hot_points, np.log(hot_curve))))
-    drift = drift_ppm_per_k([COLD, HOT], [sweeps[COLD][0][band], hot_at_cold_vctl])
+    drift = drift_ppm_per_k([COLD, HOT], [mids[COLD][band], hot_at_cold_vctl])
 
     (worst_chosen, worst_at), worst = hold_margin(margins)
     for temperature in ends:
@@ -266,7 +268,7 @@ def hold(corner):
     print(f"temperature_hold_margin_mv = {1e3 * worst:.2f}")
     for temperature in ends:
         print(f"vref_{label(temperature)}_v = {vref[temperature]:.4f}")
-        print(f"vreg_{label(temperature)}_v = {sweeps[temperature][2]:.4f}")
+        print(f"vreg_{label(temperature)}_v = {settled_vreg[temperature]:.4f}")
     print(f"ring_drift_ppm_per_k = {drift:.1f}")
     print(f"least margin: band chosen at {worst_chosen:g} C, checked at {worst_at:g} C", file=sys.stderr)
     print("temperature_hold_margin_mv, ring_drift_ppm_per_k: schematic, drift of the cold band at the cold mid tap "

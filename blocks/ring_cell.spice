@@ -1,7 +1,7 @@
 .subckt ring_cell inp inn sp sn outp outn bn0 bn1 bn2 bn3 bn4 vlat start vreg vss
 
 * MAIN LOOP PAIR
-XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=1.12 as=0.812 pd=6.62 ps=6.18 $ Lmin, sets the top band with its headroom at ss_hot; outn drain 0.22 um wider, as drawn, to carry the start clamp's junction on outp
+XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=1.12 as=0.812 pd=6.62 ps=6.18 $ Lmin, sets the top band with its headroom at ss_hot; outn drain drawn 0.22 um wider (ad +0.31, pd +0.44) to match the start clamp's drain and overlap on outp
 XN2 outp inn vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ Lmin, sets the top band with its headroom at ss_hot
 
 * SECONDARY LOOP PAIR

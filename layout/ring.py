@@ -199,8 +199,9 @@ def draw_cell():
     # NMOS: TAIL, LATCH PAIR, MAIN PAIR, START CLAMP
     tail = nmos(11.0, 1.5, [0.3] * 6, ["vss", "latch"] * 3 + ["vss"])
     latch = nmos(15.3, 1.25, [0.3] * 4, ["latch", "outn", "latch", "outp", "latch"])
-    # The outn drain column of the main pair is 0.35 um wider than the outp one, so that outn carries as much
-    # junction as the start clamp adds to outp (phase_spacing_systematic).
+    # The outn drain column of the main pair is BALANCE_WIDTH wider than the outp one, so that outn carries the
+    # load that the start clamp's drain and gate overlap add to outp (phase_spacing_systematic). The clamp keeps
+    # 0.35 um of diffusion spacing to the wider strip.
     main = nmos(18.4, 1.4, [0.15] * 4, ["vss", "outn", "vss", "outp", "vss"], widen={1: BALANCE_WIDTH})
     clamp = nmos(main.x1 + 0.35, 0.5, [0.15], ["outp", "vss"])
 
