@@ -435,6 +435,67 @@ def main(argv=None):
             print("lock_time_us: model figure, the RTL sequencer in Icarus around the behavioural loop of this fit",
                   file=sys.stderr)
 
+    # REFERENCE SPUR
+    if fit is not None:
+        from jorvel import spur
+
+        found = attempt("reference spur", lambda: spur.reference_spur(corner, model.lock_point(fit, spur.RATIO),
+                                                                     min(2, args.workers)))
+        if found is not None:
+            report("ref_spur_suppression_db", found["suppression_db"], ".2f")
+            report("vctl_ripple_50mhz_uv", found["ripple_v"][0] * 1e6, ".2f")
+            report("spur_run_timepoints", found["timepoints"], "d")
+            print(f"reference spur at the N = {spur.RATIO} lock point: trim {found['trim']}, vctl "
+                  f"{found['vctl_v']:.4f} V, Kvco {found['kvco_hz_per_v'] / 1e6:.1f} MHz/V; feedback "
+                  f"{found['pin_offset_s'] * 1e12:+.2f} ps from the reference at the detector, balance "
+                  f"{found['balance_s'] * 1e12:+.2f} ps, net charge left worth {found['residue_s'] * 1e12:+.2f} ps; "
+                  f"{found['cpu_s']:.1f} CPU s", file=sys.stderr)
+            print("reference spur: " + ", ".join(f"{order + 1} x 50 MHz {value * 1e6:.2f} uV, {spurs:.1f} dBc"
+                                                for order, (value, spurs) in
+                                                enumerate(zip(found["ripple_v"], found["spurs_dbc"]))),
+                  file=sys.stderr)
+            print("ref_spur_suppression_db, vctl_ripple_50mhz_uv: vctl ripple over one locked cycle of detector, "
+                  "pump, filter and V-to-I (schematic) at the feedback offset of zero net charge, carried through "
+                  "the fitted Kvco as narrow-band FM (model)", file=sys.stderr)
+
+    # AREA
+    from jorvel import area
+
+    estimate = attempt("area", lambda: area.estimate(folder / "area"))
+    if estimate is not None:
+        report("area_um2", estimate["total"], ".0f")
+        for name, value in estimate["parts"].items():
+            report(f"area_{name}_um2", value, ".0f")
+        report("area_packing_factor", estimate["packing"], ".2f")
+        others = estimate["others"]
+        largest = sorted(estimate["blocks"].items(), key=lambda item: -item[1])[:3]
+        print(f"area: ring core drawn by layout/ring.py, {estimate['parts']['ring_core']:.0f} um2 over "
+              f"{estimate['core_devices']:.1f} um2 of device outlines, packing factor {estimate['packing']:.2f}",
+              file=sys.stderr)
+        print(f"area: other analog blocks {others.transistor:.0f} um2 of MOSFET W x L and {others.resistor:.0f} um2 "
+              f"of resistor w x l in {others.outline:.0f} um2 of outlines (fingers with their contacted diffusion and "
+              "end caps, resistors with their heads), times the packing factor, capacitors at their own area with MOS, "
+              f"cap_mim_m3_1 and cap_mim_m3_2 stacked ({others.capacitor:.0f} um2), deep n-well tubs "
+              f"{others.tub:.0f} um2, standard cells {others.cells:.0f} um2 at their Liberty area; largest "
+              + ", ".join(f"{name} {value:.0f} um2" for name, value in largest), file=sys.stderr)
+        print(f"area: logic {estimate['synthesised']:.0f} um2 of sky130_fd_sc_hd cells from Yosys (tt, 25 C, "
+              f"1.80 V Liberty); standard cells placed at {100 * area.UTILISATION:.0f} % utilisation",
+              file=sys.stderr)
+        print("area_devices_um2, area_logic_um2, area_um2: estimates; area_ring_core_um2: drawn layout",
+              file=sys.stderr)
+
+    # JITTER ESTIMATE
+    if fit is not None:
+        spent = spice.bench_cpu_seconds()
+        jitter = attempt("jitter estimate",
+                         lambda: spice.bench_module("noise").jitter_estimate(corner, fit, args.workers))
+        if jitter is not None:
+            for name, value in jitter["figures"].items():
+                report(name, value, "d" if isinstance(value, int) else ".4g")
+            for note in jitter["notes"]:
+                print(note, file=sys.stderr)
+        report("jitter_cpu_s", spice.bench_cpu_seconds() - spent, ".1f")
+
     report("cpu_s", spice.bench_cpu_seconds(), ".1f")
     for failure in failures:
         print(f"failed: {failure}", file=sys.stderr)

@@ -113,10 +113,28 @@ def settled_preset(at_close, speedup, kvco):
     return at_close - speedup * TARGET_HZ / kvco
 
 
-def find_band(corner, vctl, workers):
+def first_bands(fit, vctl):
+    """The band that the fit puts just below the target at vctl and the one above it, or the anchors without a fit.
+
+    The search still brackets the target by its own runs, so a stale fit costs rounds, never the answer."""
+    if fit is None:
+        return ANCHORS
+    below = [band for band in range(model.BANDS) if fit.frequency(band, vctl) <= TARGET_HZ]
+    low = max(below) if below else 0
+    return (low, low + 1) if low + 1 < model.BANDS else (low - 1, low)
+
+
+def committed_fit(corner):
+    """The committed blocks-bench fit of this corner, where the corner has one."""
+    path = ROOT / "tests" / "cases" / f"fit_blocks_{corner['name']}.json"
+    return model.read_fit(path) if path.exists() else None
+
+
+def find_band(corner, vctl, workers, first=ANCHORS):
     """The band at or just below the target at vctl, or the next one if that is nearer.
 
-    Each round measures the bands next to where a line through the bracket's ends meets the target."""
+    The first round measures the bands first; each further round measures the bands next to where a line through
+    the bracket's ends meets the target."""
     found = {}
 
     def measure_bands(bands):
@@ -125,7 +143,7 @@ def find_band(corner, vctl, workers):
             with ThreadPoolExecutor(max_workers=max(1, min(workers, len(bands)))) as pool:
                 found.update(zip(bands, pool.map(lambda band: oscillator_frequency(corner, band, vctl), bands)))
 
-    measure_bands(ANCHORS)
+    measure_bands(first)
     while True:
         below = [band for band, frequency in found.items() if frequency <= TARGET_HZ]
         above = [band for band, frequency in found.items() if frequency > TARGET_HZ]
@@ -236,9 +254,7 @@ def dropout(corner):
     """Least VDD - VREG at which VREG is still within 1 % of its value at nominal supply, at 3 mA."""
     name = "dropout"
     folder = corner["folder"] / name
-    body = ("* SOURCES\nv_vdd vdd 0 {vdd}\n" + decks.control("en", "{vdd}") + decks.control("bypass", 0)
-            + "* DEVICES UNDER TEST\nxbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias\n"
-            + "xldo vdd 0 en vref_ldo ib_ldo vreg ldo\n"
+    body = (decks.bias_and_regulator("v_vdd vdd 0 {vdd}")
             + "* LOADS\nr_load vreg 0 450 $ 3 mA at 1.35 V\nr_pump ib_pump 0 100k\nr_vtoi ib_vtoi 0 100k\n"
             + ".control\nset wr_singlescale\ndc v_vdd 1.0 1.95 0.005\nwrdata dropout.txt v(vreg)\nquit\n.endc\n")
     spice.run(spice.deck(name, body, corner["header"], corner["netlist"]), folder, name)
@@ -416,7 +432,8 @@ def main(argv=None):
     figure("filter_c2_pf", c2 * 1e12, ".4f")
 
     # BAND AND CONTROL VOLTAGE FOR 600 MHZ AT CLOSE
-    band = find_band(corner, MID, workers)
+    # The committed fit of this corner seeds the band search, which saves about three oscillator rounds at ff_cold
+    band = find_band(corner, MID, workers, first_bands(committed_fit(corner), MID))
     control = find_control(corner, band, taps, workers)
     at_close = control["vctl"]
     for vctl, frequency in control["points"].items():

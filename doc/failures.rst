@@ -41,6 +41,7 @@ Bias and regulator
   - A p-well top resistor (+3.5e-3/K) with 1 kOhm of high poly, 80 % of the top, gave VREG 1.316, 1.360 and 1.450 V at -40, 27 and 125 C at ss, near what the ring needs, but 1.307, 1.349 and 1.478 V at ff, 24 to 26 mV over at both ends. Its model is an expression of the node voltages and the temperature, and with it 20 ns of the temperature bench's band sweep had not finished after 150 CPU seconds, against 5 s without it, so the sweeps at the three corners were stopped after 33 CPU minutes each.
 
   The divider alone cannot hold the ring within the +-78 ppm/K that T2 allows at both ss and ff, since vref's hot rise differs with process by 30 mV. A slope that holds needs vref's own curvature made equal across process, or a PTAT current into the divider's tap, before the taps and the hot VREG at ss_hot (about 1.45 V from 1.71 V) are checked again.
+- **Temperature slope of VREG from a PTAT current into the divider (third attempt, not kept).** The second attempt's drift runs left VREG 32 mV high at -40 C and 48 mV low at 125 C at ss, a nearly straight 0.48 mV/K, while ff needed 47 mV less at -40 C and nothing more at 125 C. At ff vref rises 50 mV from 27 to 125 C (20 mV at ss), and the error amplifier added 21 mV on fb there because XMl2 sat in triode (0.34 V across it against a Vdsat of 0.39 V). A latch current falling with temperature was not built, because the ring drifts about -900 ppm/K at a held VREG and the latch pulls only about 8.7 % at mid-window (W4). Three units of the regulator's bias mirror (W = 24, L = 4) drew about 36 uA from fb, the divider was 4.6 kOhm over 315 kOhm, and the amplifier's load pair was made twice as wide. VREG was then 1.015 x vref plus about 0.16 V that follows the bias current. It read 1.3186, 1.3517 and 1.4341 V at -40, 27 and 125 C at tt, 1.2871, 1.3183 and 1.3864 V at ss and 1.3535, 1.3918 and 1.5125 V at ff, with vref unchanged (bias and regulator at 3 mA, operating points). The temperature bench met its row at tt (98.2 mV, -10.3 ppm/K) and at ff_cold (41.5 mV, +65.6 ppm/K). At ss_hot it chose band 29 at every temperature (602.64, 602.92 and 603.24 MHz at the mid tap) but stopped, since at 125 C the ring did not start in band 29 at the lo tap with VREG at 1.386 V. Its -40 and 27 C checks, read again from the same runs, held 206 and 210 mV. The core bench at ss_hot did not start in band 31 at vctl 0.6 V with VREG at 1.387 V. With an ideal VREG the same deck started at 1.375 V but not at 1.38 V, and a ring started at 0.83 V with 1.40 V kept running at 0.6 V (675 MHz). The current draw also carried the bias current's noise and supply slope into VREG: the regulator bench at ss_hot read 126 nV/rtHz at 1 MHz against 36, and 189 mV/V of line regulation against 128, with 58 to 67 degrees of phase margin. The enable bench at ss_hot did not finish in 15 minutes against 85 s before, although each of the two changes alone settled in 1.44 and 1.49 us in the same deck, and the cause was not found. VREG at 27 C moved by -14 mV at ss and +18 mV at ff, since the drawn current follows the bias current's corner spread (all runs schematic, branch temp3, commit 4b47ded). The change was not taken over. A slope of this size needs a ring that starts at the lo tap at about 1.40 V at ss and 125 C (1.42 V with 3 sigma), and a PTAT term filtered like vref, whose value is set by a resistor ratio rather than by the corner.
 - **Temperature bench without a band at ss_hot.** With the three-temperature check the bench stopped at ss_hot, since at 125 C 600 MHz lies above band 31's mid tap (594.1 MHz), and the logic then counts band 31 once more at the lo tap, which the mid-tap sweep had not run. Each sweep now also runs band 31 at the lo tap and band 0 at the hi tap, where the logic counts before a miss. The bench now takes 10 to 18 CPU minutes a corner on the ring-path decks.
 - **Whole PLL without an operating point at -40 C.** With bypass low the operating point of the whole PLL failed gmin and source stepping at -40 C, and the fallback left vref_ldo 96 mV low behind its 1 MOhm and 20 pF filter, so VREG started at 1.237 V and the temperature bench read a band choice that was wrong by 224 mV of control voltage. The temperature bench holds bypass high through the operating point and releases it at 10 ns. The deck writer shared by the blocks, loop and supply benches still holds bypass low, and the blocks bench at ff_cold gets through on gmin stepping.
 - **Ripple bench without an operating point at ff_cold.** With the supply's series resistance and inductance in the deck, gmin and source stepping failed at ff_cold and the transient operating point ran for more than 10 minutes, and a 0.05 mV change of vctl decided whether it converged. A nodeset on the die's VDD at the supply voltage mends it.
@@ -184,3 +185,10 @@ Ring mismatch sweep
 - **An offset on a missing device is silent.** ngspice skips ``alter`` of an instance that does not exist, and a ``print`` of it, without an error when the new value is a constant. Every offset is printed before and after the run and read back, and a run whose offsets do not read back fails.
 - **Printed values split in the log.** In the run with all 144 ring offsets, ngspice's notes on dynamic gmin stepping (stderr) landed inside a printed delvto line of the log (stdout), and the read-back failed. The values are now appended to a file of their own with ``print ... >> file``.
 - **make ring-mismatch stopped after the phases bench.** ``signoff sim`` exits 1 on the missed phase_spacing rows, which stopped make before the ring bench. The phases step's status is ignored, its folder is removed first, and the ring bench fails when the sample has no run.
+
+Jitter estimate, area and crossings
+-----------------------------------
+
+- **Kicks that move the ring without charge.** In the impulse-sensitivity run every corner of a kick pulse is a simulator breakpoint, and the short steps after it advanced the ring by 0.2 to 1.1 ps even for kicks of no charge, since the ring runs about 0.8 % slower at the 33 ps step than at 20 ps (tt, schematic). The kicks now come in both signs at ±2 fC, and the fit takes a common offset per kick beside the sensitivity.
+- **Area packing factor over W x L.** The drawn ring core's area over its devices' W x L (19.8) made the regulator's pass device of 9000/1.35 count 240,500 µm² and the IP 593,900 µm². The factor is now taken over the devices' drawn outlines (5.28), which carries to large multi-finger devices, and the IP reads 317,500 µm² (estimate).
+- **Release deck at ss, -40 C with low passives.** The deck's operating point failed there, and the transient fallback left VREG at 0.656 V, so the ring could not release (5.4 mV of swing). Holding bypass high through the operating point let it release with 1.267 V, but the same deck at ff, 125 C, 1.71 V then ran its transient operating point past signoff's 30 minutes, where it had released in a minute. The change was taken back, and the deck problem stays open as release_deck_start (crossing runs, schematic).

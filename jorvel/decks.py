@@ -117,6 +117,13 @@ def loads(counter=True):
     return "\n".join(lines) + "\n"
 
 
+def bias_and_regulator(supply):
+    """Sources and devices of a deck of bias and regulator alone, enabled with the reference filter in place."""
+    return (f"* SOURCES\n{supply}\n" + control("en", "{vdd}") + control("bypass", 0)
+            + "* DEVICES UNDER TEST\nxbias vdd 0 en bypass vref vref_ldo ib_ldo ib_pump ib_vtoi bias\n"
+            + "xldo vdd 0 en vref_ldo ib_ldo vreg ldo\n")
+
+
 def supplies():
     return "v_vdd vdd 0 {vdd}\n"
 

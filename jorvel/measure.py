@@ -7,6 +7,15 @@ class MeasurementError(ValueError):
     """A waveform that cannot give the figure asked of it."""
 
 
+def finite_number(value, name):
+    """value as a float, or MeasurementError for a bool, a non-number or a value that is not finite."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise MeasurementError(f"{name} must be a number, not {value!r}")
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} must be finite, not {value!r}")
+    return float(value)
+
+
 def _checked(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)

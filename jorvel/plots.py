@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from jorvel import spice  # noqa: E402
+from jorvel import noise, spice  # noqa: E402
 
 LOCK_VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctl)", "i(v_vdd)", "v(xpll.up)", "v(xpll.dn)", "v(vreg)"]
 
@@ -64,8 +64,33 @@ def tuning(folder, output):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise(folder, output):
+    table = newest(folder, "**/phase_noise.csv")
+    names = table.read_text().split("\n")[0].split(",")
+    data = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise ValueError(f"{table} is not a table of phase noise by source")
+    figure, axis = plt.subplots(figsize=(7, 4.8))
+    for index, name in enumerate(names[1:], start=1):
+        label = name.removesuffix("_dbc_hz").replace("_", " ")
+        style = {"total": dict(color="black", linewidth=2.0),
+                 "ring free running": dict(color="grey", linestyle="--", linewidth=1.0)}.get(label, dict(linewidth=1.2))
+        if label != "ring free running":
+            density = 2 * 10 ** (data[:, index] / 10)
+            label += f", {noise.rms_jitter(data[:, 0], density, 600e6) * 1e12:.2f} ps"
+        axis.semilogx(data[:, 0], data[:, index], label=label, **style)
+    axis.set_xlabel("offset from 600 MHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_xlim(data[0, 0], data[-1, 0])
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    axis.set_title("Phase noise by source at 600 MHz, model estimate, schematic, " + table.parent.name, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 if __name__ == "__main__":
     what, folder, output = sys.argv[1:4]
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    {"lock": lock, "tuning": tuning}[what](folder, output)
+    {"lock": lock, "tuning": tuning, "noise": phase_noise}[what](folder, output)
     print(f"plot written to {output}")

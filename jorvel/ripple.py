@@ -15,12 +15,7 @@ TREND_ORDER = 2  # the slow tail of VREG's recovery from the ring's start
 GRID = 2000  # points of one ripple period on which the fitted waveform's extremes are read
 
 
-def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
-        raise MeasurementError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} must be finite, not {value!r}")
-    return float(value)
+_number = measure.finite_number
 
 
 def _series(time, value):

@@ -229,6 +229,36 @@ def test_vreg_off_one_recovery_fails(means):
         bench.settled_supply(means)
 
 
+class LineFit:
+    def __init__(self, offset):
+        self.offset = offset
+
+    def frequency(self, band, vctl):
+        return 380e6 + 14e6 * band + self.offset
+
+
+@pytest.mark.parametrize("offset, first", [(0.0, (15, 16)), (250e6, (0, 1)), (-250e6, (30, 31)), (-10e6, (16, 17))])
+def test_first_bands_bracket_the_fit_s_target(offset, first):
+    assert bench.first_bands(LineFit(offset), 0.85) == first
+    assert bench.first_bands(None, 0.85) == bench.ANCHORS
+
+
+@pytest.mark.parametrize("fit_offset", [0.0, 30e6, -30e6])
+def test_seeded_band_search_gives_the_unseeded_answer(monkeypatch, fit_offset):
+    table = {band: 380e6 + 14e6 * band for band in range(32)}
+    measured = []
+
+    def oscillator(corner, band, vctl):
+        measured.append(band)
+        return table[band]
+
+    monkeypatch.setattr(bench, "oscillator_frequency", oscillator)
+    first = bench.first_bands(LineFit(fit_offset), 0.85)
+    assert bench.find_band(None, 0.85, workers=2, first=first) == 16
+    if fit_offset == 0.0:
+        assert sorted(measured) == [15, 16]
+
+
 @pytest.mark.parametrize("offset, expected", [(250e6, 0), (-250e6, 31)])
 def test_band_search_stops_at_either_end(monkeypatch, offset, expected):
     table = {band: 380e6 + 14e6 * band + offset for band in range(32)}

@@ -116,7 +116,7 @@ The ring core is drawn by `layout/ring.py` (`make gds`, which writes `build/gds/
 
 The ripple bench drives VDD through 0.5 Ω and 1 nH (a bond wire and the package trace), adds 20 mV peak-to-peak at 10 MHz after the start has settled, and fits the 10 MHz fundamental and its first two harmonics to the ring's cycle-by-cycle frequency over five ripple periods, so that the simulator's own cycle scatter is not read as ripple. The phases bench finds the band and control voltage for 600 MHz within 1 % at its corner, then measures the sixteen phases' rising mid-swing crossings over several cycles, orders them as the ring does, and takes the worst of |mean gap − T/16| over adjacent pairs. Beside it the bench prints the rms spacing error, the ring nodes' own worst and rms spacing error, each phase's deviation from k·T/16 with the mean removed (rms and worst), the highest low and lowest high level of the phases as a share of VREG, the slowest 20 to 80 % rise time, the deck's mean current from VDD and the time from each ring node's rising mid-swing crossing to its phase's, so that each run shows whether the ring or the buffers spend the budget. The temperature bench (`make temperature`, outside every sign-off) applies the logic's band rule to a band sweep at each of −40, 27 and 125 °C (every band at the mid tap, with band 31 also at the lo tap and band 0 at the hi tap, where the logic counts once more before a miss), runs each chosen band at the other two temperatures at the lo, mid and hi taps, and prints the least margin of the needed control voltage inside the window. Its drift option prints the ring's drift at a held band and vctl and the VREG that would hold its 27 °C frequency. The vreg bench enables bias and regulator as the enable bench does, loads VREG with 450 Ω (3 mA) and the current outputs with their next stages' input diodes, and prints VREG after 4 µs, and signoff takes the standard deviation over ten fixed-seed mismatch samples at tt.
 
-Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the ring's speed after extraction, its temperature drift, the phase spacing under mismatch, the regulator's recovery time, dropout and noise, and the Kvco curvature. The phase-noise model and the OpenROAD flow are not built yet.
+Open items, each with its reason, are in `signoff/pending`. The main ones in the analog design are the ring's speed after extraction, its temperature drift, the phase spacing under mismatch, the regulator's recovery time, dropout and noise, and the Kvco curvature.
 
 ## Sign-off time
 
@@ -150,7 +150,7 @@ The loop bench at ff_cold sets the length of a sign-off. Its lock run takes abou
 
 ## Running it
 
-The project needs ngspice 45, Icarus Verilog (iverilog and vvp), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, Icarus Verilog (iverilog and vvp), the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with its Yosys and OpenROAD), KLayout's Python module under `$PYTHON_EXE`, Python 3 with numpy, scipy, control, matplotlib and pytest, and the `signoff` command, which judges every figure against the locked limits. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine the two main targets first run `make setup` (`tools/setup.sh`), which installs Icarus through apt and numpy, scipy, control, matplotlib, pytest and KLayout's Python module through pip where they are missing, and stops if ngspice, signoff or the PDK is not there:
 
@@ -159,7 +159,7 @@ make lock     # the transistor loop locking at N = 12 at tt; prints its figures,
 make test     # unit tests of the measurements, the model and the logic wrappers (what .ci/run calls)
 ```
 
-Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_curves.png`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make ring-mismatch` (the spacing change from each group of ring devices moved by its σ(VTH) in the phases bench's band and in band 31 at corner `CORNER`, about 11 minutes, tables in `doc/ring.rst`), `make phase-sweep` (the averaging rings and the phase buffer's output stage on ten mismatch samples at ss_hot and ff_cold, about 80 minutes, table in `doc/ring.rst`), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
+Other targets: `make tune` (the blocks bench at tt, with the tuning curves of all bands in `doc/plots/tuning_curves.png` and the phase noise by source in `doc/plots/phase_noise.png`), `make flow` (the logic through OpenROAD-flow-scripts, `doc/flow.rst`), `make crossings` (each block's shortest bench at the four crossings of process, temperature, supply and passives, about 40 minutes on three cores, table in `doc/crossings.rst`), `make fits` (the blocks bench at all three corners, whose fits become the logic bench's parameter files `benches/logic/fit_*.svh`), `make logic` (the logic bench), `make core` (the ring core's top band), `make gds` and `make layout-plot` (the ring core's layout and its picture), `make temperature` (the temperature bench at every corner), `make ring-mismatch` (the spacing change from each group of ring devices moved by its σ(VTH) in the phases bench's band and in band 31 at corner `CORNER`, about 11 minutes, tables in `doc/ring.rst`), `make phase-sweep` (the averaging rings and the phase buffer's output stage on ten mismatch samples at ss_hot and ff_cold, about 80 minutes, table in `doc/ring.rst`), `make signoff` (every bench at every corner, both configurations) and one target for each block testbench at tt: `make ldo`, `make startup`, `make osc`, `make ring_release`, `make divider`, `make pfd`, `make pump`, `make filter`, `make loop_behavioural`. `CORNER=ss_hot make lock` runs another corner.
 
 `.ci/run` runs the same set-up step, then `make test`, builds the ring core's GDS with `make gds`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The run of `signoff/jorvel.toml` also plants the faults in `tests/faults/` in a copy of the project and checks that a row catches each: a lock detector that counts one cycle short (logic bench), the pump's trim bits declared in reverse order (bandwidth rows of the blocks bench) and the regulator's Miller capacitor returned to the pass gate (enable_settling, enable bench). The run of `signoff/ring.toml` plants a layout script that leaves out the drain contacts to the outp strap, which LVS catches.
 
@@ -169,11 +169,12 @@ Other targets: `make tune` (tuning curves of all bands at tt, `doc/plots/tuning_
 |---|---|
 | `blocks/` | one SPICE subcircuit a block: bias, ldo, vtoi, band_decode, ring_cell, ring, phase_buffer, phase_average, divider (with level_restore), pfd, pump, filter, and the top level pll |
 | `layout/` | the ring core's drawing script and its picture script |
-| `sweeps/` | the temperature bench's configuration, run by `make temperature` |
+| `sweeps/` | the configurations of the temperature bench (`make temperature`) and of the crossing runs (`make crossings`) |
+| `flow/` | the logic's design configuration and constraints for OpenROAD-flow-scripts, run by the flow bench |
 | `rtl/` | the control logic in SystemVerilog: sequencer, counter, trim, lock detect, synchroniser and the register block |
 | `benches/` | block testbenches (ngspice decks), the switch-driver load, the signoff command benches `blocks.py`, `loop.py`, `logic.py`, `ripple.py`, `phases.py` and `temperature.py` with their run modules (`regulator.py`, `supply.py`, `static_phase.py`), and the logic bench's SystemVerilog in `benches/logic/` |
 | `jorvel/` | loop equations, the fitted model, measurements, deck writers, the Icarus wrapper, the fit-to-SystemVerilog writer and plots |
 | `signoff/` | the configurations (`jorvel.toml`, `ring.toml`), the locked limits copies and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `tools/` | the set-up script behind `make setup` and `.ci/run` |
+| `tools/` | the set-up script behind `make setup` and `.ci/run`, the operating-point guide, the crossing table's generator and the datasheet table's generator |
 | `doc/` | loop note, model note, design review table, failure log and plots |
