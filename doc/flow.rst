@@ -70,7 +70,7 @@ The count stops within three cnt_clk periods of the window closing, which is at 
 Results
 -------
 
-Run: ``make flow`` on the working tree. The bench took 5.4 and 6.1 minutes in two runs on a shared machine, most of it in global routing (52 to 63 s) and detailed routing (210 to 227 s).
+Run: ``make flow`` on the tree of commit dfcbfec before it was committed. The bench took 5.4 and 6.1 minutes in two runs on a shared machine, most of it in global routing (52 to 63 s) and detailed routing (210 to 227 s). In the clean-clone sign-off run of commit dfcbfec it printed the same figures and took 13.1 minutes, at its lowered priority beside the ngspice benches.
 
 =================  ==========  ============  =========================================================
 Figure             Limit       Value         Worst path

@@ -93,7 +93,7 @@ Limits
 Reference spur and area
 -----------------------
 
-The blocks bench ends with two datasheet figures, the reference spur and the area of the IP. Both are stretch rows of the specification and gate nothing. We ran the two sections of ``benches/blocks.py`` on their own at tt, ss_hot and ff_cold, each with its corner's fit from ``tests/cases/fit_blocks_*.json`` and the corner decks of the clean-clone sign-off run of commit b8d03b4 (schematic). The whole blocks bench has not run them yet.
+The blocks bench ends with two datasheet figures, the reference spur and the area of the IP. Both are stretch rows of the specification and gate nothing. We ran the two sections of ``benches/blocks.py`` on their own at tt, ss_hot and ff_cold, each with its corner's fit from ``tests/cases/fit_blocks_*.json`` and the corner decks of the clean-clone sign-off run of commit b8d03b4 (schematic). The blocks bench of the clean-clone sign-off run of commit dfcbfec printed the same figures at every corner.
 
 Reference spur
 ~~~~~~~~~~~~~~
@@ -268,7 +268,7 @@ The regulator's noise is counted over the whole band, weighted by the loop (R10)
 Figures
 ~~~~~~~
 
-The tt figures are from the whole blocks bench at tt on the working tree (schematic), run as ``python3 benches/blocks.py --workers 2`` under the environment that ``signoff sim`` sets, with the corner decks of the clean-clone sign-off run of commit b8d03b4. The ss_hot and ff_cold figures are from ``jitter_estimate`` of ``benches/noise.py`` run on its own with the corner's fit from ``tests/cases/fit_blocks_*.json`` and the same decks. ``doc/plots/phase_noise.png`` is the tt run.
+The tt figures are from the whole blocks bench at tt on the working tree (schematic), run as ``python3 benches/blocks.py --workers 2`` under the environment that ``signoff sim`` sets, with the corner decks of the clean-clone sign-off run of commit b8d03b4. The ss_hot and ff_cold figures are from ``jitter_estimate`` of ``benches/noise.py`` run on its own with the corner's fit from ``tests/cases/fit_blocks_*.json`` and the same decks. The blocks bench of the clean-clone sign-off run of commit dfcbfec printed the same figures at all three corners, and ``doc/plots/phase_noise.png`` is drawn from its tt run.
 
 .. list-table::
    :header-rows: 1

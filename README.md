@@ -39,7 +39,7 @@ All controls are 1.8 V logic.
 
 ## Control logic and registers
 
-The logic in `rtl/` (top `jorvel_logic`) runs on the 50 MHz reference and drives every control input above. Once enabled it holds en, bypass and start for 100 cycles (2 µs, against the enable bench's worst of 1.23 µs at ss_hot), releases start, runs a binary band search on 32-cycle counts of cnt_clk at the mid tap, compares bands b and b + 1 on 64-cycle counts and keeps the nearer, recounts an end band with the filter forced to its lo or hi tap before it reports a miss, counts at the lo and hi taps to set the pump trim from N and the count difference, holds the filter at mid for 10 cycles and closes the loop on a falling reference edge. Before every count it waits 20 cycles (400 ns), for VREG after the ring starts or changes band and for the filter after a tap change. The regulator's slowest recovery to within 1 mV is 341 ns at ss_hot (a 0.3 to 3 mA step, regulator bench), and the filter's slowest forced settling is 348 ns (hi tap from 0 V, filter testbench at tt). Lock is set after 64 clean phase_ok cycles and cleared by 2 dirty ones. A loss of lock or a write to N sends it back to band search, and 1000 cycles from close without lock end in the time-out error.
+The logic in `rtl/` (top `jorvel_logic`) runs on the 50 MHz reference and drives every control input above. Once enabled it holds en, bypass and start for 100 cycles (2 µs, against the enable bench's worst of 1.23 µs at ss_hot), releases start, runs a binary band search on 32-cycle counts of cnt_clk at the mid tap, compares bands b and b + 1 on 64-cycle counts and keeps the nearer, recounts an end band with the filter forced to its lo or hi tap before it reports a miss, counts at the lo and hi taps to set the pump trim from N and the count difference, holds the filter at mid for 20 cycles and closes the loop on a falling reference edge. Before every count it waits 20 cycles (400 ns), for VREG after the ring starts or changes band and for the filter after a tap change. The regulator's slowest recovery to within 1 mV is 341 ns at ss_hot (a 0.3 to 3 mA step, regulator bench), and the filter's slowest forced settling is 348 ns (hi tap from 0 V, filter testbench at tt). Lock is set after 64 clean phase_ok cycles and cleared by 2 dirty ones. A loss of lock or a write to N sends it back to band search, and 1000 cycles from close without lock end in the time-out error.
 
 The register port is APB with 16-bit data and a 5-bit address.
 
@@ -58,7 +58,7 @@ The state field reads 0 off, 1 power-up, 2 search, 3 compare, 4 end recount, 5 l
 
 ## Results
 
-Figures come from a `.ci/run` on a clean clone of commit 4c5e8db with an empty HOME (this machine, 8 cores, 3165 s), except where a row names another run. Every figure is from the schematic except ring_top_band and ring_top_band_mid, which are from the extracted ring core, and the model rows. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
+Figures come from a `.ci/run` on a clean clone of commit dfcbfec with an empty HOME (this machine, 8 cores, 3194 s), except where a row names another run. Every figure is from the schematic except ring_top_band and ring_top_band_mid, which are from the extracted ring core, the model rows, the jitter estimate and the flow rows. The datasheet (`doc/datasheet.md`) gives every row with its worst figure in one table, written by `tools/datasheet.py` from the same run. The ring core is drawn, but the benches of `signoff/jorvel.toml` still simulate the schematic ring, because the extracted core does not reach 600 MHz at ss_hot (see below). The logic rows come from the logic bench, whose parameter files `benches/logic/fit_*.svh` are written by `jorvel/svfit.py` from the blocks fits kept in `tests/cases/fit_blocks_*.json`. Loop figures are at N = 12. Model figures come from the phase-domain model fitted to the blocks bench's own runs at that corner.
 
 | Row | Limit | Figure | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -81,6 +81,12 @@ Figures come from a `.ci/run` on a clean clone of commit 4c5e8db with an empty H
 | regulator PSR at 10 MHz, 3 mA | | −34.8 dB tt, −34.3 dB ss_hot, −33.8 dB ff_cold | −34.8 dB tt, −34.3 dB ss_hot, −33.8 dB ff_cold | schematic | blocks bench, regulator run |
 | VREG recovery to 1 mV after a 0.3 to 3 mA step | | 245 ns tt, 337 ns ss_hot, 280 ns ff_cold | 245 ns tt, 337 ns ss_hot, 280 ns ff_cold | schematic | blocks bench, regulator run |
 | ldo_dropout at 3 mA (datasheet) | none | 368 mV tt, 344 mV ss_hot, 373 mV ff_cold | all | schematic | loop bench, DC sweep of bias and regulator |
+| jitter, 10 kHz to 25 MHz at 600 MHz (estimate) | ≤ 15 ps rms | 11.67 ps tt, 11.20 ps ss_hot, 13.06 ps ff_cold | all | model estimate from schematic runs | blocks bench: the ring's impulse sensitivity from 40 charge kicks in one transient, .noise of a ring cell at 16 bias points, of pump, regulator, V-to-I and phase buffer, and the filter resistor's thermal noise, each through its closed-loop transfer |
+| jitter_stretch (estimate) | ≤ 12 ps rms | 13.06 ps ff_cold, missed (stretch) | all | model estimate | blocks bench |
+| jitter by source: ring, pump, regulator, V-to-I, filter, buffers | | 3.05, 1.75, 7.62, 8.00, 1.23 and 0.09 ps tt; 3.85, 2.06, 7.36, 7.12, 1.29 and 0.12 ps ss_hot; 3.21, 1.64, 6.75, 10.50, 1.36 and 0.08 ps ff_cold | all | model estimate | blocks bench; the regulator's share is over the 6 ps it is allowed (open item ldo_noise) |
+| reference_spur: suppression at 50 MHz offset (stretch) | ≥ 40 dB | 78.8 dB tt, 74.5 dB ss_hot, 79.0 dB ff_cold | all | model and schematic | blocks bench, vctl ripple of detector, pump, filter and V-to-I over a locked cycle at the N = 12 lock point, through the fitted Kvco as narrow-band FM |
+| area (datasheet, estimate) | none | 317,518 µm²: ring core 4,482 µm² drawn, other analog blocks 292,296 µm², logic 20,740 µm² | all | estimate | blocks bench, device outlines times the drawn core's packing factor of 5.28, capacitors at their own area, logic from Yosys at 50 % utilisation |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, setup slack 0.330 ns (slow), hold slack 0.084 ns (fast), 1681 cells in 13,235 µm² | tt | routed logic | flow bench, OpenROAD-flow-scripts on sky130hd with the kit's slow and fast Liberty and a 5 % derate (`doc/flow.rst`) |
 | enable_settling: VREG within 1 % after en, bypass on | ≤ 2 µs | 1.29 µs tt, 1.49 µs ss_hot, 0.83 µs ff_cold | all | schematic | enable bench |
 | ring_release: ring swing after start is released | ≥ 1.0 V | 1.20 V tt, 1.18 V ss_hot, 1.22 V ff_cold | all | schematic | release bench |
 | window_leading, window_lagging: phase_ok with feedback 3 ns off | ≤ 0.3 V | under 0.2 mV | all | schematic | window bench |
@@ -102,11 +108,11 @@ Figures come from a `.ci/run` on a clean clone of commit 4c5e8db with an empty H
 | ring_top_band_mid: the same at vctl 0.85 V (ring configuration, project) | ≥ 613 MHz | 467.0 MHz ss_hot, 609.8 MHz tt (816.7 MHz ff_cold) | all | extracted | ring configuration, core bench |
 | ring core area and wiring (ring configuration) | | 4482 µm², 700 fF of wiring, 17.0 to 17.8 fF a phase | | extracted | ring configuration; the wiring from `signoff run signoff/ring.toml` on commit 36c0380 |
 
-Rows phase_spacing, phase_rise_time, temperature_hold, ring_top_band and ring_top_band_mid miss and are listed in `signoff/pending`. The averaging rings cut the worst spacing error from 6.17 to 14.16 ps at tt (and 17.68 ps at ss_hot, 14.53 ps at ff_cold) to the figures above. About half of the ring nodes' error reaches the phases, and the buffers and the averaging units leave 1.4 to 2.0 ps rms of their own (an estimate from the ten samples), so the ring's resize and a quieter buffer must both follow. The choice of the rings and the buffer's output stage, the sweep behind it and the ring's share of the spacing are in `doc/ring.rst`. The averaging rings and the stronger output stage raised the locked loop's power at tt from 6.83 to 7.26 mW and the phases deck's current from 3.52 to 3.78 mA. The osc deck at tt (`make osc`, schematic, VREG held at 1.35 V, vctl 0.85 V, commit ef46feb) splits the current at 595 MHz in band 14 into 1.97 mA for the ring, 0.90 mA for the sixteen buffers with their averaging rings and 0.23 mA for the switch-driver loads. With the buffer before the rings the same deck gave the buffers 0.58 mA and the ring 2.08 mA at 605 MHz in band 15 (commit dfb8bf5). In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback. The bench's figures settle to the values above, but that operating point was not examined further. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high to 5.61 MHz at ff_cold, the lock detector that counts one cycle short fails 17 checks of the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.51 µs at tt, 3.38 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS.
+Rows phase_spacing, phase_rise_time, temperature_hold, ring_top_band and ring_top_band_mid miss and are listed in `signoff/pending`. The averaging rings cut the worst spacing error from 6.17 to 14.16 ps at tt (and 17.68 ps at ss_hot, 14.53 ps at ff_cold) to the figures above. About half of the ring nodes' error reaches the phases, and the buffers and the averaging units leave 1.4 to 2.0 ps rms of their own (an estimate from the ten samples), so the ring's resize and a quieter buffer must both follow. The choice of the rings and the buffer's output stage, the sweep behind it and the ring's share of the spacing are in `doc/ring.rst`. The averaging rings and the stronger output stage raised the locked loop's power at tt from 6.83 to 7.26 mW and the phases deck's current from 3.52 to 3.78 mA. The osc deck at tt (`make osc`, schematic, VREG held at 1.35 V, vctl 0.85 V, commit ef46feb) splits the current at 595 MHz in band 14 into 1.97 mA for the ring, 0.90 mA for the sixteen buffers with their averaging rings and 0.23 mA for the switch-driver loads. With the buffer before the rings the same deck gave the buffers 0.58 mA and the ring 2.08 mA at 605 MHz in band 15 (commit dfb8bf5). In this run signoff noted that the enable bench's operating point (en low, so bias and regulator off) converged only by ngspice's transient fallback. The bench's figures settle to the values above, but that operating point was not examined further. Each planted fault is caught in the clean-clone run: the reversed pump trim bits move bandwidth_high to 5.58 MHz at ff_cold, the lock detector that counts one cycle short fails 16 checks of the logic bench, the regulator's Miller capacitor returned to the pass gate stretches enable_settling to 3.51 µs at tt, 3.38 µs at ss_hot and 2.61 µs at ff_cold, and the layout script that leaves out the drain contacts to the outp strap fails LVS.
 
 We define `model_error_pct` as the largest difference between the model's and the transistor loop's phase-error trajectories over the lock run, sampled at each reference edge, as a percentage of the initial phase step. The step and the settled offset are taken from the transistor run (the offset is its mean error over the last ten cycles), and the model, which has no static phase error, starts from the same step and the same control-voltage offset at close and has the offset added back.
 
-The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock run) and the tuning curves in `doc/plots/tuning_curves.png` (blocks bench at tt), both from the clean-clone run above and drawn by `jorvel/plots.py`.
+The lock transient at tt is in `doc/plots/lock_transient.png` (loop bench, lock run) and the tuning curves in `doc/plots/tuning_curves.png` (blocks bench at tt), both from the clean-clone run of commit 4c5e8db, whose lock and tuning figures the run of commit dfcbfec repeated, and the phase noise by source at tt in `doc/plots/phase_noise.png` (blocks bench at tt, clean-clone run of commit dfcbfec), all drawn by `jorvel/plots.py`. The phase-noise model and its conventions are in `doc/model.rst`, the flow in `doc/flow.rst`, and the crossing runs (`make crossings`, outside CI) in `doc/crossings.rst`. The crossings found a stable non-oscillating state of the ring when start is released in band 31 at the fast end of the window at ss, 125 °C with low passives, a release deck that finds no operating point at ss, −40 °C, and a rise time of the phases over 150 ps at the slow process at every temperature. They are open items ring_start_state, release_deck_start and phase_rise_time.
 
 The loop bench first measures its step rate over 200 ns of the whole netlist and projects the lock run's time points against a budget of 63,157 points, which is 30 minutes on one thread at 28.5 ms a point, the cost of a closed-loop point measured at ff_cold with other runs on the machine. The projections were about 42,500 points at tt and ss_hot and 56,200 at ff_cold, so every corner ran the whole transistor loop in one transient, and the two-run form served nowhere. Whole-loop runs take a 33 ps maximum step, and 25 ps at the ff process, where 33 ps steps overran the divider's edges and cost about twice as much. The blocks bench's tuning runs take 20 ps at the ff process, because at 25 ps the ring's transitions above 1 GHz failed Newton on every cell (see the failure log). The lock run starts from the probe run's operating point, given as a nodeset on every node. The loop closes when the probe's feedback edges leave the detector a pair to see first: where a feedback edge would fall within 4.1 ns after 150 ns, the loop closes 2 ns after it instead (153.4 ns at ff_cold, 154.9 ns at tt).
 
@@ -120,7 +126,7 @@ Open items, each with its reason, are in `signoff/pending`. The main ones in the
 
 ## Sign-off time
 
-The clean-clone run above (commit 4c5e8db) took 3165 s on 8 cores: about 30 s of set-up, unit tests and GDS, then 2572 s for the benches of `signoff/jorvel.toml` and 572 s for its planted faults, with `signoff/ring.toml` running beside them in about 4 minutes. No other job ran on the machine during it. The longest chain was the loop bench at ff_cold, 2572 s of wall and 3267 CPU s, whose lock run took 56,905 points in 25.3 CPU minutes (43,412 points in 17.0 CPU minutes at tt and 43,352 in 15.5 at ss_hot). The loop bench took 2105 s of wall at tt and 1623 s at ss_hot, and the blocks bench 1069 s at ff_cold. The two tables below are from the clean-clone run of commit ef46feb, which ran the same benches on the ring before the clamp was balanced.
+The clean-clone run above (commit dfcbfec) took 3194 s on 8 cores: about 30 s of set-up, unit tests and GDS, then 2405 s for the benches of `signoff/jorvel.toml` and 771 s for its planted faults, with `signoff/ring.toml` running beside them in about 4 minutes. No other job ran on the machine during it, except a release check of `signoff/ring.toml` (about 4 minutes on three cores) while only the loop bench's lock runs were left. The longest chain was again the loop bench at ff_cold, which ended 40 minutes into the run. Its band search now starts from the two bands that the committed fit of the corner puts around the target, so it made 6 oscillator runs at every corner and reached its lock run about 2 minutes earlier than before. The lock runs took 43,412 points in 15.5 CPU minutes at tt, 43,352 in 15.8 at ss_hot and 56,905 in 24.2 at ff_cold. The blocks bench, now with the jitter estimate (94 to 109 CPU s a corner), the reference spur and the area, took 1202, 1115 and 1700 CPU s at tt, ss_hot and ff_cold and ended 18 to 21 minutes in. The flow bench took 13.1 minutes at its lowered priority on two threads, against 5.4 minutes on an idle machine. The planted pump fault reruns the whole blocks bench at every corner, which made the faults' stage 771 s against 572 s before. The tables below are from the clean-clone run of commit ef46feb, which ran the same benches without the jitter estimate and the flow.
 
 The clean-clone run of commit ef46feb took 3356 s on 8 cores: about 30 s of set-up, unit tests and GDS, then 2732 s for the benches of `signoff/jorvel.toml` and 601 s for its planted faults, with `signoff/ring.toml` running beside them in about 4 minutes. No other job ran on the machine during it. CPU is each bench's own `cpu_s` (the bench and every ngspice run it made) or, for a deck bench, ngspice's analysis time; wall is from the bench's start to its last line. Every corner's lock run was one transient of the whole PLL on transistors (43,403 points and 17.8 CPU minutes at tt, 43,348 and 17.6 at ss_hot, 56,918 and 26.9 at ff_cold, against a budget of 63,157 points).
 
@@ -146,7 +152,11 @@ The phases samples took 20 to 266 s of wall each, two at a time. The ff_cold pha
 | logic_lock_threshold | logic | 22 |
 | ring_layout_contact | LVS of the ring core | 2 |
 
-The loop bench at ff_cold sets the length of a sign-off. Its lock run takes about 27 CPU minutes, and the oscillator, probe and static-phase runs before and after it take the rest, so the run lies within the 60 minutes allowed but well over the 30-minute aim (open item `loop_bench_time`).
+The loop bench at ff_cold sets the length of a sign-off. Its lock run takes 24 to 27 CPU minutes, and the oscillator, probe and static-phase runs before and after it take the rest, so the run lies within the 60 minutes allowed but well over the 30-minute aim (open item `loop_bench_time`).
+
+## Release check
+
+`signoff run --release` was run once on each configuration, outside CI, on the tree of commit dfcbfec. On `signoff/ring.toml` it ends SIGNOFF FAIL: DRC, LVS, the capacitance extraction and the layout fault pass, and the spec check fails on ring_top_band (482.7 MHz at ss_hot against 600 MHz) and ring_top_band_mid (467.0 MHz against 613 MHz), since a release admits no open item. On `signoff/jorvel.toml` it ends SIGNOFF FAIL: the lock comparison with the locked limits and the three planted faults pass, and the spec check passes 31 of its 33 items and fails on phase_spacing (9.25 ps at ss_hot, sample 1, against 6 ps) and phase_rise_time (184.8 ps at ss_hot against 150 ps), the same figures as the clean-clone run. Nothing can be released while these rows and the other open items stand,. No row is marked out of reach, including the three with three recorded attempts (ring_top_band, phase_rise_time and temperature_hold).
 
 ## Running it
 
@@ -172,9 +182,9 @@ Other targets: `make tune` (the blocks bench at tt, with the tuning curves of al
 | `sweeps/` | the configurations of the temperature bench (`make temperature`) and of the crossing runs (`make crossings`) |
 | `flow/` | the logic's design configuration and constraints for OpenROAD-flow-scripts, run by the flow bench |
 | `rtl/` | the control logic in SystemVerilog: sequencer, counter, trim, lock detect, synchroniser and the register block |
-| `benches/` | block testbenches (ngspice decks), the switch-driver load, the signoff command benches `blocks.py`, `loop.py`, `logic.py`, `ripple.py`, `phases.py` and `temperature.py` with their run modules (`regulator.py`, `supply.py`, `static_phase.py`), and the logic bench's SystemVerilog in `benches/logic/` |
-| `jorvel/` | loop equations, the fitted model, measurements, deck writers, the Icarus wrapper, the fit-to-SystemVerilog writer and plots |
+| `benches/` | block testbenches (ngspice decks), the switch-driver load, the signoff command benches `blocks.py`, `loop.py`, `logic.py`, `ripple.py`, `phases.py`, `flow.py` and `temperature.py` with their run modules (`regulator.py`, `supply.py`, `static_phase.py`, `noise.py`), and the logic bench's SystemVerilog in `benches/logic/` |
+| `jorvel/` | loop equations, the fitted model, the phase-noise model, the reference spur and area estimates, measurements, the flow's report parsers, deck writers, the Icarus wrapper, the fit-to-SystemVerilog writer and plots |
 | `signoff/` | the configurations (`jorvel.toml`, `ring.toml`), the locked limits copies and the pending list |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tools/` | the set-up script behind `make setup` and `.ci/run`, the operating-point guide, the crossing table's generator and the datasheet table's generator |
-| `doc/` | loop note, model note, design review table, failure log and plots |
+| `doc/` | datasheet, loop note, model note (with the phase noise, spur and area), ring note, flow note, crossing table, design review table, failure log and plots |

@@ -64,16 +64,16 @@ Every row below is judged at three corners: tt (typical, 1.8 V, 27 °C), ss_hot 
 
 ## Start-up
 
-After reset the logic waits for the enable bit. It then runs the following sequence on the 50 MHz reference, with the cycle counts of the RTL's parameters.
+After reset the logic waits for the enable bit. It then runs the following sequence on the 50 MHz reference. The cycle counts are read from the parameters and windows of `rtl/jorvel_sequencer.sv`, and each count also takes a few cycles of handshake between the reference and cnt_clk domains.
 
-| Step | What happens | Cycles |
+| Step | What happens | Reference cycles |
 |---|---|---|
 | Enable | en, bypass and start held, so that bias and VREG settle with the ring held still | 100 (2 µs) |
-| Band search | binary search on 32-cycle counts of cnt_clk at the mid tap, each after a 20-cycle wait for VREG | 5 × 52 |
-| Compare | bands b and b + 1 on 64-cycle counts, the nearer kept; an end band is recounted at its lo or hi tap | 2 × 84 or more |
-| Gain calibration | counts at the lo and hi taps, each after a 20-cycle wait for the filter; the trim follows from N and the count difference | 2 × 212 |
-| Centre | filter held at the mid tap | 10 |
-| Acquire | the loop closes on a falling reference edge; lock after 64 clean phase_ok cycles | about 100 |
+| Band search | binary search from band 16 on 32-cycle counts of cnt_clk at the mid tap, each after a 20-cycle wait for VREG | 5 × (20 + 32) |
+| Compare | bands b and b + 1 on 64-cycle counts, the nearer kept; an end band is counted once more at its lo or hi tap | 2 × (20 + 64), or 3 × at an end band |
+| Gain calibration | 192-cycle counts at the lo and hi taps, each after a 20-cycle wait for the filter; the trim follows from N and the count difference | 2 × (20 + 192) |
+| Centre | filter held at the mid tap | 20 |
+| Acquire | the loop closes on a falling reference edge; lock after 64 clean phase_ok cycles | settling and 64 |
 
 The whole sequence from the enable bit to lock is given by the lock_time row below. A loss of lock (two dirty cycles in a row) or a write to DIVIDE sends the logic back to the band search. No lock within 1000 cycles of close ends in the time-out error, and a target that no band reaches ends in the band-miss error.
 
@@ -92,23 +92,23 @@ Each row of the specification and of the project, with its limit and its worst f
 | phase_spacing: worst adjacent phase-spacing error at 600 MHz, ring and sixteen loaded buffers, before any trim, ten mismatch samples at every corner | ≤ 6 ps | 9.251 ps | ss_hot sample 1 | schematic | phases | missed |
 | static_phase_error: worst static phase error over every pump-trim code, transistor loop | ≤ 150 ps | 32.43 ps | ss_hot | schematic | loop | met |
 | power: supply power of the locked loop at 600 MHz, regulator and buffers included | ≤ 9 mW | 7.257 mW | tt | schematic | loop | met |
-| jitter: integrated jitter from 10 kHz to 25 MHz, model estimate from the ring's impulse sensitivity and .noise of pump and regulator | ≤ 15 ps rms | not measured | | | blocks | open |
-| jitter_stretch: integrated jitter, stretch goal | ≤ 12 ps rms | not measured | | | blocks | open |
-| bandwidth_low: least closed-loop bandwidth over N = 8 to 12 after gain calibration, model | ≥ 1.5 MHz | 1.978 MHz | ss_hot | schematic | blocks | met |
-| bandwidth_high: greatest closed-loop bandwidth over N = 8 to 12 after gain calibration, model | ≤ 2.5 MHz | 2.278 MHz | ff_cold | schematic | blocks | met |
-| phase_margin: least phase margin over N = 8 to 12 after gain calibration, model | ≥ 55 deg | 59.26 deg | ss_hot | schematic | blocks | met |
+| jitter: integrated jitter from 10 kHz to 25 MHz, model estimate from the ring's impulse sensitivity and .noise of pump and regulator | ≤ 15 ps rms | 13.06 ps rms | ff_cold | model estimate | blocks | met |
+| jitter_stretch: integrated jitter, stretch goal | ≤ 12 ps rms | 13.06 ps rms | ff_cold | model estimate | blocks | missed (stretch) |
+| bandwidth_low: least closed-loop bandwidth over N = 8 to 12 after gain calibration, model | ≥ 1.5 MHz | 1.978 MHz | ss_hot | model | blocks | met |
+| bandwidth_high: greatest closed-loop bandwidth over N = 8 to 12 after gain calibration, model | ≤ 2.5 MHz | 2.278 MHz | ff_cold | model | blocks | met |
+| phase_margin: least phase margin over N = 8 to 12 after gain calibration, model | ≥ 55 deg | 59.26 deg | ss_hot | model | blocks | met |
 | supply_ripple: peak frequency shift of the regulated ring at 600 MHz under 20 mV peak-to-peak ripple at 10 MHz on the supply | ≤ 0.05 % | 0.03321 % | ss_hot | schematic | ripple | met |
-| lock_time: lock from reset with band search and gain calibration, model driven by the logic's sequence | ≤ 25 us | 23.63 us | ss_hot | schematic | blocks | met |
+| lock_time: lock from reset with band search and gain calibration, model driven by the logic's sequence | ≤ 25 us | 23.63 us | ss_hot | model and RTL | blocks | met |
 | logic_bench: self-checking logic bench around the model, including a target that no band reaches | ≤ 0 | 0 | tt | RTL | logic | met |
 | logic_reset: outputs that are unknown after reset in Icarus | ≤ 0 | 0 | tt | RTL | logic | met |
-| flow_violations: routing and DRC violations of the logic through the stock OpenROAD flow | ≤ 0 | not measured | | | flow | open |
-| flow_setup_slack: worst setup slack at the slow corner with a 5% derate | ≥ 0 ns | not measured | | | flow | open |
-| flow_hold_slack: worst hold slack at the fast corner with a 5% derate | ≥ 0 ns | not measured | | | flow | open |
+| flow_violations: routing and DRC violations of the logic through the stock OpenROAD flow | ≤ 0 | 0 | tt | routed logic | flow | met |
+| flow_setup_slack: worst setup slack at the slow corner with a 5% derate | ≥ 0 ns | 0.33 ns | tt | routed logic | flow | met |
+| flow_hold_slack: worst hold slack at the fast corner with a 5% derate | ≥ 0 ns | 0.0836 ns | tt | routed logic | flow | met |
 | ring_devices: devices in the eight-cell ring core | ≤ 150 | 144 | tt | schematic | blocks | met |
-| model_agreement: phase-step response of the fitted model against the transistor loop | ≤ 20 % | 12.8 % | ss_hot | schematic | loop | met |
-| reference_spur: reference spur below the carrier, from the pump bench with the ring's fitted gain | ≥ 40 dB | not measured | | | blocks | open |
+| model_agreement: phase-step response of the fitted model against the transistor loop | ≤ 20 % | 12.8 % | ss_hot | model against schematic | loop | met |
+| reference_spur: reference spur below the carrier, from the pump bench with the ring's fitted gain | ≥ 40 dB | 74.52 dB | ss_hot | model and schematic | blocks | met (stretch) |
 | ldo_dropout: regulator dropout at full load, for the datasheet | none | 367.7 mV tt, 343.6 mV ss_hot, 372.7 mV ff_cold | every corner | schematic | loop | measured |
-| area: IP area estimated from device, resistor and capacitor areas, for the datasheet | none | not measured | | | blocks | open |
+| area: IP area estimated from device, resistor and capacitor areas, for the datasheet | none | 3.175e+05 um2 tt, 3.175e+05 um2 ss_hot, 3.175e+05 um2 ff_cold | every corner | estimate | blocks | measured |
 | enable_settling: VREG within 1 % of its final value after en, reference filter bypassed, against the sequencer's 2 us enable step | ≤ 2 us | 1.486 us | ss_hot | schematic | enable | met |
 | vreg_spread: standard deviation of VREG over ten mismatch samples of bias and regulator at 3 mA, against the ring's speed margin for VREG 3 sigma low | ≤ 8 mV | 6.172 mV | tt, sigma of 10 samples | schematic | vreg | met |
 | ring_release: ring swing once start is released from the alternating common-mode state, every load on, vctl 1.1 V | ≥ 1 V | 1.182 V | ss_hot | schematic | release | met |
@@ -124,7 +124,7 @@ Each row of the specification and of the project, with its limit and its worst f
 | ring_top_band: highest frequency of the drawn eight-cell ring core, top band at the fast end of the control window, on its extracted netlist with the phase-buffer load, at every corner | ≥ 600 MHz | 482.7 MHz | ss_hot | extracted | core | missed |
 | ring_top_band_mid: top band of the extracted ring core with vctl at mid-window (0.85 V) and VREG nominal, with the phase-buffer and averaging-ring load, at every corner | ≥ 613 MHz | 467 MHz | ss_hot | extracted | core | missed |
 
-Figures from the clean-clone run of commit 4c5e8db.
+Figures from the clean-clone run of commit dfcbfec (.ci/run, 8 cores, empty HOME).
 <!-- end of rows -->
 
 ## Area and dropout
