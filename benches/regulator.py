@@ -28,7 +28,7 @@ VREG_RANGE = (1.2, 1.5)  # V, outside it the regulator is not regulating
 
 def settling_time(time, value, start, stop, tolerance=TOLERANCE, window=FINAL_WINDOW):
     """Time from start until value stays within tolerance of its mean over the last window before stop."""
-    time, value = measure._checked(time, value)
+    time, value = measure.checked(time, value)
     if not (time[0] <= start < stop - window and stop <= time[-1]) or window <= 0 or tolerance <= 0:
         raise measure.MeasurementError("the settling window lies outside the waveform")
     final = measure.mean(time, value, stop - window, stop)
@@ -54,7 +54,7 @@ def settling_time(time, value, start, stop, tolerance=TOLERANCE, window=FINAL_WI
 
 def level_at(frequency, magnitude, at):
     """A magnitude in dB at one frequency, interpolated on a log frequency scale."""
-    frequency, magnitude = measure._checked(frequency, magnitude)
+    frequency, magnitude = measure.checked(frequency, magnitude)
     if np.any(frequency <= 0) or np.any(magnitude <= 0):
         raise measure.MeasurementError("frequencies and magnitudes must be positive")
     if not frequency[0] <= at <= frequency[-1]:

@@ -16,7 +16,8 @@ def finite_number(value, name):
     return float(value)
 
 
-def _checked(time, value):
+def checked(time, value):
+    """time and value as float arrays, or MeasurementError for a waveform that no measurement can read."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -32,7 +33,7 @@ def _checked(time, value):
 
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, by linear interpolation between samples."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if edge not in ("rise", "fall"):
         raise MeasurementError(f"edge must be rise or fall, not {edge!r}")
     above = value >= level
@@ -120,7 +121,7 @@ def peak_abs(values, last):
 
 def mean(time, value, start, stop):
     """Mean of a waveform over a window, by the trapezoidal rule."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError("the window lies outside the waveform")
     inside = (time >= start) & (time <= stop)
@@ -133,8 +134,8 @@ def mean_power(time, current, voltage, start, stop):
 
     current is the current drawn from the supply (positive when drawn).
     """
-    time, current = _checked(time, current)
-    _, voltage = _checked(time, np.broadcast_to(voltage, time.shape))
+    time, current = checked(time, current)
+    _, voltage = checked(time, np.broadcast_to(voltage, time.shape))
     return mean(time, current * voltage, start, stop)
 
 

@@ -29,14 +29,7 @@ def components(time, wave, frequency, start, count=HARMONICS):
         raise MeasurementError(f"the frequency must be positive, not {frequency!r}")
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise MeasurementError(f"the number of harmonics must be a positive whole number, not {count!r}")
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape:
-        raise MeasurementError("times and values must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise MeasurementError("the waveform holds a value that is not a number")
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasurementError("times must rise strictly")
+    time, wave = measure.checked(time, wave)
     period = 1 / frequency
     stop = start + period
     if start < time[0] or stop > time[-1]:

@@ -80,28 +80,36 @@ def read_config(path=CONFIG):
 
 
 # RUN FILES
-def read_values(path, corner):
-    """(value, netlist) by row from one run's values.csv, every line at the given corner."""
+def value_lines(path, error=ValueError):
+    """(line number, row, where, value, netlist) of every line of a signoff values.csv, with its value checked."""
     path = Path(path)
     if not path.exists():
-        raise CrossingError(f"{path} is missing")
-    values = {}
+        raise error(f"{path} is missing")
+    lines = []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames != VALUE_COLUMNS:
-            raise CrossingError(f"{path}: columns {reader.fieldnames}, not {VALUE_COLUMNS}")
+            raise error(f"{path}: columns {reader.fieldnames}, not {VALUE_COLUMNS}")
         for number, line in enumerate(reader, start=2):
-            if line["where"] != corner:
-                raise CrossingError(f"{path}:{number}: a value at {line['where']!r} in the run at {corner}")
-            if line["row"] in values:
-                raise CrossingError(f"{path}:{number}: row {line['row']} twice")
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
-                raise CrossingError(f"{path}:{number}: {line['value']!r} is not a number") from None
+                raise error(f"{path}:{number}: {line['value']!r} is not a number") from None
             if not math.isfinite(value):
-                raise CrossingError(f"{path}:{number}: {value} is not finite")
-            values[line["row"]] = (value, line["netlist"])
+                raise error(f"{path}:{number}: {value} is not finite")
+            lines.append((number, line["row"], line["where"], value, line["netlist"]))
+    return lines
+
+
+def read_values(path, corner):
+    """(value, netlist) by row from one run's values.csv, every line at the given corner."""
+    values = {}
+    for number, row, where, value, netlist in value_lines(path, CrossingError):
+        if where != corner:
+            raise CrossingError(f"{path}:{number}: a value at {where!r} in the run at {corner}")
+        if row in values:
+            raise CrossingError(f"{path}:{number}: row {row} twice")
+        values[row] = (value, netlist)
     return values
 
 
